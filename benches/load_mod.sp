@@ -1,0 +1,34 @@
+load_mod: MOD toggled at 847.5 khz once the front end is up
+.include ../top/rfid_afe.spice
+.param fc=13.56e6
+.param fs={fc/16}
+
+Venv env 0 pwl(0 0 1u 1)
+Bemf emf LB v = {vt/30}*v(env)*sin(2*3.141592653589793*fc*time)
+Rcoil emf c1 4.26
+Lcoil c1 LA 1.5u
+Ccoil LA LB 92p
+
+Xdut LA LB VRECT VDD MOD RST_N DOUT 0 rfid_afe
+Bload VDD 0 i = 50u*tanh(max(v(vdd), 0)/0.1)
+Ccore VDD 0 20p
+Cdout DOUT 0 5f
+
+* subcarrier from the digital core, 2 ns edges through its driver
+Vmod modsrc 0 pulse(0 1.2 60u 2n 2n {0.5/fs-2n} {1/fs})
+Rmod modsrc MOD 1k
+
+.control
+set num_threads=1
+option reltol=1e-3
+save v(la) v(lb) v(vrect) v(vdd) v(mod)
+tran 2n 80u 0 2n
+let coil = abs(v(la)-v(lb))
+meas tran coil_off max coil from=50u to=60u
+meas tran coil_on_min min coil from=70u to=80u
+meas tran vrect_min_v min v(vrect) from=60u to=80u
+meas tran rail_min_v min v(vdd) from=60u to=80u
+let mod_depth_pct = 100*(coil_off - coil_on_min)/coil_off
+print mod_depth_pct
+.endc
+.end

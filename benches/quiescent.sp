@@ -1,0 +1,35 @@
+quiescent: current drawn from VRECT at 3 v field, unmodulated, less the rail load
+.include ../top/rfid_afe.spice
+.param fc=13.56e6
+
+Venv env 0 pwl(0 0 1u 1)
+Bemf emf LB v = {vt/30}*v(env)*sin(2*3.141592653589793*fc*time)
+Rcoil emf c1 4.26
+Lcoil c1 LA 1.5u
+Ccoil LA LB 92p
+
+* the rectifier and the rest of the front end, joined through an ammeter
+Xrect LA LB VRECT 0 rectifier
+Vsupply VRECT VRECTC 0
+Xcore LA LB VRECTC VDD MOD RST_N DOUT 0 afe_core
+
+Bload VDD 0 i = 50u*tanh(max(v(vdd), 0)/0.1)
+Ccore VDD 0 20p
+Cdout DOUT 0 5f
+Vmod modsrc 0 0
+Rmod modsrc MOD 1k
+
+* averaged over 20 carrier periods once settled
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save i(vsupply) i(bload) v(vrect)
+tran 2n 60u 0 2n
+let tend = 60e-6
+let tbeg = tend - 20/13.56e6
+meas tran isupply avg i(vsupply) from=$&tbeg to=$&tend
+meas tran iload avg i(bload) from=$&tbeg to=$&tend
+let iq_ua = (isupply - iload)*1e6
+print iq_ua
+.endc
+.end

@@ -1,0 +1,60 @@
+.subckt ask_demod VRECT ISENSE VREF VDD IBIAS RST_N DOUT VSS
+
+* summing node: 0.4 of VRECT plus the limiter's copy current through 360k
+* r2 returns to VSS, since the follower below is a pmos and reads down to 0 v
+XrS1 VRECT SUM VSS rppd w=0.5u l=1750u b=0
+XrS2 SUM VSS VSS rppd w=0.5u l=1167u b=0
+XwS ISENSE SUM cparasitic c=1f
+
+* bias, 1 ua in
+XmB IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XmB1 PB IBIAS VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XmB2 PB PB VRECT VRECT sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XmBT TAIL IBIAS VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* valley detector: pmos follower, 0.25 ua pull-up charges 0.5 pf at 0.5 v/us
+XmPS PK PB VRECT VRECT sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XmPF VSS SUM PK PK sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XcPK PK VSS cap_cmim w=18u l=18u
+
+* low-pass, 0.1 us, takes the carrier ripple off
+XrLP PK LP VSS rppd w=0.5u l=200u b=0
+XcLP LP VSS cap_cmim w=18u l=18u
+
+* differentiator: 2 pf into rhigh 1 meg to VREF, 2 us, so the pulse of one edge has died by the next
+XcD LP DIF cap_cmim w=36u l=36u
+XrD DIF VREF VSS rhigh w=0.5u l=338u b=0
+
+* comparator with hysteresis, inputs DIF and VREF
+* subthreshold pair, cross-coupled loads twice the diodes: about +-25 mv
+XmC1 O1 DIF TAIL VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XmC2 O2 VREF TAIL VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XmL1 O1 O1 VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XmL2 O2 O2 VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XmX1 O1 O2 VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XmX2 O2 O1 VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* preset: while RST_N is low and for about 10 us after, o1 is pulled down, which is the carrier-on state
+* the delay covers the dip that charging the rail leaves on VRECT just before the release
+XrR RST_N RD VSS rhigh w=0.5u l=1000u b=0
+XcR RD VSS cap_cmim w=58u l=58u
+XmR1 RB RD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XmR2 RB RD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XmR3 O1 RB VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* output: o1 low (DIF above VREF) gives DOUT high
+XmO1 Q O1 VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XmO4 M O2 VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XmO5 M M VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XmO2 Q M VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XmI1 QB Q VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XmI2 QB Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XmI3 DOUT QB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XmI4 DOUT QB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* wire loads
+XwK PK VSS cparasitic c=10f
+XwL LP VSS cparasitic c=10f
+XwD DIF VSS cparasitic c=10f
+XwO DOUT VSS cparasitic c=5f
+.ends ask_demod

@@ -1,0 +1,57 @@
+.subckt regulator VRECT VREF IBIAS VDD VSS
+
+* bias
+Xmn1 IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ ibias diode, 1 uA
+Xmn2 tail IBIAS VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ ota tail, 0.5 uA
+Xmn3 pbias IBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.25 uA into the pmos diode
+Xmp1 pbias pbias VRECT VRECT sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pmos bias diode
+Xmp2 lref pbias VRECT VRECT sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ follower source, 0.25 uA
+Xmp3 lfb pbias VRECT VRECT sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ follower source, 0.25 uA
+
+* input level shift
+* the hv nmos pair cannot take 0.6 V at its gates at slow_cold, so both inputs are lifted by
+* about 0.3 V in lv pmos followers; their wells sit on their sources and never see VRECT
+Xmf1 VSS refs lref lref sg13_lv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ large area for matching
+Xmf2 VSS fbg lfb lfb sg13_lv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ large area for matching
+
+* ota
+Xmi1 mirror lfb tail VSS sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ weak inversion, low vgs and offset
+Xmi2 gate lref tail VSS sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ weak inversion, low vgs and offset
+Xml1 mirror mirror VRECT VRECT sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ low vsg for headroom at 1.35 V
+Xml2 gate mirror VRECT VRECT sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ low vsg for headroom at 1.35 V
+
+* pass device and compensation
+* rz and cc give the zero that holds the margin over the 50:1 load range
+Xmpass VDD gate VRECT VRECT sg13_hv_pmos w=50u l=0.4u ng=5 as=8.5p ad=6.8p ps=68.4u pd=54.72u $ 50 uA at 0.15 V drop, slow_cold
+Xrz gate comp VSS rhigh w=0.5u l=100u $ about 320 kOhm
+Xcc comp VRECT cap_cmim w=141u l=141u $ 30 pF
+
+* rail capacitor and divider
+Xcl VDD VSS cap_cmim w=258u l=258u $ 100 pF
+Xrd1 VDD fb VSS rhigh w=0.5u l=185u $ about 600 kOhm, 1 uA divider
+Xrd2 fb VSS VSS rhigh w=0.5u l=185u
+* the loop-gain testbench opens this link to break the loop at the tap
+Xrlink fb fbg VSS rppd w=1u l=4u $ about 1 kOhm
+
+* soft start
+Xrss VREF refs VSS rppd w=0.5u l=3890u $ about 2 MOhm, 12 us with css, rppd for a small spread
+Xcss refs VSS cap_cmim w=62u l=62u $ 5.8 pF
+Xmss refs hold VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties css during hold
+
+* hold while IBIAS is below about half
+* xmd1 against xmd2 is a delta-vgs over r comparison, tripping near 0.5 uA of IBIAS
+Xmd1 hold pbias sdeg sdeg sg13_hv_pmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ 8 times the bias diode
+Xrdeg VRECT sdeg VSS rppd w=0.5u l=385u $ about 200 kOhm, rppd for a small spread
+Xmd2 hold IBIAS VSS VSS sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ 0.625 of IBIAS
+Xch hold VRECT cap_cmim w=8u l=8u $ keeps hold at VRECT while IBIAS is zero
+Xmh1 holdn hold VRECT VRECT sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmh2 holdn hold VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmh3 gate holdn VRECT VRECT sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pulls the pass gate to VRECT
+
+* gate preset while the rail is near zero
+* the ota is starved while the soft-start node is below about 0.3 V and cannot slew cc in time,
+* so xmps2 walks the pass gate down to conduction and shuts itself off once VDD passes about 0.1 V
+Xmps1 gate holdn preset VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ off during hold
+Xmps2 preset IBIAS VDD VSS sg13_hv_nmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 3 uA at VDD = 0
+
+.ends regulator

@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working from the
+requirements and the plan alone. A second reading of the plan added three cases (R1 to R3). Each row
+gives the failing case, its severity, the fix taken and the test or run that covers it. Where the
+covering bench is not built yet, the row says so and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A gate-cross-connected PMOS upper pair keeps conducting after the coil falls below VRECT and
+       returns several times the charge it delivers at 3 V.
+     - high
+     - Upper pair as hv PMOS diodes with switched n-wells and a gate held one replica threshold under
+       VRECT. The replica is half the diode's W/L, so the reverse current is bounded by twice the
+       replica current.
+     - ``benches/rectifier.sp`` prints forward and reverse charge per cycle and the ripple at 3 and 12 V.
+   * - 2
+     - 3 pF across the coil detunes the tank by half its bandwidth, and at 3 V in a dip VRECT falls
+       under what the rail needs.
+     - high
+     - Input capacitance held to 1.0 pF across LA and LB at cap wcs, wiring included.
+     - ``benches/cin.sp`` (row ``cin``) prints cin_pf at the 3 V operating point; the chain prints
+       vrect_min_v.
+   * - 3
+     - At 12 V turn-on VRECT rises at 4 to 6 V/us while an attack path that waits for VREF and bias
+       lets the coil pass 4 V.
+     - high
+     - Bias-free turn-on clamp referred to device thresholds in the limiter.
+     - Row ``coil_peak`` at 12 V from turn-on; ``benches/limiter_attack.sp`` with the reference held at
+       zero current.
+   * - 4
+     - A shunt driven only by a slow loop keeps its current through a 12 V dip, so VRECT sags and the
+       dip does not show as current.
+     - high
+     - Fast proportional shunt path; the slow loop only trims the set point; ISENSE copies the whole
+       shunt drive.
+     - Rows ``rail_low`` and ``bit_errors`` at 12 V; ``benches/limiter_step.sp`` (0.3 mA step).
+   * - 5
+     - A VGS/R reference with two stacked hv VGS and a body-biased device needs 1.9 V at slow_cold.
+     - high
+     - One stacked VGS, no body-biased device: the loop closes through an NMOS driving a PMOS diode, so
+       the feedback node sits one VGS above VSS.
+     - Rows ``reference_startup`` and ``bandgap_startup`` with VRECT ending at 1.3 V.
+   * - 6
+     - The reset decides while VREF and its bias are still rising, and can release near 0.5 V.
+     - high
+     - RST_N needs both the rail check and a VREF check against a level made from the bias current;
+       without bias both checks read low.
+     - Rows ``por_release`` at both ramps; ``benches/por_late.sp`` with the reference started late.
+   * - 7
+     - Equal voltage and current weights leave a 39 mV dip at 3 V, the current term scales with rhigh,
+       and the crossover from 3.6 to 4.4 V is never run.
+     - high
+     - rppd for both summing resistors, follower that reads down to VSS.
+     - ``make crossover`` (chain at 3.6, 4.0, 4.4 and 6 V), recorded in ``doc/runs``.
+   * - 8
+     - A threshold-referenced VREF lies 11% high at fast_hot.
+     - high
+     - VREF from a bandgap on the kit's HBTs.
+     - Rows ``rail_high`` and ``por_release`` at fast_hot; ``bandgap_startup``.
+   * - 9
+     - A regulator compensated for 1 uA gives no rejection of the 0.55 V steps of each zero at 3 V.
+     - medium
+     - Pass-gate compensation returned to VRECT.
+     - ``benches/regulator_line.sp`` at 1 and 50 uA, every corner.
+   * - 10
+     - The first bit has no edge, so DOUT there is whatever turn-on left; the clamp's overshoot at 12 V
+       is a fall at the summing node.
+     - medium
+     - The demodulator's comparator is preset to the carrier-on state while RST_N is low.
+     - Rows ``bit_errors`` at 12 V (the first bit is read); DOUT before the pattern in the chain.
+   * - 11
+     - The CI time rests on no measurement.
+     - medium
+     - CPU time of a chain run measured and recorded.
+     - ``make time-chain``; ``doc/design_notes.md`` records each bench's CPU time.
+   * - R1
+     - The reset waits for a VREF that is not valid before the rail passes 1.05 V, since the por bench
+       ramps the rail with VRECT only 50 mV above it.
+     - high
+     - The regulator holds the rail off until its bias is half up and soft-starts over more than 10 us
+       from a filtered VREF. The por bench brings VRECT and VREF up before the rail ramps.
+     - Rows ``por_release``; ``benches/regulator_start.sp``.
+   * - R2
+     - The limiter's stability bench omits the tank, so a poorly damped loop passes.
+     - high
+     - ``limiter_loop`` models the tank envelope and the rectifier's incremental resistance ahead of C_S.
+     - Rows ``limiter_phase_margin`` and ``limiter_trim_phase_margin``; a field step through the coil.
+   * - R3
+     - Rows that need the extracted demodulator can pass on its schematic.
+     - high
+     - Not built yet: the demodulator's layout and its extracted netlist in the chain.
+     - Pending (``layout``).

@@ -1,0 +1,167 @@
+"""Figures of the chain and reset benches, read from the waveforms that the decks write."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BIT_TIME = 128 / 13.56e6
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waves(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no waveform file")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if len(names) < 2 or names[0] != "time":
+        raise MeasureError(f"{path}: no header line of vector names")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or len(data) < 10:
+        raise MeasureError(f"{path}: {len(names)} columns named, rows do not match")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time is not rising or a value is not finite")
+    waves = {name.lower(): data[:, index] for index, name in enumerate(names)}
+    return {name.removeprefix("v(").removesuffix(")"): values for name, values in waves.items()}
+
+
+def crossings(time, values, level):
+    """Times where values cross level, linearly interpolated, with +1 for rising and -1 for falling."""
+    above = values > level
+    found = []
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = values[index], values[index + 1]
+        found.append((t0 + (level - v0) * (t1 - t0) / (v1 - v0), 1 if v1 > v0 else -1))
+    return found
+
+
+def logic_edges(time, signal, rail):
+    """Edges of a logic signal against half its own rail, with 2% of the rail as hysteresis."""
+    high = signal > 0.51 * rail
+    low = signal < 0.49 * rail
+    state = None
+    edges = []
+    for index in range(len(time)):
+        new = True if high[index] else False if low[index] else state
+        if state is not None and new != state:
+            edges.append((time[index], 1 if new else -1))
+        state = new
+    return edges
+
+
+def envelope_edges(time, envelope, start, stop):
+    inside = (time >= start) & (time <= stop)
+    top, bottom = envelope[inside].max(), envelope[inside].min()
+    if top - bottom < 0.02 * top:
+        return [], (top + bottom) / 2
+    level = (top + bottom) / 2
+    return [edge for edge in crossings(time, envelope, level) if start <= edge[0] <= stop], level
+
+
+def sample(time, values, at):
+    return float(np.interp(at, time, values))
+
+
+def chain_figures(waves, start, bits, bit_time=BIT_TIME):
+    time = waves["time"]
+    stop = start + bits * bit_time
+    if time[-1] < stop:
+        raise MeasureError(f"the run ends at {time[-1] * 1e6:.2f} us, before the pattern's end at {stop * 1e6:.2f} us")
+    env_edges, level = envelope_edges(time, waves["env"], start - bit_time / 2, stop + bit_time / 2)
+    dout_edges = [edge for edge in logic_edges(time, waves["dout"], waves["vdd"])
+                  if start - bit_time / 2 <= edge[0] <= stop + bit_time / 2]
+
+    wrong = 0
+    for bit in range(bits):
+        middle = start + (bit + 0.5) * bit_time
+        expected = sample(time, waves["env"], middle) > level
+        read = sample(time, waves["dout"], middle) > 0.5 * sample(time, waves["vdd"], middle)
+        wrong += expected != read
+
+    delays, missing, used = [], [], set()
+    bounds = [start - bit_time / 2] + [edge[0] for edge in env_edges] + [stop + bit_time / 2]
+    for index, (when, sense) in enumerate(env_edges):
+        lower = (bounds[index] + when) / 2 if index else bounds[0]
+        upper = (when + bounds[index + 2]) / 2 if index + 1 < len(env_edges) else bounds[-1]
+        matches = [k for k, edge in enumerate(dout_edges) if lower <= edge[0] < upper and edge[1] == sense]
+        if not matches:
+            missing.append(when)
+            continue
+        used.add(matches[0])
+        delays.append(dout_edges[matches[0]][0] - when)
+    extra = len(dout_edges) - len(used)
+
+    window = (time >= start) & (time <= stop)
+    figures = {
+        "bit_errors": wrong + extra,
+        "edge_delay_us": max(abs(delay) for delay in delays) * 1e6 if delays and not missing else None,
+        "rail_min_v": float(waves["vdd"][window].min()),
+        "rail_max_v": float(waves["vdd"][window].max()),
+        "vrect_min_v": float(waves["vrect"][window].min()),
+    }
+    notes = [f"DOUT has no edge for the envelope edge at {when * 1e6:.2f} us" for when in missing]
+    notes += [f"{extra} DOUT edge(s) with no envelope edge"] if extra else []
+    if not env_edges:
+        notes.append("the envelope has no edge in the pattern")
+    return figures, notes
+
+
+LOGIC_FLOOR = 0.3
+
+
+def release_level(waves):
+    """Rail voltage where RST_N first rises through half the rail, or None if it never does.
+
+    Below 0.3 V of rail no gate of the core can tell a level, so edges there are not read.
+    """
+    for when, sense in logic_edges(waves["time"], waves["rst_n"], waves["vdd"]):
+        rail = sample(waves["time"], waves["vdd"], when)
+        if sense > 0 and rail >= LOGIC_FLOOR:
+            return rail
+    return None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m suitag.measure")
+    parser.add_argument("kind", choices=["chain", "por"])
+    parser.add_argument("file")
+    parser.add_argument("--start", type=float, default=60e-6)
+    parser.add_argument("--bits", type=int, default=8)
+    args = parser.parse_args(argv)
+    try:
+        waves = read_waves(args.file)
+        need = {"chain": ["env", "dout", "vdd", "vrect", "rst_n"], "por": ["vdd", "rst_n"]}[args.kind]
+        absent = [name for name in need if name not in waves]
+        if absent:
+            raise MeasureError(f"{args.file}: no vector {', '.join(absent)}")
+        if args.kind == "chain":
+            figures, notes = chain_figures(waves, args.start, args.bits)
+            release = release_level(waves)
+            figures["reset_release_v"] = release
+            if release is None:
+                notes.append("RST_N never rises")
+        else:
+            release = release_level(waves)
+            figures, notes = {"release_v": release}, [] if release is not None else ["RST_N never rises"]
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 2
+    for note in notes:
+        print(f"note: {note}")
+    for name, value in figures.items():
+        # a figure that could not be found is printed as a value that fails every row on it
+        print(f"{name} = {value if value is not None else 999}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

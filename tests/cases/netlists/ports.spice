@@ -1,0 +1,3 @@
+.subckt bandgap VRECT VREF IBIAS VSS
+Xr1 VRECT VREF VSS rppd w=0.5u l=10u b=0
+.ends bandgap

@@ -1,0 +1,186 @@
+import numpy as np
+import pytest
+
+from suitag import measure
+
+T = measure.BIT_TIME
+START = 60e-6
+BITS = [1, 0, 1, 0, 0, 0, 1, 0]
+LOW = 0.9 / 1.1
+
+
+def envelope(time):
+    points = [(0, 0), (1e-6, 1)]
+    level = 1
+    for index, bit in enumerate(BITS + [1]):
+        edge = START + index * T
+        if bit != level:
+            points += [(edge - 0.5e-6, 1 if level else LOW), (edge + 0.5e-6, 1 if bit else LOW)]
+            level = bit
+    times, values = zip(*points + [(1, 1)])
+    return np.interp(time, times, values)
+
+
+def waves(delay_fall=0.4e-6, delay_rise=0.4e-6, glitch=None, drop=None, rail=1.2):
+    time = np.arange(0, 146e-6, 5e-9)
+    env = envelope(time)
+    dout = np.full_like(time, rail)
+    for when, sense in measure.crossings(time, env, (1 + LOW) / 2):
+        if drop is not None and abs(when - drop) < 1e-6:
+            continue
+        later = time >= when + (delay_rise if sense > 0 else delay_fall)
+        dout[later] = rail if sense > 0 else 0.0
+    if glitch is not None:
+        dout[(time > glitch) & (time < glitch + 0.2e-6)] = rail - dout[np.searchsorted(time, glitch)]
+    vdd = np.full_like(time, rail)
+    return {"time": time, "env": env, "dout": dout, "vdd": vdd, "vrect": 1.8 - 0.3 * (1 - env), "rst_n": vdd}
+
+
+def figures(data):
+    return measure.chain_figures(data, START, len(BITS))
+
+
+def test_clean_pattern_has_no_error_and_its_delay():
+    result, notes = figures(waves(0.4e-6, 0.4e-6))
+    assert result["bit_errors"] == 0
+    assert result["edge_delay_us"] == pytest.approx(0.4, abs=0.01)
+    assert notes == []
+
+
+def test_delay_doubled_is_seen():
+    result, _ = figures(waves(0.8e-6, 0.8e-6))
+    assert result["edge_delay_us"] == pytest.approx(0.8, abs=0.01)
+
+
+def test_worst_edge_is_taken_in_either_order():
+    assert figures(waves(0.3e-6, 0.9e-6))[0]["edge_delay_us"] == pytest.approx(0.9, abs=0.01)
+    assert figures(waves(0.9e-6, 0.3e-6))[0]["edge_delay_us"] == pytest.approx(0.9, abs=0.01)
+
+
+def test_early_edge_counts_by_magnitude():
+    result, _ = figures(waves(-0.6e-6, 0.2e-6))
+    assert result["edge_delay_us"] == pytest.approx(0.6, abs=0.01)
+
+
+def test_inverted_output_reads_every_bit_wrong():
+    data = waves()
+    data["dout"] = 1.2 - data["dout"]
+    result, notes = figures(data)
+    assert result["bit_errors"] >= len(BITS)
+    assert result["edge_delay_us"] is None
+    assert notes
+
+
+def test_extra_edge_is_a_bit_error():
+    result, notes = figures(waves(glitch=START + 0.3 * T))
+    assert result["bit_errors"] == 2
+    assert any("no envelope edge" in note for note in notes)
+
+
+def test_missing_edge_fails_the_delay():
+    result, notes = figures(waves(drop=START + 2 * T))
+    assert result["edge_delay_us"] is None
+    assert result["bit_errors"] >= 1
+    assert any("no edge" in note for note in notes)
+
+
+def test_misplaced_edge_shows_in_the_delay():
+    result, _ = figures(waves(0.4e-6, 3.0e-6))
+    assert result["edge_delay_us"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_rail_and_vrect_extremes_in_the_pattern():
+    data = waves()
+    time = data["time"]
+    data["vdd"] = np.where((time > 80e-6) & (time < 81e-6), 1.1, 1.2)
+    data["vdd"] = np.where((time > 100e-6) & (time < 101e-6), 1.3, data["vdd"])
+    data["vdd"] = np.where(time < 50e-6, 0.2, data["vdd"])
+    result, _ = figures(data)
+    assert result["rail_min_v"] == pytest.approx(1.1)
+    assert result["rail_max_v"] == pytest.approx(1.3)
+    assert result["vrect_min_v"] == pytest.approx(1.8 - 0.3 * (1 - LOW), abs=1e-3)
+
+
+def test_rail_extremes_in_either_order():
+    data = waves()
+    time = data["time"]
+    data["vdd"] = np.where((time > 80e-6) & (time < 81e-6), 1.3, 1.2)
+    data["vdd"] = np.where((time > 100e-6) & (time < 101e-6), 1.1, data["vdd"])
+    result, _ = figures(data)
+    assert (result["rail_min_v"], result["rail_max_v"]) == (pytest.approx(1.1), pytest.approx(1.3))
+
+
+def test_release_level_on_a_ramp():
+    time = np.linspace(0, 10e-6, 2001)
+    vdd = 1.2 * time / 10e-6
+    rst = np.where(vdd > 0.92, vdd, 0.0)
+    assert measure.release_level({"time": time, "vdd": vdd, "rst_n": rst}) == pytest.approx(0.92, abs=0.01)
+
+
+def test_release_level_late_release_reads_higher():
+    time = np.linspace(0, 10e-6, 2001)
+    vdd = 1.2 * time / 10e-6
+    rst = np.where(vdd > 1.1, vdd, 0.0)
+    assert measure.release_level({"time": time, "vdd": vdd, "rst_n": rst}) == pytest.approx(1.1, abs=0.01)
+
+
+def test_release_ignores_a_rail_too_low_for_logic():
+    time = np.linspace(0, 10e-6, 2001)
+    vdd = 1.2 * time / 10e-6
+    rst = np.where((vdd > 0.05) & (vdd < 0.1) | (vdd > 0.95), vdd, 0.0)
+    assert measure.release_level({"time": time, "vdd": vdd, "rst_n": rst}) == pytest.approx(0.95, abs=0.01)
+
+
+def test_release_early_above_the_floor_is_read():
+    time = np.linspace(0, 10e-6, 2001)
+    vdd = 1.2 * time / 10e-6
+    rst = np.where(vdd > 0.4, vdd, 0.0)
+    assert measure.release_level({"time": time, "vdd": vdd, "rst_n": rst}) == pytest.approx(0.4, abs=0.01)
+
+
+def test_release_never_is_none():
+    time = np.linspace(0, 10e-6, 2001)
+    vdd = 1.2 * time / 10e-6
+    assert measure.release_level({"time": time, "vdd": vdd, "rst_n": 0 * vdd}) is None
+
+
+def test_short_run_fails():
+    data = {name: values[:1000] for name, values in waves().items()}
+    with pytest.raises(measure.MeasureError):
+        figures(data)
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert measure.main(["chain", str(tmp_path / "absent.dat")]) != 0
+
+
+def test_garbled_file_fails():
+    assert measure.main(["chain", "tests/cases/garbled.dat"]) != 0
+
+
+def test_file_without_header_fails():
+    assert measure.main(["por", "tests/cases/no_header.dat"]) != 0
+
+
+def test_file_missing_a_vector_fails():
+    assert measure.main(["chain", "tests/cases/por_ramp.dat"]) != 0
+
+
+def test_por_file_gives_release(capsys):
+    assert measure.main(["por", "tests/cases/por_ramp.dat"]) == 0
+    out = capsys.readouterr().out
+    value = float(out.split("release_v =")[1].split()[0])
+    assert value == pytest.approx(0.9, abs=0.01)
+
+
+def test_chain_file_round_trip(tmp_path, capsys):
+    data = waves(0.5e-6, 0.5e-6)
+    names = ["time", "env", "vrect", "vdd", "dout", "rst_n"]
+    table = np.column_stack([data[name] for name in names])[::4]
+    path = tmp_path / "chain.dat"
+    header = " ".join(["time"] + [f"v({name})" for name in names[1:]])
+    np.savetxt(path, table, header=header, comments="")
+    assert measure.main(["chain", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "bit_errors = 0" in out
+    assert float(out.split("edge_delay_us =")[1].split()[0]) == pytest.approx(0.5, abs=0.03)

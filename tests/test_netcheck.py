@@ -1,0 +1,45 @@
+from pathlib import Path
+
+import pytest
+
+from suitag import netcheck
+
+CASES = Path(__file__).parent / "cases" / "netlists"
+
+
+def faults(name):
+    text = (CASES / name).read_text()
+    own = {sub for sub, _, _ in netcheck.subcircuits(text)}
+    return netcheck.rule_faults(text, own)
+
+
+def test_good_cell_has_no_fault():
+    assert faults("good.spice") == []
+
+
+@pytest.mark.parametrize("name, words", [
+    ("no_areas.spice", "no ad, pd"),
+    ("bare.spice", "bare element"),
+    ("ports.spice", "expected VRECT IBIAS VREF VSS"),
+    ("own_m.spice", "m= on the project's own unit"),
+    ("unknown.spice", "nokit_npn"),
+])
+def test_each_rule_is_caught(name, words):
+    found = faults(name)
+    assert len(found) == 1 and words in found[0]
+
+
+def test_unclosed_subcircuit_fails():
+    with pytest.raises(ValueError):
+        netcheck.subcircuits((CASES / "open.spice").read_text())
+
+
+def test_missing_folder_fails(tmp_path):
+    assert netcheck.main([str(tmp_path)]) != 0
+
+
+def test_the_project_netlists_keep_the_rules():
+    files = sorted(Path("cells").glob("*.spice")) + sorted(Path("top").glob("*.spice"))
+    texts = [path.read_text() for path in files]
+    own = {sub for text in texts for sub, _, _ in netcheck.subcircuits(text)}
+    assert [fault for text in texts for fault in netcheck.rule_faults(text, own)] == []
