@@ -16,9 +16,10 @@ xload vref 0 cparasitic c=2p
 set num_threads=1
 save v(vref) i(vsense)
 tran 50n 100u uic
-meas tran vref_v avg v(vref) from=90u to=100u
-meas tran iq_a avg i(vsense) from=90u to=100u
-let iq_ua = iq_a * 1e6
+meas tran vref_avg avg v(vref) from=90u to=100u
+meas tran iq_avg avg i(vsense) from=90u to=100u
+let vref_v = vref_avg
+let iq_ua = iq_avg * 1e6
 echo "vref_v = $&vref_v"
 echo "iq_ua = $&iq_ua"
 .endc

@@ -27,7 +27,7 @@ Rmod modsrc MOD 1k
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option reltol=1e-3
 save v(env) v(la) v(lb) v(vrect) v(vdd) v(dout) v(rst_n)
 tran 2n 145.5u 0 2n
 let coil = abs(v(la)-v(lb))

@@ -54,9 +54,8 @@ op
 let vrect_v = v(vrect)
 let shunt_ma = i(vshunt)*1e3
 let trim_fb_v = v(xdut2.fb)
-let fb1 = v(xdut.fb)
 let vrect2_v = v(vrect2)
-print vrect_v shunt_ma trim_fb_v fb1 vrect2_v
+print vrect_v shunt_ma trim_fb_v
 ac dec 40 10 100meg
 
 let freq = real(frequency)
@@ -108,6 +107,9 @@ while which < 2
   end
   if which = 1
     if op1.trim_fb_v < 0.05
+      let found = 0
+    end
+    if op1.trim_fb_v > op1.vrect2_v - 0.15
       let found = 0
     end
   end

@@ -13,7 +13,8 @@ Xrect LA LB VRECT 0 rectifier
 Vsupply VRECT VRECTC 0
 Xcore LA LB VRECTC VDD MOD RST_N DOUT 0 afe_core
 
-Bload VDD 0 i = 50u*tanh(max(v(vdd), 0)/0.1)
+Vload VDD vl 0
+Bload vl 0 i = 50u*tanh(max(v(vl), 0)/0.1)
 Ccore VDD 0 20p
 Cdout DOUT 0 5f
 Vmod modsrc 0 0
@@ -22,14 +23,18 @@ Rmod modsrc MOD 1k
 * averaged over 20 carrier periods once settled
 .control
 set num_threads=1
-option method=gear reltol=1e-4
-save i(vsupply) i(bload) v(vrect)
+option reltol=1e-3
+save i(vsupply) i(vload) v(vrect) @n.xrect.xmpr.nsg13_hv_pmos[ids]
 tran 2n 60u 0 2n
 let tend = 60e-6
 let tbeg = tend - 20/13.56e6
 meas tran isupply avg i(vsupply) from=$&tbeg to=$&tend
-meas tran iload avg i(bload) from=$&tbeg to=$&tend
-let iq_ua = (isupply - iload)*1e6
-print iq_ua
+meas tran iload avg i(vload) from=$&tbeg to=$&tend
+* the bridge's own threshold replica also runs from VRECT
+let ireplica = abs(@n.xrect.xmpr.nsg13_hv_pmos[ids])
+meas tran irep avg ireplica from=$&tbeg to=$&tend
+let iq_ua = (isupply - iload + irep)*1e6
+let isupply_ua = isupply*1e6
+print iq_ua isupply_ua
 .endc
 .end

@@ -23,12 +23,17 @@ XcLP LP VSS cap_cmim w=18u l=18u
 
 * differentiator: 2 pf into rhigh 1 meg to VREF, 2 us, so the pulse of one edge has died by the next
 XcD LP DIF cap_cmim w=36u l=36u
-XrD DIF VREF VSS rhigh w=0.5u l=338u b=0
+XrD DIF VREFF VSS rhigh w=0.5u l=338u b=0
 
-* comparator with hysteresis, inputs DIF and VREF
+* the comparator's reference, VREF filtered at 10 us: VREF moves with VRECT in a dip, and
+* fed straight to one input it would cancel part of the pulse on the other
+XrF VREF VREFF VSS rhigh w=0.5u l=680u b=0
+XcF VREFF VSS cap_cmim w=58u l=58u
+
+* comparator with hysteresis, inputs DIF and VREFF
 * subthreshold pair, cross-coupled loads twice the diodes: about +-25 mv
 XmC1 O1 DIF TAIL VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XmC2 O2 VREF TAIL VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XmC2 O2 VREFF TAIL VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XmL1 O1 O1 VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XmL2 O2 O2 VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XmX1 O1 O2 VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u

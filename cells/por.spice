@@ -1,6 +1,6 @@
 .subckt por VDD VRECT VREF IBIAS RST_N VSS
 
-* bias, 1 ua in, 0.25 ua to each branch
+* bias, 1 ua in, 0.25 ua to each branch, 0.5 ua to the bias check
 XmB IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XmT1 T1 IBIAS VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XmT2 T2 IBIAS VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -31,10 +31,18 @@ XmC2 OK2 VX T2 VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XmC3 D2 D2 VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XmC4 OK2 D2 VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* release needs both, on the rail; the pull-up turns off once released, for hysteresis
+* bias check: a copy of half the bias current against rhigh from the rail
+* BOK rises once the bias passes about half its nominal value (0.25 ua x 3.6 meg = 0.9 v)
+XmT4 BN IBIAS VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XrBN VDD BN VSS rhigh w=0.5u l=1200u b=0
+XmBP BOK BN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XmBN BOK BN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* release needs all three, on the rail; the pull-up turns off once released, for hysteresis
 * hv stack: an ok node cannot fall below the pair's tail, about 0.4 v, which an lv gate would take as high
 XmS1 N1 OK1 N2 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XmS2 N2 OK2 VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XmS2 N2 OK2 N3 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XmS3 N3 BOK VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XmU N1 RST_N VDD VDD sg13_lv_pmos w=0.3u l=5u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * weak keeper, reasserts the reset when either check drops
 XmK N1 VSS VDD VDD sg13_lv_pmos w=0.3u l=20u as=0.1p ad=0.1p ps=1.28u pd=1.28u
