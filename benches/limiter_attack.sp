@@ -1,5 +1,4 @@
 limiter attack at field turn-on with the reference at zero current
-.csparam vtc={vt}
 .param fc=13.56e6
 
 xrect LA LB VRECT 0 rectifier
@@ -35,6 +34,5 @@ meas tran vrect_peak_v max v(vrect)
 meas tran vrect_end_v avg v(vrect) from=8u to=10u
 meas tran gate_end_v avg v(xdut.g) from=8u to=10u
 meas tran coil_end_v max coil from=8u to=10u
-rusage cputime
 .endc
 .end

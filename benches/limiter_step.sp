@@ -39,7 +39,8 @@ save v(vrect) v(isn) v(la) v(lb) i(vis) i(vsa) i(vsb) i(vsupply)
 tran 1n 52u 0 1n
 
 let coil = abs(v(la) - v(lb))
-meas tran coil_peak_v max coil
+meas tran coil_peak_v max coil from=0 to=40u
+meas tran coil_step_peak_v max coil from=40u to=52u
 meas tran vrect_set_v avg v(vrect) from=16u to=20u
 meas tran vrect_dip_min_v min v(vrect) from=20u to=34u
 let vrect_dip_mv = 1e3*(vrect_set_v - vrect_dip_min_v)
@@ -71,6 +72,5 @@ let node_half = (node_high + node_low)/2
 meas tran node_half_t when v(isn)=node_half fall=1 from=20u
 let isense_delay_us = (node_half_t - 20.5e-6)*1e6
 print isense_delay_us
-rusage cputime
 .endc
 .end

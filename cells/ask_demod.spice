@@ -27,8 +27,9 @@ XrD DIF VREFF VSS rhigh w=0.5u l=338u b=0
 
 * the comparator's reference, VREF filtered at 10 us: VREF moves with VRECT in a dip, and
 * fed straight to one input it would cancel part of the pulse on the other
-XrF VREF VREFF VSS rhigh w=0.5u l=680u b=0
-XcF VREFF VSS cap_cmim w=58u l=58u
+* 10 meg and 1 pf, a light load on VREF's 0.65 meg source
+XrF VREF VREFF VSS rhigh w=0.5u l=3400u b=0
+XcF VREFF VSS cap_cmim w=26u l=26u
 
 * comparator with hysteresis, inputs DIF and VREFF
 * subthreshold pair, cross-coupled loads twice the diodes: about +-25 mv

@@ -12,6 +12,7 @@ Xpo4 VREF pg VRECT VRECT sg13_hv_pmos w=5u l=10u ng=1 as=3p ad=3p ps=11.2u pd=11
 Xpd pg pg VRECT VRECT sg13_hv_pmos w=5u l=10u ng=1 as=3p ad=3p ps=11.2u pd=11.2u ; mirror input, fed by the second stage
 
 * bipolar pair, area ratio 10
+* self-heating is off on every hbt, because each one dissipates a few nW and its thermal node stalls the solver near zero current
 Xq1_1 a a VSS VSS npn13G2 Nx=1 selft=0 ; eight devices average the 10% per-device area spread
 Xq1_2 a a VSS VSS npn13G2 Nx=1 selft=0
 Xq1_3 a a VSS VSS npn13G2 Nx=1 selft=0

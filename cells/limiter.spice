@@ -1,41 +1,57 @@
 .subckt limiter LA LB VRECT VREF IBIAS ISENSE VSS
 
 * shunt across the coil, mirrored from the gate diode
+* 60 um: 1.5 mA at 1 V gate, and a low return path for LB below VSS
 XmsA LA G VSS VSS sg13_hv_nmos w=60u l=0.45u ng=12 as=12.1p ad=12.1p ps=69.9u pd=69.9u
 XmsB LB G VSS VSS sg13_hv_nmos w=60u l=0.45u ng=12 as=12.1p ad=12.1p ps=69.9u pd=69.9u
+* 1/133 of one half, so 1.2 mA costs about 9 uA of gate drive
 XmsD G G VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+* 75 ff: takes the coil ripple coupled through the shunt overlap, kept small for the gate pole
 XcG G VSS cap_cmim w=7u l=7u
 
 * threshold-referenced sense divider
+* rppd over rhigh: the ratio falls when the threshold rises, so the trip holds over corners
 XrC1a VRECT X2 VSS rppd w=0.5u l=5500u
 XrC1b X2 X VSS rppd w=0.5u l=2360u
+* length sets the trip, 1.3 mA of shunt at 2.80 V with no bias
 XrC2 X VSS VSS rhigh w=0.5u l=322u
+* 0.66 pf over the upper leg: 1.2x lead, trips early on the turn-on ramp
 XcC1 VRECT X cap_cmim w=21u l=21u
+* keeps the cascode gate with VRECT at turn-on
 XcC1a VRECT X2 cap_cmim w=26u l=26u
 XcC2 X VSS cap_cmim w=28u l=28u
 
-* proportional path
+* proportional path, bias-free
+* 200 um: weak inversion at about 5 na per square, where the divider compensates the threshold
 XmC1 YC X SS VSS sg13_hv_nmos w=200u l=1u ng=20 as=40.5p ad=40.5p ps=224u pd=224u
+* 52 kohm: halves the gain at 12 V for phase margin
 XrS SS VSS VSS rhigh w=0.5u l=16u
+* cascode hides the wide drain from the load node
 XmCc Y X2 YC VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=2.65p ad=2.65p ps=16.1u pd=16.1u
+* 1 mohm: load pole near 6 mhz
 XrY VRECT Y VSS rhigh w=0.5u l=308u
+* 60 kohm rhigh degeneration: its corner spread cancels the gain spread of the sense stage
 XrC VRECT SC VSS rhigh w=0.5u l=18.5u
+* 1 pf bypass: lead zero near 2.5 mhz against the rectifier pole
 XcC VRECT SC cap_cmim w=26u l=26u
 XmC3 G Y SC SC sg13_hv_pmos w=8u l=0.4u ng=2 as=2.12p ad=2.12p ps=13.1u pd=13.1u
 
-* isense copy
+* isense copy of the gate drive, w/16 and 16 times the degeneration
 XrCc VRECT SCc VSS rhigh w=0.5u l=296u
 XmC3c ISENSE Y SCc SCc sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* bias
+* bias from IBIAS
 XmB0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 0.25 ua tail
 XmB1 PB IBIAS VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XmB2 PB PB VRECT VRECT sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XmB3 TAIL PB VRECT VRECT sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* trim integrator
+* trim integrator against VREF
+* 10 mohm tap at 0.214, 2.8 V against 0.6 V
 XrS1 VRECT SENSE VSS rhigh w=0.5u l=2425u
 XrS2 SENSE VSS VSS rhigh w=0.5u l=661u
+* input wells on VRECT, so no drain can forward-bias them when the tail is off
 XmA1 DA SENSE TAIL VRECT sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XmA2 DB VREF TAIL VRECT sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XmL1 DA DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -44,13 +60,22 @@ XmL3 DB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 XmL4 FB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XmP5 DC DC VRECT VRECT sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XmP6 FB DC VRECT VRECT sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 0.73 pf: trim crossover 15 to 20 khz
 XcI FB VSS cap_cmim w=22u l=22u
-XmFC FB FB VSS VSS sg13_hv_nmos w=0.5u l=12u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* clamps the integrator just above full trim, so it does not wind up to VRECT below the set point
+XmFC FB FB VSS VSS sg13_hv_nmos w=0.5u l=30u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * trim current into the sense tap, bounded both ways by the bias
-XmT X FB TS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XrT TS TL VSS rhigh w=0.5u l=1540u
-XmTL TL IBIAS VSS VSS sg13_hv_nmos w=0.5u l=28u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* sink up to 50 na against a fixed 18 na source, about +-0.07 V at VRECT, nothing with IBIAS at zero
+XmT X FB TS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XrT TS TL VSS rhigh w=0.5u l=617u
+XmTL TL IBIAS VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XmT0 X PB VRECT VRECT sg13_hv_pmos w=0.5u l=14u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* wire loads
+XwG G VSS cparasitic c=30f
+XwX X VSS cparasitic c=10f
+XwY Y VSS cparasitic c=5f
+XwS ISENSE VSS cparasitic c=20f
 
 .ends limiter

@@ -34,8 +34,8 @@ Xrd2 fb VSS VSS rhigh w=0.5u l=185u
 Xrlink fb fbg VSS rppd w=1u l=4u $ about 1 kOhm
 
 * soft start
-Xrss VREF refs VSS rppd w=0.5u l=3890u $ about 2 MOhm, 12 us with css, rppd for a small spread
-Xcss refs VSS cap_cmim w=62u l=62u $ 5.8 pF
+Xrss VREF refs VSS rhigh w=0.5u l=2000u $ about 6 MOhm, 8 us with css; VREF's 0.65 MOhm source sees a light load
+Xcss refs VSS cap_cmim w=31u l=31u $ 1.4 pF
 Xmss refs hold VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties css during hold
 
 * hold while IBIAS is below about half
