@@ -1,10 +1,9 @@
 .subckt ask_demod VRECT ISENSE VREF VDD IBIAS RST_N DOUT VSS
 
-* summing node: 0.4 of VRECT plus the limiter's copy current through 360k
+* summing node on the ISENSE pin: 0.4 of VRECT plus the limiter's copy current through 360k
 * r2 returns to VSS, since the follower below is a pmos and reads down to 0 v
-XrS1 VRECT SUM VSS rppd w=0.5u l=1750u b=0
-XrS2 SUM VSS VSS rppd w=0.5u l=1167u b=0
-XwS ISENSE SUM cparasitic c=1f
+XrS1 VRECT ISENSE VSS rppd w=0.5u l=1750u b=0
+XrS2 ISENSE VSS VSS rppd w=0.5u l=1167u b=0
 
 * bias, 1 ua in
 XmB IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -14,7 +13,7 @@ XmBT TAIL IBIAS VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.6
 
 * valley detector: pmos follower, 0.25 ua pull-up charges 0.5 pf at 0.5 v/us
 XmPS PK PB VRECT VRECT sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XmPF VSS SUM PK PK sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XmPF VSS ISENSE PK PK sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XcPK PK VSS cap_cmim w=18u l=18u
 
 * low-pass, 0.1 us, takes the carrier ripple off
@@ -59,6 +58,7 @@ XmI3 DOUT QB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.6
 XmI4 DOUT QB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire loads
+XwS ISENSE VSS cparasitic c=10f
 XwK PK VSS cparasitic c=10f
 XwL LP VSS cparasitic c=10f
 XwD DIF VSS cparasitic c=10f

@@ -12,13 +12,16 @@ Xm5 P P VRECT VRECT sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xm6 G P VRECT VRECT sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xm7 X P VRECT VRECT sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* dominant pole on x, 15 pf: crossover 280 khz, 52 deg margin at VRECT 1.3 v
-XcX X VSS cap_cmim w=100u l=100u
+* dominant pole on x, 15 pf, with a 40k zero: crossover 350 khz, 72 deg at VRECT 2.8 v
+* without the zero the margin was 35 deg and the loop ran a limit cycle above 2.5 v
+XcX XZ VSS cap_cmim w=100u l=100u
+XrZ X XZ VSS rppd w=0.5u l=78u b=0
 
 * start-up, lifts x while g sits below one threshold
-* ms1 long and gated by g, so it draws 0.1 uA at most once running at 3 v field
-Xms1 S G VRECT VRECT sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xms3 S G VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* ms1 long and gated by g: at VRECT 2.8 v it must stay well under what ms3 sinks, or the start-up
+* re-arms in every dip of g and the loop relaxes with a period near 30 us
+Xms1 S G VRECT VRECT sg13_hv_pmos w=0.5u l=100u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xms3 S G VSS VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xms5 SB S VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xms6 SB S VRECT VRECT sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * w/l: a few ua into x, it reaches 0.7 v within about 5 us
