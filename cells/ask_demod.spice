@@ -20,20 +20,21 @@ XcPK PK VSS cap_cmim w=18u l=18u
 XrLP PK LP VSS rppd w=0.5u l=200u b=0
 XcLP LP VSS cap_cmim w=18u l=18u
 
-* differentiator: 2 pf into rhigh 1 meg to VREF, 2 us, so the pulse of one edge has died by the next
+* differentiator: 2 pf into rhigh 1 meg, 2 us, so the pulse of one edge has died by the next
 XcD LP DIF cap_cmim w=36u l=36u
-XrD DIF VREFF VSS rhigh w=0.5u l=338u b=0
+XrD DIF VL VSS rhigh w=0.5u l=338u b=0
 
-* the comparator's reference, VREF filtered at 10 us: VREF moves with VRECT in a dip, and
-* fed straight to one input it would cancel part of the pulse on the other
-* 10 meg and 1 pf, a light load on VREF's 0.65 meg source
-XrF VREF VREFF VSS rhigh w=0.5u l=3400u b=0
-XcF VREFF VSS cap_cmim w=26u l=26u
+* the comparator's level, half the rail, shared by both inputs so its value does not matter
+* it is not taken from VREF: at 12 v field 25 na came out of this return into VREF (probe at the pin),
+* which lifted VREF by 3% through the bandgap's 0.65 meg source
+XrL1 VDD VL VSS rhigh w=0.5u l=1000u b=0
+XrL2 VL VSS VSS rhigh w=0.5u l=1000u b=0
+XcL VL VSS cap_cmim w=26u l=26u
 
-* comparator with hysteresis, inputs DIF and VREFF
+* comparator with hysteresis, inputs DIF and VL
 * subthreshold pair, cross-coupled loads twice the diodes: about +-25 mv
 XmC1 O1 DIF TAIL VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XmC2 O2 VREFF TAIL VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XmC2 O2 VL TAIL VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XmL1 O1 O1 VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XmL2 O2 O2 VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XmX1 O1 O2 VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -47,7 +48,7 @@ XmR1 RB RD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.6
 XmR2 RB RD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XmR3 O1 RB VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* output: o1 low (DIF above VREF) gives DOUT high
+* output: o1 low (DIF above VL) gives DOUT high
 XmO1 Q O1 VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XmO4 M O2 VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XmO5 M M VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -1,9 +1,9 @@
 .subckt rectifier LA LB VRECT VSS
 
 * lower pair, gates cross-connected
-* w: the limiter's 2.4 mA peaks at 12 V return through these at 0.1 V or less
-XmnA LA LB VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4 as=3.4p ad=3.8p ps=27u pd=27u
-XmnB LB LA VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4 as=3.4p ad=3.8p ps=27u pd=27u
+* w: the limiter's shunt current at 12 v returns through these; 60 um keeps the coil 45 mv lower than 20 um
+XmnA LA LB VSS VSS sg13_hv_nmos w=60u l=0.45u ng=8 as=12.8p ad=11.4p ps=80u pd=64u
+XmnB LB LA VSS VSS sg13_hv_nmos w=60u l=0.45u ng=8 as=12.8p ad=11.4p ps=80u pd=64u
 
 * upper pair, pmos diodes with the gate held a little below one threshold under VRECT
 * w: 0.45 V peak drop at 70 uA, slow_cold; w/l twice the replica's, so the reverse current is 2 x 0.9 uA at most

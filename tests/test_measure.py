@@ -110,38 +110,25 @@ def test_rail_extremes_in_either_order():
     assert (result["rail_min_v"], result["rail_max_v"]) == (pytest.approx(1.1), pytest.approx(1.3))
 
 
-def test_release_level_on_a_ramp():
+def release_on_ramp(high):
+    """A rail ramp to 1.2 V in 10 us with RST_N following the rail wherever high(vdd) holds."""
     time = np.linspace(0, 10e-6, 2001)
     vdd = 1.2 * time / 10e-6
-    rst = np.where(vdd > 0.92, vdd, 0.0)
-    assert measure.release_level({"time": time, "vdd": vdd, "rst_n": rst}) == pytest.approx(0.92, abs=0.01)
+    return measure.release_level({"time": time, "vdd": vdd, "rst_n": np.where(high(vdd), vdd, 0.0)})
 
 
-def test_release_level_late_release_reads_higher():
-    time = np.linspace(0, 10e-6, 2001)
-    vdd = 1.2 * time / 10e-6
-    rst = np.where(vdd > 1.1, vdd, 0.0)
-    assert measure.release_level({"time": time, "vdd": vdd, "rst_n": rst}) == pytest.approx(1.1, abs=0.01)
-
-
-def test_release_ignores_a_rail_too_low_for_logic():
-    time = np.linspace(0, 10e-6, 2001)
-    vdd = 1.2 * time / 10e-6
-    rst = np.where((vdd > 0.05) & (vdd < 0.1) | (vdd > 0.95), vdd, 0.0)
-    assert measure.release_level({"time": time, "vdd": vdd, "rst_n": rst}) == pytest.approx(0.95, abs=0.01)
-
-
-def test_release_early_above_the_floor_is_read():
-    time = np.linspace(0, 10e-6, 2001)
-    vdd = 1.2 * time / 10e-6
-    rst = np.where(vdd > 0.4, vdd, 0.0)
-    assert measure.release_level({"time": time, "vdd": vdd, "rst_n": rst}) == pytest.approx(0.4, abs=0.01)
+@pytest.mark.parametrize("high, level", [
+    (lambda vdd: vdd > 0.92, 0.92),
+    (lambda vdd: vdd > 1.1, 1.1),
+    (lambda vdd: vdd > 0.4, 0.4),
+    (lambda vdd: (vdd > 0.05) & (vdd < 0.1) | (vdd > 0.95), 0.95),
+], ids=["nominal", "late", "early above the logic floor", "glitch below the logic floor"])
+def test_release_level_on_a_ramp(high, level):
+    assert release_on_ramp(high) == pytest.approx(level, abs=0.01)
 
 
 def test_release_never_is_none():
-    time = np.linspace(0, 10e-6, 2001)
-    vdd = 1.2 * time / 10e-6
-    assert measure.release_level({"time": time, "vdd": vdd, "rst_n": 0 * vdd}) is None
+    assert release_on_ramp(lambda vdd: vdd < 0) is None
 
 
 def test_short_run_fails():

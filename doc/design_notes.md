@@ -6,6 +6,7 @@ Short notes on each design failure met while building the blocks (cause and fix)
 
 - A first cut with a 40 um upper PMOS and a 1 um replica (ratio 40) returned 27% of the forward charge at 3 V, tt, and VRECT settled at 1.72 V. The reverse current of a threshold-compensated diode is the replica current times the W/L ratio. The replica is now half the diode's W/L and carries 0.3 to 0.9 uA from a 2.6 MOhm rhigh, so the reverse charge is 2% at slow_cold, 3% at tt and 4.9% at fast_hot (dev rectifier bench, 3 V, 70 uA).
 - Departure: the peak drop from coil to VRECT is 0.45 to 0.50 V at 70 uA, above the plan's 0.35 V. A wider diode lowers it only to 0.42 V while doubling the reverse charge. VRECT in a 3 V dip stays at 1.39 V at tt (chain, 3 V), where the regulator still holds the rail at 1.17 V, so the budget that the drop serves is met.
+- At 12 V field the coil peaked at 3.65 to 3.71 V (chain, every corner). The lower pair carries the limiter's shunt current back to the other pin; widening it from 20 to 60 um lowers the coil peak by 45 mV (limiter_attack, tt), at about 0.1 pF more on each pin.
 - Departure: C_S is 100 pF, not 200 pF. With 200 pF, VRECT took about 6 us to fall through a reader dip and 4 us to recover, because the tank feeds C_S through about 7.7 kOhm, and the demodulator's edges came 2.2 to 3.1 us late (chain, tt, 3 V). With 100 pF, VRECT moves within about 1.5 us (dev dip bench, tt) and the ripple at 70 uA is 26 mV.
 
 ## Reference
@@ -13,24 +14,110 @@ Short notes on each design failure met while building the blocks (cause and fix)
 - The first loop, with its compensation cap of 0.6 pF on the high-impedance node, oscillated: its crossover lay near 50 MHz against a pole of about 1 MHz set by the 1.4 MOhm rppd and its own capacitance. The node now carries 15 pF, which gives a crossover of 280 kHz and 52 deg at VRECT 1.3 V (dev loop bench, tt).
 - A long M1 (0.5/10 um) in strong inversion and a 600 kOhm degeneration of M2 left no headroom at VRECT 1.3 V, so the output fell to 0.68 uA at slow_cold. M1 is now 2/4 um in moderate inversion and M2 4/1 um with 100 kOhm.
 - A start-up that pulled the PMOS diode hard gave a relaxation oscillation with a 3 us period, since each undershoot of the loop re-armed it. The start-up now lifts the compensated node gently through a gated PMOS.
+- At 12 V field the reference and VREF swung by 8% with a period near 30 us, and the reset fired again and again (chain, tt, 12 V). The loop's margin was 35 deg, not the 52 deg first estimated, and the start-up pull-up, strong at VRECT 2.8 V, re-armed in each dip. A 40 kOhm zero in series with the 15 pF gives 72 deg at a 350 kHz crossover (dev loop bench, VRECT 2.8 V), and the pull-up is now 0.5/100 um against a 4/0.5 um pull-down. The output is 0.98, 1.00 and 0.93 uA at tt, slow_cold and fast_hot, alike at VRECT 1.3, 2.8 and 3.6 V (dev start-up bench).
 - With rhigh as the VGS resistor the output rose to 1.39 uA at fast_hot. rppd tracks the threshold over the corners: 0.98, 1.00 and 0.93 uA at tt, slow_cold and fast_hot (reference_startup, VRECT 1.3 V).
 
 ## Power-on reset
 
 - With hv NMOS comparators on VRECT the VREF check never released: the pair's tail had no headroom with 0.6 V inputs, and the check's level came out at 0.10 V instead of 0.45 V from a resistor sized for the wrong current. Both comparators now run on the rail with lv devices, and the level resistor is 3500 um of rppd.
+- With the reference started 15 us after the rail was up, the reset released at 14 us, before any bias (row por_waits_for_bias, every corner). The comparators work at a few nA of tail current, which the bias pin's leakage gives. A bias check now compares half the bias current against rhigh from the rail and joins the release stack; the reset waits 0.5 to 0.6 us after the bias appears.
 - With the lv comparators, the reset released at 0.89 V on a 1 ms ramp although the rail check had not tripped. A comparator output cannot fall below its pair's tail, about 0.4 V, and the lv gates of the release stack read that as high. The release stack is hv (Vth 0.6 V).
 
 ## Demodulator
 
 - Departure: R2 returns to VSS, not to a level near 0.4 V. The peak detector is a PMOS follower (a valley detector) that reads down to 0 V, so no level has to be taken from VREF.
 - In the chain the demodulator flipped to the modulated state right after the reset released. Charging the rail draws VRECT down by 0.2 V just before the release, and the differentiator was still showing that fall. The comparator's preset now holds for about 10 us after RST_N rises.
+- Departure: the demodulator does not use VREF. Its comparator first took a filtered VREF, and 25 nA came out of that filter's return into VREF at 12 V field (probe at the pin, chain, tt); through the bandgap's 0.65 MOhm source this lifted VREF to 0.62 V, and with it the limiter's set point and the coil peak. The comparator's level is now half the rail, shared by both of its inputs, so its exact value does not matter.
 - Edges came 1.1 to 1.4 us late with a 3 us differentiator and about +-40 mV of hysteresis, since the pulse of a falling edge had not died when the next rising one came. With 2 us and about +-25 mV the delay is 1.14 us at most (chain, tt, 3 V).
+
+- The limiter's copy current went nowhere: the summing node was joined to the ISENSE pin by a wire-load capacitor instead of a wire, so at 12 V the pin rose to VRECT and the demodulator saw no dip (chain, tt, 12 V). The summing node is now the ISENSE pin.
+- The 10 us filter on the comparator's reference first used 2 MOhm and 5 pF. VREF has a 0.65 MOhm source, and with the regulator's soft-start RC (2 MOhm, 5.8 pF) these loads left VREF 7% low for tens of microseconds at slow_cold (chain, slow_cold, 3 V). The filter is now 10 MOhm and 1 pF, and the regulator's soft start 6 MOhm and 1.4 pF (rail ramp 15 to 27 us, regulator_start).
+
+## Bandgap
+
+The bandgap's departures and failures are listed in its own section below, as found while designing it. Its repeated unit devices were first written out by a short script during design; the netlist is maintained by hand since.
+
+### Design failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Stuck at a high current after start-up | tail current grows with the core, the NMOS loads rose to the tail node and the input pair dropped into triode, so the common-mode loop latched | wide undegenerated loads, common-mode gain of the output stage below one |
+| Stuck at a low current | amplifier output could not rise above its tail node, so the second stage could not pull the mirror on | wide weak-inversion loads and second stage, kick into the amplifier output |
+| Oscillation near 170 kHz | tap nodes (0.6 MOhm with the input gate capacitance), node b and the mirror gate all sit between 100 and 400 kHz | tap compensation capacitors, lead zero (8 rhigh units with 0.6 pF), degenerated second stage |
+| Collapse into the dead zone after the kick | with both diodes off the two taps are equal and the amplifier has no sign; node b also discharges more slowly than node a | detector on Q1's current instead of on the mirror current, replica clamp on the kick, 0.1 uA floor from IBIAS |
+| Limit cycle at slow_cold, 1.3 V, 1 ms ramp | after an overshoot the loop fell into the dead zone and the kick restarted it every 20 us | 0.1 uA floor from IBIAS on the mirror gate |
+| Detector never released at slow_cold, 1.3 V | a cascode gate on the tail node starved the HBT detector, and the detector threshold sat above the current that the replica clamp set | wider cascode and detector mirror, threshold cut to IBIAS/64 |
+| Timestep too small in an HBT | detector HBT driven into deep saturation | collector held by the mirror at a few hundred mV |
+| VREF 10% high at 85 C | PTAT weight too large (slope +0.32 mV/K) | area ratio 20 to 10, output resistor 4.57 units |
+| VREF sigma 23 mV with 5 seeds | amplifier offset (taps at 7/16) and 0.5 um rhigh width spread | taps at 1/2, rhigh 1 um wide |
+| 2 um rhigh destabilised the loop | four times the parasitic capacitance on the dividers | 1 um units |
+| Slow settling at slow_cold | tail node and input-pair wells charging at start-up, VREF time constant of 2.5 us | smaller input pair (2 x 10/10 per side), output current doubled with R3 halved |
+
+### Departures and open points
+
+- The core and output branches have no hv cascode. The line figure from 1.3 to 3.6 V was 0.1 to 0.3 mV without one (bandgap_dc), and a cascode would not fix the step response.
+- The start-up uses IBIAS for its detector threshold and for a 0.1 uA floor on the mirror gate. With no IBIAS at all, a 1 ms ramp leaves the core at zero current at tt and slow_cold; with IBIAS late by 10 us it settles 6 to 16 us after IBIAS.
+- A 0.55 V VRECT step moves VREF by about 19 mV for about 3 us (bandgap_line), from the mirror gate lagging VRECT. The demodulator compares against a filtered VREF for this reason.
+- Five fixed seeds keep VREF within 3% at tt (-2.5% to +2.8%); in the same seeds at slow_cold and fast_hot it reaches -3.1% and +3.4% (dev mismatch decks).
+- Loop margin 56 deg at tt, 67 deg at slow_cold and 43 deg at fast_hot (dev AC deck, operating point from a transient).
+- VREF overshoots to about 1.0 V on a 1.3 V ramp before it settles. The reset waits for the bias and compares VREF against a level from the bias current.
+
+## Limiter
+
+### Design failures
+
+- The first integrator output (a plain five-transistor OTA) sat above its own tail when idle, so the output PMOS conducted backwards into the tail and latched the shunt on at turn-on with IBIAS = 0. Fixed by the symmetrical OTA and by returning the input n-wells to VRECT.
+- A fast path referred to an integrator node held on a capacitor to VRECT kept its drive when VRECT collapsed and latched VRECT at 1.4 V. The separate fast path was removed.
+- A clamp with 13 to 23 mS and an rhigh load pole at 2.5 MHz ran in a relaxation cycle that collapsed the coil each 0.6 us (phase margin 3 deg). Fixed by the cascode on the sense device, a lower load resistor, degeneration in the sense device and the two leads.
+- The cascode gate tap lagged VRECT at turn-on and starved the sense device, so the coil reached 4.4 V. Fixed by a capacitor across the upper part of the divider.
+- The trim resistor tied from the integrator to the tap made the integrator lossy (loop gain 3 at DC). Replaced by a gate-driven trim sink.
+- The integrator wound up to VRECT during turn-on and needed 20 us to return, holding VRECT near 2.95 V. Fixed by the bounded trim currents and the clamp on the integrator node.
+- Every cap_cmim adds an internal node behind 55 mOhm. Three tracking capacitors were removed, which cut the CPU time of the attack bench by a quarter.
+
+### Departures and open points
+
+- The fast path and the clamp are one bias-free proportional path (reason above).
+- The coil stays under the specification's 3.6 V from turn-on at every corner, but not under the 3.45 V budget. With the set point at 2.85 V the coil peaks at 3.55 to 3.58 V. The rectifier drop plus the LB undershoot measures 0.70 to 0.75 V at 12 V with the shunt on the coil, against the 0.5 V that the budget assumes. A 0.3 mA load step on VRECT lifts the coil to 3.84 V, because the rectifier then carries 0.37 mA.
+- The trim is bounded to about +-0.07 V so that wind-up cannot lift VRECT far at turn-on. Below about 8 V the bias-free path alone holds VRECT between 2.36 and 2.7 V, under the 2.8 V set point. The integrator then rests at its clamp, and limiter_loop prints no trim margin at vt = 4, so the locked row limiter_trim_phase_margin at 4 V has no figure and fails.
+- The envelope model of limiter_loop puts 1.1 mA in the shunt at 12 V where the coil bench carries 0.68 mA, so its operating point is about 0.1 V lower. At slow_cold 12 V the trim then sits near its limit, which gives the 5 kHz crossover. In the coil bench the trim regulates at every corner (2.83 to 2.86 V, with about +20 mV of OTA offset and settling left at 20 us).
+- The trim target is VRECT at 2.8 V from a 0.214 rhigh tap against VREF. An OTA systematic offset of about +15 mV in VRECT remains.
+- A 12 V dip moves VRECT by 74 to 110 mV, and the 0.3 mA load step by 150 to 170 mV, against 0.1 V. The conductance at 1 MHz is 5.3 to 6.5 mS in the envelope model, but the shunt mean in the coil bench is 0.6 of the model's, so the real conductance is lower.
+- With VREF at 0 and IBIAS present, the trim lowers the set point by 0.07 V only, and there is no lock-up.
+- Quiescent current at 3 V meets 3 uA only if the 1 uA IBIAS is counted in the reference's share.
+- The copy ratio N rises from about 1000 at 12 V to 1550 at 6 V and 2200 at 4 V, because the shunt mean per unit of gate drive changes with the coil swing.
 
 ## Regulator
 
 The regulator's departures and failures are listed in its own section below, as found while designing it.
 
-REGULATOR
+### Departures
+
+- Two lv PMOS source followers lift both OTA inputs by about 0.3 V. The hv NMOS pair at 0.6 V common mode carries 58 nA for W/L = 10 at slow_cold, so the bare five-transistor OTA has no tail headroom there.
+- A gate preset device (hv NMOS from the pass gate to VDD through a switch) was added. Without it the rail started 32 to 65 us after VRECT and then rose in 1.1 to 3.1 us, with up to 0.10 V overshoot at fast_hot and 1 uA (regulator_start, with a current-sink load at the time).
+- A rppd link of about 1 kOhm sits between the divider tap and the OTA input so that the loop-gain testbench can break the loop at the divider. The testbench opens it with `alter @n.xdut.xrlink.nr1[l] = 1e3` and adds the L and C on the inner nodes. With the link left closed the bench reads 35 dB and 1.5 deg, so the alter does matter. An error in the alter voids the run.
+- The compensation to VRECT is Rz in series with Cc, not a bare capacitor.
+
+### Design failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Rail at -20 V at fast_hot in the operating point, pass gate held at VRECT | the first hold detector used rhigh, and its trip moved from 0.35 uA (slow_cold) to 1.42 uA (fast_hot), above the nominal IBIAS | rppd degeneration, 8:1 PMOS ratio, sink at 0.625 x IBIAS, so the trip is 0.37 to 0.66 uA |
+| Phase margin 37 deg at fast_hot, 1 uA | the zero of Rz (about 200 kOhm) and Cc (20 pF) lay too close to the 50 kHz crossover | Rz about 320 kOhm and Cc 30 pF, giving 58 deg or more everywhere |
+| Phase margin 50 deg at slow_cold, 50 uA, with Rz doubled | the pole of Rz with the gate's own capacitance came near the 1.3 MHz crossover | Rz raised less and Cc raised instead |
+| Rail started 32 to 65 us after VRECT, rose in 1.1 to 3.1 us, overshot by up to 0.10 V | OTA starved below about 0.3 V at its reference input, then slewing Cc at 0.5 uA / 30 pF = 17 mV/us | gate preset device |
+| Soft-start ramp 9.8 us at ss with bcs passives, -25 C | rhigh for the soft-start resistor spreads by about 2.5:1 over corners and temperature | rppd (2 MOhm) and 5.8 pF. The ramp at that crossing is still 10.07 us, limited by OTA slewing rather than by the RC |
+| Rail at -25 V before IBIAS in the start-up testbench | an ideal 50 uA sink on a rail that is held off | the start-up testbench loads the rail with 1.2 V / iload as a resistor |
+
+### Open point: load steps
+
+No requirement names a load step, but the large-signal response to one is poor, because the gate slews at about 17 mV/us (0.5 uA into Cc). A 1 uA to 50 uA step and back at VRECT 3.3 V (loadramp, dev) gives:
+
+| Edge | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 1 us: rail min / max (V) | 0.85 / 1.38 | 1.07 / 1.30 | 0.17 / 1.58 |
+| 10 us: rail min / max (V) | 1.08 / 1.33 | 1.12 / 1.28 | 0.94 / 1.42 |
+
+A core whose current moves by tens of microamps within 10 us would take the rail out of 1.05 to 1.35 V. Possible fixes are a class-AB or adaptively biased OTA output, or a larger tail current paid from the 1.1 uA left in the quiescent budget. This has not been attempted here.
 
 ## Sign-off and benches
 
