@@ -31,10 +31,15 @@ XrL1 VDD VL VSS rhigh w=0.5u l=1000u b=0
 XrL2 VL VSS VSS rhigh w=0.5u l=1000u b=0
 XcL VL VSS cap_cmim w=26u l=26u
 
-* comparator with hysteresis, inputs DIF and VL
+* the comparator's reference: VL through the differentiator's own r and c, so DIF - VLF is the high-pass of LP alone
+* with VL taken straight, the rail's slow settling after reset left DIF 15 to 20 mv under VL (2 us times the slope)
+XrF VL VLF VSS rhigh w=0.5u l=338u b=0
+XcF VLF VSS cap_cmim w=36u l=36u
+
+* comparator with hysteresis, inputs DIF and VLF
 * subthreshold pair, cross-coupled loads twice the diodes: about +-25 mv
 XmC1 O1 DIF TAIL VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XmC2 O2 VL TAIL VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XmC2 O2 VLF TAIL VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XmL1 O1 O1 VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XmL2 O2 O2 VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XmX1 O1 O2 VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -63,5 +68,6 @@ XwS ISENSE VSS cparasitic c=10f
 XwK PK VSS cparasitic c=10f
 XwL LP VSS cparasitic c=10f
 XwD DIF VSS cparasitic c=10f
+XwF VLF VSS cparasitic c=10f
 XwO DOUT VSS cparasitic c=5f
 .ends ask_demod

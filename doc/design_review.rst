@@ -22,7 +22,9 @@ covering bench is not built yet, the row says so and the item stands in ``signof
      - Upper pair as hv PMOS diodes with switched n-wells and a gate held one replica threshold under
        VRECT. The replica is half the diode's W/L, so the reverse current is bounded by twice the
        replica current.
-     - ``benches/rectifier.sp`` prints forward and reverse charge per cycle and the ripple at 3 and 12 V.
+     - ``benches/rectifier.sp`` through the coil model prints forward and reverse charge per cycle, the
+       ripple and the drop at 3 and 12 V (rows ``rectifier_reverse_charge`` and ``rectifier_drop``). At 12 V
+       the reverse charge is over 5% at tt and fast_hot, and the drop is over budget; both are pending.
    * - 2
      - 3 pF across the coil detunes the tank by half its bandwidth, and at 3 V in a dip VRECT falls
        under what the rail needs.
@@ -43,7 +45,9 @@ covering bench is not built yet, the row says so and the item stands in ``signof
      - high
      - Fast proportional shunt path; the slow loop only trims the set point; ISENSE copies the whole
        shunt drive.
-     - Rows ``rail_low`` and ``bit_errors`` at 12 V; ``benches/limiter_step.sp`` (0.3 mA step).
+     - Rows ``rail_low`` and ``bit_errors`` at 12 V; ``benches/limiter_step.sp`` with a 12 V reader dip
+       and a 0.3 mA step (rows ``limiter_dip_vrect``, over its 0.1 V at fast_hot and pending, and
+       ``limiter_step_vrect_low``). The load modulator's bench is not run yet (pending).
    * - 5
      - A VGS/R reference with two stacked hv VGS and a body-biased device needs 1.9 V at slow_cold.
      - high
@@ -61,7 +65,9 @@ covering bench is not built yet, the row says so and the item stands in ``signof
        and the crossover from 3.6 to 4.4 V is never run.
      - high
      - rppd for both summing resistors, follower that reads down to VSS.
-     - ``make crossover`` (chain at 3.6, 4.0, 4.4 and 6 V), recorded in ``doc/runs``.
+     - ``make crossover`` (chain at 3.6, 4.0, 4.4 and 6 V, 10% and 8%), recorded in ``doc/runs``. Its first
+       run found a false edge after reset from 4 to 6 V, from the comparator's reference and not from the
+       summing weights; after the fix it has no error.
    * - 8
      - A threshold-referenced VREF lies 11% high at fast_hot.
      - high
@@ -77,12 +83,14 @@ covering bench is not built yet, the row says so and the item stands in ``signof
        is a fall at the summing node.
      - medium
      - The demodulator's comparator is preset to the carrier-on state while RST_N is low.
-     - Rows ``bit_errors`` at 12 V (the first bit is read); DOUT before the pattern in the chain.
+     - Rows ``bit_errors`` at 3 and 12 V: the first bit is read at its middle, so a DOUT level left wrong
+       before the pattern is an error. The chain variant with the pattern from 20 us is not run yet (pending).
    * - 11
      - The CI time rests on no measurement.
      - medium
      - CPU time of a chain run measured and recorded.
-     - ``make time-chain``; ``doc/design_notes.md`` records each bench's CPU time.
+     - ``make time-chain`` (``doc/runs/time_chain.txt``); ``doc/design_notes.md`` records each bench's CPU
+       time. A chain run takes over the plan's 3.5 minutes (pending).
    * - R1
      - The reset waits for a VREF that is not valid before the rail passes 1.05 V, since the por bench
        ramps the rail with VRECT only 50 mV above it.
@@ -94,9 +102,12 @@ covering bench is not built yet, the row says so and the item stands in ``signof
      - The limiter's stability bench omits the tank, so a poorly damped loop passes.
      - high
      - ``limiter_loop`` models the tank envelope and the rectifier's incremental resistance ahead of C_S.
-     - Rows ``limiter_phase_margin`` and ``limiter_trim_phase_margin``; a field step through the coil.
+     - Rows ``limiter_phase_margin`` and ``limiter_trim_phase_margin``; ``benches/limiter_step.sp`` steps the
+       field through the coil model at 12 V, and VRECT settles within about 1 us of each ramp with no
+       overshoot.
    * - R3
      - Rows that need the extracted demodulator can pass on its schematic.
      - high
-     - Not built yet: the demodulator's layout and its extracted netlist in the chain.
+     - Not built yet. When the demodulator is drawn, the chain and the model bench take its netlist
+       extracted in the same run, and fail if it is missing or older than the layout.
      - Pending (``layout``).

@@ -1,4 +1,4 @@
-"""Figures of the chain and reset benches, read from the waveforms that the decks write."""
+"""Figures of the chain, reset and rectifier benches, read from the waveforms that the decks write."""
 
 import argparse
 import sys
@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-BIT_TIME = 128 / 13.56e6
+CARRIER = 13.56e6
+BIT_TIME = 128 / CARRIER
 
 
 class MeasureError(Exception):
@@ -130,16 +131,48 @@ def release_level(waves):
     return None
 
 
+def rectifier_figures(waves, cycles=10, period=1 / CARRIER):
+    """Charge per carrier period through the upper pair, forward and back, over the last cycles of the run.
+
+    ida and idb are the channel currents of the diodes from LA and LB to VRECT. Their direction is
+    read from the pins: a diode conducts forward while its coil pin is above VRECT and back while below.
+    """
+    time = waves["time"]
+    start = time[-1] - cycles * period
+    if start <= time[0]:
+        raise MeasureError(f"the run is shorter than {cycles} carrier periods")
+    keep = time >= start
+    t = time[keep]
+    vrect = waves["vrect"][keep]
+    forward = reverse = 0.0
+    for pin, current in (("la", "ida"), ("lb", "idb")):
+        above = waves[pin][keep] > vrect
+        size = np.abs(waves[current][keep])
+        forward += np.trapezoid(np.where(above, size, 0.0), t)
+        reverse += np.trapezoid(np.where(above, 0.0, size), t)
+    if forward <= 0:
+        raise MeasureError("no forward charge through the upper pair")
+    coil = np.abs(waves["la"][keep] - waves["lb"][keep])
+    return {
+        "forward_pc": forward / cycles * 1e12,
+        "reverse_pc": reverse / cycles * 1e12,
+        "reverse_pct": 100 * reverse / forward,
+        "ripple_mv": 1e3 * (vrect.max() - vrect.min()),
+        "drop_v": coil.max() - np.trapezoid(vrect, t) / (t[-1] - t[0]),
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m suitag.measure")
-    parser.add_argument("kind", choices=["chain", "por"])
+    parser.add_argument("kind", choices=["chain", "por", "rectifier"])
     parser.add_argument("file")
     parser.add_argument("--start", type=float, default=60e-6)
     parser.add_argument("--bits", type=int, default=8)
     args = parser.parse_args(argv)
     try:
         waves = read_waves(args.file)
-        need = {"chain": ["env", "dout", "vdd", "vrect", "rst_n"], "por": ["vdd", "rst_n"]}[args.kind]
+        need = {"chain": ["env", "dout", "vdd", "vrect", "rst_n"], "por": ["vdd", "rst_n"],
+                "rectifier": ["vrect", "la", "lb", "ida", "idb"]}[args.kind]
         absent = [name for name in need if name not in waves]
         if absent:
             raise MeasureError(f"{args.file}: no vector {', '.join(absent)}")
@@ -149,6 +182,8 @@ def main(argv=None):
             figures["reset_release_v"] = release
             if release is None:
                 notes.append("RST_N never rises")
+        elif args.kind == "rectifier":
+            figures, notes = rectifier_figures(waves), []
         else:
             release = release_level(waves)
             figures, notes = {"release_v": release}, [] if release is not None else ["RST_N never rises"]

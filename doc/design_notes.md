@@ -28,6 +28,7 @@ Short notes on each design failure met while building the blocks (cause and fix)
 - Departure: R2 returns to VSS, not to a level near 0.4 V. The peak detector is a PMOS follower (a valley detector) that reads down to 0 V, so no level has to be taken from VREF.
 - In the chain the demodulator flipped to the modulated state right after the reset released. Charging the rail draws VRECT down by 0.2 V just before the release, and the differentiator was still showing that fall. The comparator's preset now holds for about 10 us after RST_N rises.
 - Departure: the demodulator does not use VREF. Its comparator first took a filtered VREF, and 25 nA came out of that filter's return into VREF at 12 V field (probe at the pin, chain, tt); through the bandgap's 0.65 MOhm source this lifted VREF to 0.62 V, and with it the limiter's set point and the coil peak. The comparator's level is now half the rail, shared by both of its inputs, so its exact value does not matter.
+- From 4 to 6 V field at tt, DOUT fell at 42 us with the carrier unmodulated, and the first reader edge found it already low (make crossover, before the fix: one error at 4.0, 4.4 and 6.0 V). After the reset the rail still creeps up to 1.2 V for some 30 us. The differentiator returns to VL, half the rail, so DIF lagged VL by 2 us times VL's slope, 15 to 20 mV, when the preset let go, and the comparator's window of about +-25 mV was crossed. The comparator's reference input now takes VL through the differentiator's own R and C (VLF), so the difference of its inputs is the high-pass of LP alone. DIF - VLF stays within 6 mV after the reset, and the first dip gives -61 mV where DIF - VL gave -43 mV (development chain deck to 75 us, tt, 4 V). The crossover now has no error from 3.6 to 6 V at 10% and 8% and a worst delay of 0.76 us (make crossover, tt).
 - Edges came 1.1 to 1.4 us late with a 3 us differentiator and about +-40 mV of hysteresis, since the pulse of a falling edge had not died when the next rising one came. With 2 us and about +-25 mV the delay is 1.14 us at most (chain, tt, 3 V).
 
 - The limiter's copy current went nowhere: the summing node was joined to the ISENSE pin by a wire-load capacitor instead of a wire, so at 12 V the pin rose to VRECT and the demodulator saw no dip (chain, tt, 12 V). The summing node is now the ISENSE pin.
@@ -119,20 +120,34 @@ No requirement names a load step, but the large-signal response to one is poor, 
 
 A core whose current moves by tens of microamps within 10 us would take the rail out of 1.05 to 1.35 V. Possible fixes are a class-AB or adaptively biased OTA output, or a larger tail current paid from the 1.1 uA left in the quiescent budget. This has not been attempted here.
 
+## Rectifier and limiter benches
+
+- The rectifier bench reads the channel currents of the two upper diodes (the PSP model's ids, a magnitude) and takes their direction from the pins: forward while the pin is above VRECT, back while below. Reverse charge is 2.0, 3.1 and 4.9% of the forward charge at 3 V and 4.6, 5.9 and 8.3% at 12 V (slow_cold, tt, fast_hot); the drop from coil peak to the mean of VRECT is 0.52 V at 3 V and 0.65 V at 12 V (signoff sim rectifier, schematic). Both are over the plan's budgets and stand in `signoff/pending`.
+- A reader dip at 12 V through the coil moves VRECT by 74, 91 and 110 mV (slow_cold, tt, fast_hot) and a 0.3 mA load step lowers it to 2.67 V at worst (signoff sim limiter_step, schematic). Through the dip and back VRECT moves monotonically: it reaches its new level within about 1 us of each envelope ramp, with no overshoot above the ripple (development run of the same deck, tt, 12 V, 0.5 us averages). So the tank and the rectifier ahead of C_S leave the loop well damped, as the envelope model of limiter_loop gives (52 to 72 deg).
+
 ## Sign-off and benches
 
-- The chain first used Gear integration with reltol 1e-4; a 145 us run took more than 30 minutes of CPU. With trapezoidal integration and reltol 1e-3 it takes 455 to 485 s (chain, tt, 3 V). That is above the plan's 3.5 minutes; the 2 ns step that the carrier needs sets about 73,000 time points, and device evaluation takes about 1.8 ms a Newton iteration for the whole chip. The 3.5 minute budget is listed as unmet in `signoff/pending`.
+- The chain first used Gear integration with reltol 1e-4; a 145 us run took more than 30 minutes of CPU. With trapezoidal integration and reltol 1e-3 it took 455 to 485 s (chain, tt, 3 V, earlier blocks) and now takes about 330 s (see the table below). That is above the plan's 3.5 minutes; the 2 ns step that the carrier needs sets about 73,000 time points, and device evaluation takes about 1.8 ms a Newton iteration for the whole chip. The 3.5 minute budget is listed as unmet in `signoff/pending`.
 - An ideal 50 uA sink on a rail that the regulator holds off drives the rail far below VSS. The benches' rail load draws its 50 uA only once the rail is up.
 
 ## CPU time of the benches
 
-| Bench | CPU time, one thread |
-|---|---|
-| chain, tt, 3 V | 455 to 485 s |
-| quiescent | |
-| por, 10 us ramp | |
-| reference_startup | |
-| regulator_loop | 2.8 s |
-| regulator_line | 9.5 s |
-| regulator_start | 5.7 s |
-| cin | about 1 s |
+User CPU time of one run on one thread, from the run folders of a whole `signoff run` rerun one at a time with ngspice on this machine, while other simulations shared its cores (so the figures are on the high side). The chain at slow_cold is from `make time-chain` (doc/runs/time_chain.txt), which ran the two 12 V rows that apply there, at 10% and 8%, one after the other.
+
+| Bench | Run | CPU time, one thread |
+|---|---|---|
+| chain | tt, 12 V, 8% | 328 s |
+| chain | slow_cold, 12 V, 10% and 8% (make time-chain) | 710 s for the two |
+| quiescent | tt, 3 V | 111 s |
+| por | tt, 1 ms ramp | 4.3 s |
+| por_late | tt | 4.7 s |
+| reference_startup | tt, 1 ms ramp | 0.8 s |
+| cin | tt | 0.3 s |
+| limiter_loop | tt, 12 V | 0.8 s |
+| limiter_attack | tt, 12 V | 12 s |
+| limiter_step | tt, 12 V (development copy of the deck) | 85 s |
+| regulator_loop | tt, 1 uA, VRECT 1.5 V | 0.3 s |
+| regulator_line | tt, 1 uA | 4.7 s |
+| rectifier | tt, 3 V | 15 s |
+
+The whole `signoff run` took 1821 s of wall time for its spec rows on 8 cores before the rectifier and limiter_step benches were added.
