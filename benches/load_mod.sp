@@ -24,11 +24,19 @@ option reltol=1e-3
 save v(la) v(lb) v(vrect) v(vdd) v(mod)
 tran 2n 80u 0 2n
 let coil = abs(v(la)-v(lb))
-meas tran coil_off max coil from=50u to=60u
-meas tran coil_on_min min coil from=70u to=80u
+
+* coil peak over the last carrier period of the ninth on and off halves of the subcarrier
+let sub = 16/13.56e6
+let carrier = 1/13.56e6
+let on_end = 60e-6 + 8.5*sub
+let on_start = on_end - carrier
+let off_end = 60e-6 + 9*sub
+let off_start = off_end - carrier
+meas tran coil_on max coil from=$&on_start to=$&on_end
+meas tran coil_off max coil from=$&off_start to=$&off_end
 meas tran vrect_min_v min v(vrect) from=60u to=80u
 meas tran rail_min_v min v(vdd) from=60u to=80u
-let mod_depth_pct = 100*(coil_off - coil_on_min)/coil_off
+let mod_depth_pct = 100*(coil_off - coil_on)/coil_off
 print mod_depth_pct
 .endc
 .end

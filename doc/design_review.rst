@@ -47,7 +47,8 @@ covering bench is not built yet, the row says so and the item stands in ``signof
        shunt drive.
      - Rows ``rail_low`` and ``bit_errors`` at 12 V; ``benches/limiter_step.sp`` with a 12 V reader dip
        and a 0.3 mA step (rows ``limiter_dip_vrect``, over its 0.1 V at fast_hot and pending, and
-       ``limiter_step_vrect_low``). The load modulator's bench is not run yet (pending).
+       ``limiter_step_vrect_low``); ``benches/load_mod.sp`` with MOD toggling at 3 and 12 V (row
+       ``load_mod_rail_low``).
    * - 5
      - A VGS/R reference with two stacked hv VGS and a body-biased device needs 1.9 V at slow_cold.
      - high
@@ -84,7 +85,9 @@ covering bench is not built yet, the row says so and the item stands in ``signof
      - medium
      - The demodulator's comparator is preset to the carrier-on state while RST_N is low.
      - Rows ``bit_errors`` at 3 and 12 V: the first bit is read at its middle, so a DOUT level left wrong
-       before the pattern is an error. The chain variant with the pattern from 20 us is not run yet (pending).
+       before the pattern is an error. ``make first-bit`` runs the chain with its pattern from 20 us at tt,
+       3 and 12 V (``doc/runs/first_bit_tt.txt``). DOUT stays at the carrier-on level until the first edge
+       that it reads, 10 us after RST_N rises, and misses the two bits that fall before.
    * - 11
      - The CI time rests on no measurement.
      - medium

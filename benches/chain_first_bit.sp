@@ -1,0 +1,40 @@
+chain_first_bit: the chain with its pattern from 20 us, before the reset has let go
+.include ../top/rfid_afe.spice
+
+.param lo={(1-mi)/(1+mi)}
+.param fc=13.56e6
+
+* reader: emf vt/q behind the tag coil, 1 us envelope ramps centred on the bit edges
+* bit time 128/fc = 9.4395 us, bits 1 0 1 0 0 0 1 0 from 20 us
+Venv env 0 pwl(0 0 1u 1 28.9395u 1 29.9395u {lo} 38.3791u {lo} 39.3791u 1 47.8186u 1 48.8186u {lo}
++ 76.1372u {lo} 77.1372u 1 85.5767u 1 86.5767u {lo} 95.0162u {lo} 96.0162u 1)
+Bemf emf LB v = {vt/30}*v(env)*sin(2*3.141592653589793*fc*time)
+Rcoil emf c1 4.26
+Lcoil c1 LA 1.5u
+Ccoil LA LB 92p
+
+Xdut LA LB VRECT VDD MOD RST_N DOUT 0 rfid_afe
+
+* digital core: 50 ua and 20 pf on the rail, one gate on DOUT
+* the load only draws once the rail is up, so a held-off rail is not pulled below VSS
+Bload VDD 0 i = 50u*tanh(max(v(vdd), 0)/0.1)
+Ccore VDD 0 20p
+Cdout DOUT 0 5f
+
+* MOD held low through the driver's resistance
+Vmod modsrc 0 0
+Rmod modsrc MOD 1k
+
+.control
+set num_threads=1
+option reltol=1e-3
+save v(env) v(la) v(lb) v(vrect) v(vdd) v(dout) v(rst_n)
+tran 2n 105.5u 0 2n
+let coil = abs(v(la)-v(lb))
+meas tran coil_peak_v max coil
+linearize v(env) v(vrect) v(vdd) v(dout) v(rst_n)
+set wr_singlescale
+set wr_vecnames
+wrdata chain.dat v(env) v(vrect) v(vdd) v(dout) v(rst_n)
+.endc
+.end

@@ -29,7 +29,7 @@ The demodulator reads a copy of the limiter's shunt current summed with a divide
 
 Every figure below comes from the schematic (no block is drawn yet) and names the run that made it. The limits are the specification's. Open items are listed in `signoff/pending`, which CI prints.
 
-Runs named here: **full** is `signoff run signoff/rfid_afe.toml` started 2026-12-22 23:40 UTC (every corner and the mismatch samples), made before the demodulator's comparator took its reference through VLF and before the rectifier and limiter_step benches were added; **tt chain** is `make chain` and `signoff sim ... chain --corner tt --at vt=12.0` after that change; **crossover** is `make crossover` (`doc/runs/crossover_tt.txt`); **sim rectifier** and **sim limiter_step** are `signoff sim` of those benches at the three corners. Every figure is from the schematic. CI reruns every row; its table is `build/signoff/rfid_afe/spec/table.md`.
+Runs named here: **full** is `signoff run signoff/rfid_afe.toml` started 2026-12-22 23:40 UTC (every corner and the mismatch samples), made before the demodulator's comparator took its reference through VLF and before the rectifier and limiter_step benches were added; **tt chain** is `make chain` and `signoff sim ... chain --corner tt --at vt=12.0` after that change; **crossover** is `make crossover` (`doc/runs/crossover_tt.txt`); **sim rectifier**, **sim limiter_step** and **sim load_mod** are `signoff sim` of those benches (load_mod at tt and fast_hot with its 5 kOhm switches). Every figure is from the schematic. CI reruns every row; its table is `build/signoff/rfid_afe/spec/table.md`.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
@@ -60,6 +60,8 @@ Runs named here: **full** is `signoff run signoff/rfid_afe.toml` started 2026-12
 | VRECT move in a 12 V dip (plan) | 100 mV at most | 110 mV (pending) | fast_hot | sim limiter_step |
 | rectifier reverse charge (plan) | 5% at most | 8.3% at 12 V (pending) | fast_hot | sim rectifier |
 | rectifier drop at 3 V (plan) | 0.35 V at most | 0.52 V (pending) | slow_cold | sim rectifier |
+| rail while MOD toggles, 3 V and 12 V (review) | 1.05 V at least | 1.139 V | fast_hot, 3 V | sim load_mod |
+| coil change from MOD | none set | 12.8 to 14.1% at 3 V, 2.3% at 12 V | tt and fast_hot | sim load_mod |
 
 ![chain at tt, 3 V: envelope, VRECT, rail and DOUT (make chain, schematic)](doc/chain_tt.png)
 
@@ -74,7 +76,7 @@ On a fresh machine with ngspice, the IHP kit under `$PDK_ROOT` and `signoff`, tw
 | `make test` | installs the Python packages, checks every netlist against the project's rules and elaborates the chip in ngspice, then runs the tests of the project's own code (the test command) |
 | `make chain` | runs the chain at tt and 3 V field and writes `doc/chain_tt.png` with envelope, VRECT, rail and DOUT (`CORNER=slow_cold VT=12.0` for others) |
 
-Other targets: `make signoff` (every check), `make crossover` (the chain from 3.6 to 6 V field), `make time-chain` (CPU time of a 12 V chain at slow_cold), `make lock` (copies the locked limits from the shared folder beside the clone).
+Other targets: `make signoff` (every check), `make crossover` (the chain from 3.6 to 6 V field), `make first-bit` (the chain with its pattern from 20 us), `make time-chain` (CPU time of a 12 V chain at slow_cold), `make lock` (copies the locked limits from the shared folder beside the clone).
 
 ## Layout of the repository
 
