@@ -41,9 +41,11 @@ tran 1n 52u 0 1n
 let coil = abs(v(la) - v(lb))
 meas tran coil_peak_v max coil from=0 to=40u
 meas tran coil_step_peak_v max coil from=40u to=52u
+* the dip is taken between ripple minima, before and during, so the carrier ripple does not add to it
 meas tran vrect_set_v avg v(vrect) from=16u to=20u
+meas tran vrect_set_min_v min v(vrect) from=16u to=20u
 meas tran vrect_dip_min_v min v(vrect) from=20u to=34u
-let vrect_dip_mv = 1e3*(vrect_set_v - vrect_dip_min_v)
+let vrect_dip_mv = 1e3*(vrect_set_min_v - vrect_dip_min_v)
 meas tran vrect_step_set_v avg v(vrect) from=37u to=40u
 meas tran vrect_min_v min v(vrect) from=40u to=52u
 

@@ -158,4 +158,12 @@ Xrg9 ng8 ng9 VSS rhigh w=1u l=100u
 Xrg10 ng9 ng10 VSS rhigh w=1u l=100u
 Xrg11 ng10 ng11 VSS rhigh w=1u l=100u
 Xrg12 ng11 VSS VSS rhigh w=1u l=100u
+
+* wire loads
+XwA a VSS cparasitic c=10f
+XwB b VSS cparasitic c=10f
+XwTa ta VSS cparasitic c=5f
+XwTb tb VSS cparasitic c=5f
+XwP pg VSS cparasitic c=20f
+XwG g5 VSS cparasitic c=10f
 .ends bandgap

@@ -6,7 +6,8 @@ XmnA LA LB VSS VSS sg13_hv_nmos w=60u l=0.45u ng=8 as=12.8p ad=11.4p ps=80u pd=6
 XmnB LB LA VSS VSS sg13_hv_nmos w=60u l=0.45u ng=8 as=12.8p ad=11.4p ps=80u pd=64u
 
 * upper pair, pmos diodes with the gate held a little below one threshold under VRECT
-* w: 0.45 V peak drop at 70 uA, slow_cold; w/l twice the replica's, so the reverse current is 2 x 0.9 uA at most
+* w: 0.52 v from coil peak to mean VRECT at 70 ua, slow_cold; w/l twice the replica's
+* reverse charge 2 to 5% of forward at 3 v, up to 8% at 12 v fast_hot (rectifier bench)
 XmpA VRECT VG LA NWA sg13_hv_pmos w=200u l=0.4u ng=20 as=37p ad=38p ps=222u pd=208u
 XmpB VRECT VG LB NWB sg13_hv_pmos w=200u l=0.4u ng=20 as=37p ad=38p ps=222u pd=208u
 

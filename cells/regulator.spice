@@ -54,4 +54,9 @@ Xmh3 gate holdn VRECT VRECT sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4
 Xmps1 gate holdn preset VSS sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ off during hold
 Xmps2 preset IBIAS VDD VSS sg13_hv_nmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 3 uA at VDD = 0
 
+* wire loads
+XwG gate VSS cparasitic c=20f
+XwM mirror VSS cparasitic c=10f
+XwF fb VSS cparasitic c=10f
+XwR refs VSS cparasitic c=10f
 .ends regulator

@@ -1,11 +1,11 @@
 # Design notes
 
-Short notes on each design failure met while building the blocks (cause and fix), the places where the design departs from the architecture with the figure that forced it, and the CPU time of the benches. All figures here are from schematic simulations on one thread, named by the bench and corner that made them. Runs named `dev` were made with development decks that are not committed; the committed benches give the same figures where both exist.
+Short notes on each design failure met while building the blocks (cause and fix), the places where the design departs from the architecture with the figure that forced it, and the CPU time of the benches. All figures here are from schematic simulations on one thread, named by the bench and corner that made them. Runs named `dev` or development were made with decks that are not committed.
 
 ## Rectifier
 
 - A first cut with a 40 um upper PMOS and a 1 um replica (ratio 40) returned 27% of the forward charge at 3 V, tt, and VRECT settled at 1.72 V. The reverse current of a threshold-compensated diode is the replica current times the W/L ratio. The replica is now half the diode's W/L and carries 0.3 to 0.9 uA from a 2.6 MOhm rhigh, so the reverse charge is 2% at slow_cold, 3% at tt and 4.9% at fast_hot (dev rectifier bench, 3 V, 70 uA).
-- Departure: the peak drop from coil to VRECT is 0.45 to 0.50 V at 70 uA, above the plan's 0.35 V. A wider diode lowers it only to 0.42 V while doubling the reverse charge. VRECT in a 3 V dip stays at 1.39 V at tt (chain, 3 V), where the regulator still holds the rail at 1.17 V, so the budget that the drop serves is met.
+- Departure: the peak drop from coil to VRECT is 0.45 to 0.50 V at 70 uA in the dev rectifier bench and 0.52 V at slow_cold in the committed one, which takes the mean of VRECT; the plan allows 0.35 V. A wider diode lowers it only to 0.42 V while doubling the reverse charge (dev rectifier bench). VRECT in a 3 V dip stays at 1.39 V at tt (chain, 3 V), where the regulator still holds the rail at 1.17 V, so the budget that the drop serves is met.
 - At 12 V field the coil peaked at 3.65 to 3.71 V (chain, every corner). The lower pair carries the limiter's shunt current back to the other pin; widening it from 20 to 60 um lowers the coil peak by 45 mV (limiter_attack, tt), at about 0.1 pF more on each pin.
 - Departure: C_S is 100 pF, not 200 pF. With 200 pF, VRECT took about 6 us to fall through a reader dip and 4 us to recover, because the tank feeds C_S through about 7.7 kOhm, and the demodulator's edges came 2.2 to 3.1 us late (chain, tt, 3 V). With 100 pF, VRECT moves within about 1.5 us (dev dip bench, tt) and the ripple at 70 uA is 26 mV.
 
@@ -33,7 +33,7 @@ Short notes on each design failure met while building the blocks (cause and fix)
 - Edges came 1.1 to 1.4 us late with a 3 us differentiator and about +-40 mV of hysteresis, since the pulse of a falling edge had not died when the next rising one came. With 2 us and about +-25 mV the delay is 1.14 us at most (chain, tt, 3 V).
 
 - The limiter's copy current went nowhere: the summing node was joined to the ISENSE pin by a wire-load capacitor instead of a wire, so at 12 V the pin rose to VRECT and the demodulator saw no dip (chain, tt, 12 V). The summing node is now the ISENSE pin.
-- The 10 us filter on the comparator's reference first used 2 MOhm and 5 pF. VREF has a 0.65 MOhm source, and with the regulator's soft-start RC (2 MOhm, 5.8 pF) these loads left VREF 7% low for tens of microseconds at slow_cold (chain, slow_cold, 3 V). The filter is now 10 MOhm and 1 pF, and the regulator's soft start 6 MOhm and 1.4 pF (rail ramp 15 to 27 us, regulator_start).
+- The 10 us filter on the comparator's reference first used 2 MOhm and 5 pF. VREF has a 0.65 MOhm source, and with the regulator's soft-start RC (2 MOhm, 5.8 pF) these loads left VREF 7% low for tens of microseconds at slow_cold (chain, slow_cold, 3 V). The filter went to 10 MOhm and 1 pF, and was later removed with the VREF input (note above). The regulator's soft start is now 6 MOhm of rhigh and 1.4 pF (rail ramp 15 to 27 us, regulator_start).
 
 ## Bandgap
 
@@ -59,7 +59,7 @@ The bandgap's departures and failures are listed in its own section below, as fo
 
 - The core and output branches have no hv cascode. The line figure from 1.3 to 3.6 V was 0.1 to 0.3 mV without one (bandgap_dc), and a cascode would not fix the step response.
 - The start-up uses IBIAS for its detector threshold and for a 0.1 uA floor on the mirror gate. With no IBIAS at all, a 1 ms ramp leaves the core at zero current at tt and slow_cold; with IBIAS late by 10 us it settles 6 to 16 us after IBIAS.
-- A 0.55 V VRECT step moves VREF by about 19 mV for about 3 us (bandgap_line), from the mirror gate lagging VRECT. The demodulator compares against a filtered VREF for this reason.
+- A 0.55 V VRECT step moves VREF by about 19 mV for about 3 us (bandgap_line), from the mirror gate lagging VRECT. With the wire loads now in the netlist, the 20 fF on the mirror gate to VSS raises this to 26.9 mV at fast_hot, against 19.7 mV without them (development copy of bandgap_line, fast_hot, the other wire loads making no difference). A capacitor from the mirror gate to VRECT would cancel it; it is not tried yet. The demodulator no longer takes VREF (see its section).
 - Five fixed seeds keep VREF within 3% at tt (-2.5% to +2.8%); in the same seeds at slow_cold and fast_hot it reaches -3.1% and +3.4% (dev mismatch decks).
 - Loop margin 56 deg at tt, 67 deg at slow_cold and 43 deg at fast_hot (dev AC deck, operating point from a transient).
 - VREF overshoots to about 1.0 V on a 1.3 V ramp before it settles. The reset waits for the bias and compares VREF against a level from the bias current.
@@ -83,7 +83,7 @@ The bandgap's departures and failures are listed in its own section below, as fo
 - The trim is bounded to about +-0.07 V so that wind-up cannot lift VRECT far at turn-on. Below about 8 V the bias-free path alone holds VRECT between 2.36 and 2.7 V, under the 2.8 V set point. The integrator then rests at its clamp, and limiter_loop prints no trim margin at vt = 4, so the locked row limiter_trim_phase_margin at 4 V has no figure and fails.
 - The envelope model of limiter_loop puts 1.1 mA in the shunt at 12 V where the coil bench carries 0.68 mA, so its operating point is about 0.1 V lower. At slow_cold 12 V the trim then sits near its limit, which gives the 5 kHz crossover. In the coil bench the trim regulates at every corner (2.83 to 2.86 V, with about +20 mV of OTA offset and settling left at 20 us).
 - The trim target is VRECT at 2.8 V from a 0.214 rhigh tap against VREF. An OTA systematic offset of about +15 mV in VRECT remains.
-- A 12 V dip moves VRECT by 74 to 110 mV, and the 0.3 mA load step by 150 to 170 mV, against 0.1 V. The conductance at 1 MHz is 5.3 to 6.5 mS in the envelope model, but the shunt mean in the coil bench is 0.6 of the model's, so the real conductance is lower.
+- A 12 V dip moves VRECT by 50 to 85 mV (limiter_step, ripple minimum to ripple minimum), and the 0.3 mA load step by 150 to 170 mV, against the plan's 0.1 V for a dip. The conductance at 1 MHz is 5.3 to 6.5 mS in the envelope model, but the shunt mean in the coil bench is 0.6 of the model's, so the real conductance is lower.
 - With VREF at 0 and IBIAS present, the trim lowers the set point by 0.07 V only, and there is no lock-up.
 - Quiescent current at 3 V meets 3 uA only if the 1 uA IBIAS is counted in the reference's share.
 - The copy ratio N rises from about 1000 at 12 V to 1550 at 6 V and 2200 at 4 V, because the shunt mean per unit of gate drive changes with the coil swing.
@@ -98,6 +98,7 @@ The regulator's departures and failures are listed in its own section below, as 
 - A gate preset device (hv NMOS from the pass gate to VDD through a switch) was added. Without it the rail started 32 to 65 us after VRECT and then rose in 1.1 to 3.1 us, with up to 0.10 V overshoot at fast_hot and 1 uA (regulator_start, with a current-sink load at the time).
 - A rppd link of about 1 kOhm sits between the divider tap and the OTA input so that the loop-gain testbench can break the loop at the divider. The testbench opens it with `alter @n.xdut.xrlink.nr1[l] = 1e3` and adds the L and C on the inner nodes. With the link left closed the bench reads 35 dB and 1.5 deg, so the alter does matter. An error in the alter voids the run.
 - The compensation to VRECT is Rz in series with Cc, not a bare capacitor.
+- Wire loads were added late (20 fF on the pass gate, 10 fF on the mirror, divider tap and soft-start nodes). The worst phase margin fell from 58.4 to 53.8 deg (slow_cold, 50 uA, VRECT 1.5 V) and the line rejection from 33.9 to 32.2 dB (fast_hot, 50 uA) (signoff sim regulator_loop and regulator_line, schematic).
 
 ### Design failures
 
@@ -107,7 +108,7 @@ The regulator's departures and failures are listed in its own section below, as 
 | Phase margin 37 deg at fast_hot, 1 uA | the zero of Rz (about 200 kOhm) and Cc (20 pF) lay too close to the 50 kHz crossover | Rz about 320 kOhm and Cc 30 pF, giving 58 deg or more everywhere |
 | Phase margin 50 deg at slow_cold, 50 uA, with Rz doubled | the pole of Rz with the gate's own capacitance came near the 1.3 MHz crossover | Rz raised less and Cc raised instead |
 | Rail started 32 to 65 us after VRECT, rose in 1.1 to 3.1 us, overshot by up to 0.10 V | OTA starved below about 0.3 V at its reference input, then slewing Cc at 0.5 uA / 30 pF = 17 mV/us | gate preset device |
-| Soft-start ramp 9.8 us at ss with bcs passives, -25 C | rhigh for the soft-start resistor spreads by about 2.5:1 over corners and temperature | rppd (2 MOhm) and 5.8 pF. The ramp at that crossing is still 10.07 us, limited by OTA slewing rather than by the RC |
+| Soft-start ramp 9.8 us at ss with bcs passives, -25 C | rhigh for the soft-start resistor spreads by about 2.5:1 over corners and temperature | rppd (2 MOhm) and 5.8 pF. The ramp at that crossing is still 10.07 us, limited by OTA slewing rather than by the RC. These loaded VREF, so the soft start went back to rhigh, 6 MOhm with 1.4 pF, for a ramp of 15 to 27 us (demodulator section) |
 | Rail at -25 V before IBIAS in the start-up testbench | an ideal 50 uA sink on a rail that is held off | the start-up testbench loads the rail with 1.2 V / iload as a resistor |
 
 ### Open point: load steps
@@ -130,7 +131,7 @@ A core whose current moves by tens of microamps within 10 us would take the rail
 ## Rectifier and limiter benches
 
 - The rectifier bench reads the channel currents of the two upper diodes (the PSP model's ids, a magnitude) and takes their direction from the pins: forward while the pin is above VRECT, back while below. Reverse charge is 2.0, 3.1 and 4.9% of the forward charge at 3 V and 4.6, 5.9 and 8.3% at 12 V (slow_cold, tt, fast_hot); the drop from coil peak to the mean of VRECT is 0.52 V at 3 V and 0.65 V at 12 V (signoff sim rectifier, schematic). Both are over the plan's budgets and stand in `signoff/pending`.
-- A reader dip at 12 V through the coil moves VRECT by 74, 91 and 110 mV (slow_cold, tt, fast_hot) and a 0.3 mA load step lowers it to 2.67 V at worst (signoff sim limiter_step, schematic). Through the dip and back VRECT moves monotonically: it reaches its new level within about 1 us of each envelope ramp, with no overshoot above the ripple (development run of the same deck, tt, 12 V, 0.5 us averages). So the tank and the rectifier ahead of C_S leave the loop well damped, as the envelope model of limiter_loop gives (52 to 72 deg).
+- A reader dip at 12 V through the coil first read 74, 91 and 110 mV (slow_cold, tt, fast_hot), over the plan's 100 mV at fast_hot. The bench took the dip from the average of VRECT before it to the least instantaneous VRECT during it, so half the carrier ripple (about 13 mV) was counted as dip. It now takes both from ripple minima, and reads 50, 76 and 85 mV (signoff sim limiter_step, schematic); the 0.5 us averages of the development run below give 80 mV at tt. A 0.3 mA load step lowers VRECT to 2.67 V at worst. Through the dip and back VRECT moves monotonically: it reaches its new level within about 1 us of each envelope ramp, with no overshoot above the ripple (development run of the same deck, tt, 12 V, 0.5 us averages). So the tank and the rectifier ahead of C_S leave the loop well damped, as the envelope model of limiter_loop gives (52 to 72 deg).
 
 ## Sign-off and benches
 
