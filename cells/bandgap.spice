@@ -97,9 +97,11 @@ Xnl1 dn dn VSS VSS sg13_hv_nmos w=20u l=10u ng=1 as=12p ad=12p ps=41.2u pd=41.2u
 Xnl2 g5 dn VSS VSS sg13_hv_nmos w=20u l=10u ng=1 as=12p ad=12p ps=41.2u pd=41.2u
 
 * second stage
-Xn5 pg g5 s5 VSS sg13_hv_nmos w=12u l=2u ng=1 as=7.2p ad=7.2p ps=25.2u pd=25.2u ; degenerated so that a start-up overshoot stays linear
+Xn5 pg g5l s5 VSS sg13_hv_nmos w=12u l=2u ng=1 as=7.2p ad=7.2p ps=25.2u pd=25.2u ; degenerated so that a start-up overshoot stays linear
 Xrs1 s5 ns1 VSS rhigh w=1u l=100u
 Xrs2 ns1 VSS VSS rhigh w=1u l=100u
+* the loop testbench opens this link to break the loop at the second stage's gate
+Xrlink g5 g5l VSS rppd w=1u l=4u ; about 1 kOhm
 Xrz1 g5 nz1 VSS rhigh w=1u l=100u ; lead zero for the dominant pole
 Xrz2 nz1 nz2 VSS rhigh w=1u l=100u
 Xrz3 nz2 nz3 VSS rhigh w=1u l=100u

@@ -11,8 +11,13 @@ XmPY VX PX VRECT VRECT sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * rail divider, release at 0.92 v: 0.6 / 0.92 = 0.652
 * rhigh, 3.5 meg in all: 0.34 ua at 1.2 v; 0.25 pf filter adds 25 mv on a 10 us ramp
 XrD1 VDD DIV VSS rhigh w=0.5u l=410u b=0
-XrD2 DIV VSS VSS rhigh w=0.5u l=770u b=0
+XrD2 DIV DL VSS rhigh w=0.5u l=770u b=0
 XcD DIV VSS cap_cmim w=13u l=13u
+
+* hysteresis: once released, 141 um more in the lower leg moves the reassert about 50 mv down
+* shorted by n1, which is high while the reset is asserted
+XrH DL VSS VSS rhigh w=0.5u l=141u b=0
+XmH DL N1 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * vref check level, 0.25 ua into rppd: 0.45 v, tracks the reference's own rppd
 XrX VX VSS VSS rppd w=0.5u l=3500u b=0
@@ -38,7 +43,7 @@ XrBN VDD BN VSS rhigh w=0.5u l=1200u b=0
 XmBP BOK BN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XmBN BOK BN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* release needs all three, on the rail; the pull-up turns off once released, for hysteresis
+* release needs all three, on the rail; the pull-up turns off once released
 * hv stack: an ok node cannot fall below the pair's tail, about 0.4 v, which an lv gate would take as high
 XmS1 N1 OK1 N2 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XmS2 N2 OK2 N3 VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -6,7 +6,9 @@
 Xm1 X G VSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XrG G VSS VSS rppd w=0.5u l=2800u b=0
 * wide and lightly degenerated, x sits near 0.7 v so m7 keeps its headroom at VRECT 1.3 v
-Xm2 P X D2 VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* the loop testbench opens this link to break the loop at m2's gate
+XrL X XG VSS rppd w=1u l=4u
+Xm2 P XG D2 VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xr2 D2 VSS VSS rhigh w=0.5u l=30u b=0
 Xm5 P P VRECT VRECT sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xm6 G P VRECT VRECT sg13_hv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -1,4 +1,4 @@
-"""Figures of the chain, reset and rectifier benches, read from the waveforms that the decks write."""
+"""Figures of the chain, reset, rectifier and loop benches, read from the waveforms that the decks write."""
 
 import argparse
 import sys
@@ -14,13 +14,13 @@ class MeasureError(Exception):
     pass
 
 
-def read_waves(path):
+def read_waves(path, scale="time"):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no waveform file")
     lines = path.read_text().split("\n")
     names = lines[0].split()
-    if len(names) < 2 or names[0] != "time":
+    if len(names) < 2 or names[0] != scale:
         raise MeasureError(f"{path}: no header line of vector names")
     try:
         data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
@@ -29,7 +29,7 @@ def read_waves(path):
     if data.ndim != 2 or data.shape[1] != len(names) or len(data) < 10:
         raise MeasureError(f"{path}: {len(names)} columns named, rows do not match")
     if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time is not rising or a value is not finite")
+        raise MeasureError(f"{path}: {scale} is not rising or a value is not finite")
     waves = {name.lower(): data[:, index] for index, name in enumerate(names)}
     return {name.removeprefix("v(").removesuffix(")"): values for name, values in waves.items()}
 
@@ -131,6 +131,33 @@ def release_level(waves):
     return None
 
 
+def reset_fall_figures(waves, dip_start, dip_stop, fall_start):
+    """Reassert on a rail dip and on a slow rail fall, from a run that releases the reset first.
+
+    The dip counts as caught when RST_N falls between dip_start and dip_stop and rises again before
+    fall_start. The reassert level is the rail at the first falling edge of RST_N after fall_start.
+    """
+    time = waves["time"]
+    if time[-1] <= fall_start:
+        raise MeasureError(f"the run ends at {time[-1] * 1e6:.2f} us, before the rail's fall at {fall_start * 1e6:.2f} us")
+    edges = logic_edges(time, waves["rst_n"], waves["vdd"])
+    release = release_level(waves)
+    falls_in_dip = [when for when, sense in edges if sense < 0 and dip_start <= when <= dip_stop]
+    rises_after = [when for when, sense in edges if sense > 0 and falls_in_dip and falls_in_dip[0] < when < fall_start]
+    reasserts = [when for when, sense in edges if sense < 0 and when >= fall_start]
+    figures = {
+        "release_v": release,
+        "dip_reassert": 1 if falls_in_dip and rises_after else 0,
+        "reassert_v": sample(time, waves["vdd"], reasserts[0]) if reasserts else None,
+    }
+    figures["hysteresis_mv"] = (1e3 * (release - figures["reassert_v"])
+                                if release is not None and figures["reassert_v"] is not None else None)
+    notes = [] if release is not None else ["RST_N never rises"]
+    notes += [] if falls_in_dip else ["RST_N does not fall in the rail dip"]
+    notes += [] if reasserts else ["RST_N does not fall while the rail falls"]
+    return figures, notes
+
+
 def rectifier_figures(waves, cycles=10, period=1 / CARRIER):
     """Charge per carrier period through the upper pair, forward and back, over the last cycles of the run.
 
@@ -162,16 +189,45 @@ def rectifier_figures(waves, cycles=10, period=1 / CARRIER):
     }
 
 
+def loop_figures(frequency, gain, phase):
+    """Phase margin at the worst downward unity crossing of a loop gain whose phase starts near 0.
+
+    The gain is the magnitude of minus the returned over the injected signal, so a negative feedback
+    loop starts at 0 deg and the margin is 180 deg plus the phase at the crossing.
+    """
+    if gain[0] <= 1:
+        raise MeasureError(f"loop gain {gain[0]:.3g} at {frequency[0]:.3g} Hz: the loop is open or its operating point is wrong")
+    if abs(phase[0]) > 45:
+        raise MeasureError(f"loop phase {phase[0]:.1f} deg at {frequency[0]:.3g} Hz: the loop is not negative feedback")
+    margins, crossings_hz = [], []
+    for index in np.nonzero((gain[:-1] >= 1) & (gain[1:] < 1))[0]:
+        share = np.log(gain[index]) / (np.log(gain[index]) - np.log(gain[index + 1]))
+        crossings_hz.append(frequency[index] * (frequency[index + 1] / frequency[index]) ** share)
+        margins.append(180 + phase[index] + share * (phase[index + 1] - phase[index]))
+    if not margins:
+        raise MeasureError(f"no unity crossing up to {frequency[-1]:.3g} Hz")
+    worst = int(np.argmin(margins))
+    return {
+        "phase_margin_deg": float(margins[worst]),
+        "ugf_khz": float(crossings_hz[worst]) / 1e3,
+        "unity_crossings": len(margins),
+        "dc_gain_db": float(20 * np.log10(gain[0])),
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m suitag.measure")
-    parser.add_argument("kind", choices=["chain", "por", "rectifier"])
+    parser.add_argument("kind", choices=["chain", "por", "por_fall", "rectifier", "loop"])
     parser.add_argument("file")
     parser.add_argument("--start", type=float, default=60e-6)
     parser.add_argument("--bits", type=int, default=8)
+    parser.add_argument("--dip", type=float, nargs=2, default=[70e-6, 76e-6], metavar=("START", "STOP"))
+    parser.add_argument("--fall", type=float, default=120e-6)
+    parser.add_argument("--prefix", default="", help="put before each figure's name")
     args = parser.parse_args(argv)
     try:
-        waves = read_waves(args.file)
-        need = {"chain": ["env", "dout", "vdd", "vrect", "rst_n"], "por": ["vdd", "rst_n"],
+        waves = read_waves(args.file, "frequency" if args.kind == "loop" else "time")
+        need = {"chain": ["env", "dout", "vdd", "vrect", "rst_n"], "por": ["vdd", "rst_n"], "por_fall": ["vdd", "rst_n"], "loop": ["gain", "phase"],
                 "rectifier": ["vrect", "la", "lb", "ida", "idb"]}[args.kind]
         absent = [name for name in need if name not in waves]
         if absent:
@@ -182,6 +238,10 @@ def main(argv=None):
             figures["reset_release_v"] = release
             if release is None:
                 notes.append("RST_N never rises")
+        elif args.kind == "por_fall":
+            figures, notes = reset_fall_figures(waves, args.dip[0], args.dip[1], args.fall)
+        elif args.kind == "loop":
+            figures, notes = loop_figures(waves["frequency"], waves["gain"], waves["phase"]), []
         elif args.kind == "rectifier":
             figures, notes = rectifier_figures(waves), []
         else:
@@ -194,7 +254,7 @@ def main(argv=None):
         print(f"note: {note}")
     for name, value in figures.items():
         # a figure that could not be found is printed as a value that fails every row on it
-        print(f"{name} = {value if value is not None else 999}")
+        print(f"{args.prefix}{name} = {value if value is not None else 999}")
     return 0
 
 

@@ -171,3 +171,73 @@ def test_chain_file_round_trip(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "bit_errors = 0" in out
     assert float(out.split("edge_delay_us =")[1].split()[0]) == pytest.approx(0.5, abs=0.03)
+
+
+def reset_run(release=0.92, reassert=0.85, dip_floor=0.7, caught=True, comes_back=True):
+    """Rail up to 1.2 V by 50 us, a dip at 70 us, a slow fall from 120 us; RST_N as a reset with the given levels."""
+    time = np.arange(0, 320e-6, 20e-9)
+    vdd = np.interp(time, [0, 40e-6, 50e-6, 70e-6, 70.5e-6, 72.5e-6, 73e-6, 120e-6, 320e-6],
+                    [0, 0, 1.2, 1.2, dip_floor, dip_floor, 1.2, 1.2, 0.4])
+    rst_n = np.zeros_like(time)
+    state = False
+    for index, rail in enumerate(vdd):
+        now = time[index]
+        if not state and rail > release and (comes_back or now < 70e-6):
+            state = True
+        elif state and rail < reassert and (caught or not 70e-6 < now < 80e-6):
+            state = False
+        rst_n[index] = rail if state else 0.0
+    return {"time": time, "vdd": vdd, "rst_n": rst_n}
+
+
+def fall_figures(data):
+    return measure.reset_fall_figures(data, 70e-6, 76e-6, 120e-6)
+
+
+def test_reassert_level_and_hysteresis():
+    result, notes = fall_figures(reset_run(release=0.92, reassert=0.85))
+    assert result["release_v"] == pytest.approx(0.92, abs=0.01)
+    assert result["reassert_v"] == pytest.approx(0.85, abs=0.01)
+    assert result["hysteresis_mv"] == pytest.approx(70, abs=10)
+    assert result["dip_reassert"] == 1
+    assert notes == []
+
+
+def test_hysteresis_sign_in_either_order():
+    low, _ = fall_figures(reset_run(release=0.90, reassert=0.80))
+    high, _ = fall_figures(reset_run(release=0.80, reassert=0.90))
+    assert low["hysteresis_mv"] == pytest.approx(100, abs=10)
+    assert high["hysteresis_mv"] == pytest.approx(-100, abs=10)
+
+
+def test_dip_not_caught():
+    result, notes = fall_figures(reset_run(caught=False))
+    assert result["dip_reassert"] == 0
+    assert any("dip" in note for note in notes)
+
+
+def test_dip_caught_but_never_released_again():
+    result, _ = fall_figures(reset_run(comes_back=False))
+    assert result["dip_reassert"] == 0
+
+
+def test_shallow_dip_above_the_reassert_level():
+    result, _ = fall_figures(reset_run(dip_floor=0.9))
+    assert result["dip_reassert"] == 0
+
+
+def test_no_reassert_on_the_fall():
+    result, notes = fall_figures(reset_run(reassert=0.3))
+    assert result["reassert_v"] is None and result["hysteresis_mv"] is None
+    assert any("while the rail falls" in note for note in notes)
+
+
+def test_fall_run_too_short_fails():
+    data = {name: values[:5000] for name, values in reset_run().items()}
+    with pytest.raises(measure.MeasureError):
+        fall_figures(data)
+
+
+def test_fall_file_missing_or_garbled_fails(tmp_path):
+    assert measure.main(["por_fall", str(tmp_path / "absent.dat")]) != 0
+    assert measure.main(["por_fall", "tests/cases/garbled.dat"]) != 0
