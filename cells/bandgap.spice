@@ -110,7 +110,7 @@ Xrz5 nz4 nz5 VSS rhigh w=1u l=100u
 Xrz6 nz5 nz6 VSS rhigh w=1u l=100u
 Xrz7 nz6 nz7 VSS rhigh w=1u l=100u
 Xrz8 nz7 gz VSS rhigh w=1u l=100u
-Xcc gz VSS cap_cmim w=26u l=26u ; dominant pole
+Xcc gz VSS cap_cmim w=26u l=26u ; dominant pole, 1 pf: 0.6 pf left 46 deg at fast_hot
 
 * bias input
 Xnb1 IBIAS IBIAS VSS VSS sg13_hv_nmos w=2u l=10u ng=1 as=1.2p ad=1.2p ps=5.2u pd=5.2u ; sinks the 1 uA bias

@@ -2,7 +2,7 @@
 
 * bias
 Xmn1 IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ ibias diode, 1 uA
-Xmn2 tail IBIAS VSS VSS sg13_hv_nmos w=12u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ ota tail, 1.5 uA
+Xmn2 tail IBIAS VSS VSS sg13_hv_nmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u $ ota tail, 3 uA: the gate jumps by this times rz on a load step
 Xmn3 pbias IBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.25 uA into the pmos diode
 Xmp1 pbias pbias VRECT VRECT sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pmos bias diode
 Xmp2 lref pbias VRECT VRECT sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ follower source, 0.25 uA
@@ -22,9 +22,10 @@ Xml2 gate mirror VRECT VRECT sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.
 
 * pass device and compensation
 * rz and cc give the zero that holds the margin over the 50:1 load range
+* rz in rppd: rhigh's corner spread cut the jump at fast_hot and the margin at slow_cold
 Xmpass VDD gate VRECT VRECT sg13_hv_pmos w=50u l=0.4u ng=5 as=8.5p ad=6.8p ps=68.4u pd=54.72u $ 50 uA at 0.15 V drop, slow_cold
 Xrz gate comp VSS rppd w=0.5u l=320u $ about 160 kOhm
-Xcc comp VRECT cap_cmim w=200u l=200u $ 60 pF
+Xcc comp VRECT cap_cmim w=200u l=200u $ 60 pF, keeps the zero with the smaller rz
 
 * rail capacitor and divider
 Xcl VDD VSS cap_cmim w=258u l=258u $ 100 pF

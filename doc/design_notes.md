@@ -15,6 +15,7 @@ Short notes on each design failure met while building the blocks (cause and fix)
 - A long M1 (0.5/10 um) in strong inversion and a 600 kOhm degeneration of M2 left no headroom at VRECT 1.3 V, so the output fell to 0.68 uA at slow_cold. M1 is now 2/4 um in moderate inversion and M2 4/1 um with 100 kOhm.
 - A start-up that pulled the PMOS diode hard gave a relaxation oscillation with a 3 us period, since each undershoot of the loop re-armed it. The start-up now lifts the compensated node gently through a gated PMOS.
 - At 12 V field the reference and VREF swung by 8% with a period near 30 us, and the reset fired again and again (chain, tt, 12 V). The loop's margin was 35 deg, not the 52 deg first estimated, and the start-up pull-up, strong at VRECT 2.8 V, re-armed in each dip. A 40 kOhm zero in series with the 15 pF gives 72 deg at a 350 kHz crossover (dev loop bench, VRECT 2.8 V), and the pull-up is now 0.5/100 um against a 4/0.5 um pull-down. The output is 0.98, 1.00 and 0.93 uA at tt, slow_cold and fast_hot, alike at VRECT 1.3, 2.8 and 3.6 V (dev start-up bench).
+- The reference's loop reads 67 to 84 deg from VRECT 1.3 to 3.3 V at every corner (bench bias_loops, double injection at the gate of M2 through a 1 kOhm rppd link that the testbench opens, operating point from a transient; signoff sim, schematic).
 - With rhigh as the VGS resistor the output rose to 1.39 uA at fast_hot. rppd tracks the threshold over the corners: 0.98, 1.00 and 0.93 uA at tt, slow_cold and fast_hot (reference_startup, VRECT 1.3 V).
 
 ## Power-on reset
@@ -22,6 +23,8 @@ Short notes on each design failure met while building the blocks (cause and fix)
 - With hv NMOS comparators on VRECT the VREF check never released: the pair's tail had no headroom with 0.6 V inputs, and the check's level came out at 0.10 V instead of 0.45 V from a resistor sized for the wrong current. Both comparators now run on the rail with lv devices, and the level resistor is 3500 um of rppd.
 - With the reference started 15 us after the rail was up, the reset released at 14 us, before any bias (row por_waits_for_bias, every corner). The comparators work at a few nA of tail current, which the bias pin's leakage gives. A bias check now compares half the bias current against rhigh from the rail and joins the release stack; the reset waits 0.5 to 0.6 us after the bias appears.
 - With the lv comparators, the reset released at 0.89 V on a 1 ms ramp although the rail check had not tripped. A comparator output cannot fall below its pair's tail, about 0.4 V, and the lv gates of the release stack read that as high. The release stack is hv (Vth 0.6 V).
+
+- The reset had no stated hysteresis. The bench por_fall raises the rail, dips it to 0.7 V for 2 us, then lowers it slowly, with VRECT held at 1.3 V so that only the rail check can see it. Its first version raised the rail in 10 us and lowered it at 4 mV/us, and read 47 to 74 mV of hysteresis; most of that was the divider filter's lag on the fast ramp. With both slopes at 6 mV/us the hysteresis was 10 mV at tt and slow_cold (signoff sim por_fall, schematic). The lower leg of the rail divider now has 141 um more rhigh, shorted by an lv NMOS while the reset is asserted, so the reassert level sits 56 to 89 mV under the release level and the 2 us dip reasserts the reset at every corner (signoff sim por_fall, three corners, schematic).
 
 ## Demodulator
 
@@ -61,7 +64,7 @@ The bandgap's departures and failures are listed in its own section below, as fo
 - The start-up uses IBIAS for its detector threshold and for a 0.1 uA floor on the mirror gate. With no IBIAS at all, a 1 ms ramp leaves the core at zero current at tt and slow_cold; with IBIAS late by 10 us it settles 6 to 16 us after IBIAS.
 - A 0.55 V VRECT step moves VREF by about 19 mV for about 3 us (bandgap_line), from the mirror gate lagging VRECT. With the wire loads now in the netlist, the 20 fF on the mirror gate to VSS raises this to 26.9 mV at fast_hot, against 19.7 mV without them (development copy of bandgap_line, fast_hot, the other wire loads making no difference). A capacitor from the mirror gate to VRECT would cancel it; it is not tried yet. The demodulator no longer takes VREF (see its section).
 - Five fixed seeds keep VREF within 3% at tt (-2.5% to +2.8%); in the same seeds at slow_cold and fast_hot it reaches -3.1% and +3.4% (dev mismatch decks).
-- Loop margin 56 deg at tt, 67 deg at slow_cold and 43 deg at fast_hot (dev AC deck, operating point from a transient).
+- The amplifier loop read 46.0 deg at fast_hot and VRECT 1.3 V with the 0.6 pF dominant-pole capacitor (bench bias_loops, which breaks the loop at the second stage's gate by double injection and takes its operating point from 200 us of transient, since the dc solution fails at slow_cold and 1.3 V). With 1 pF it reads 65 deg at fast_hot, 78 deg at tt and 88 deg at slow_cold (signoff sim bias_loops, schematic), and the start-up rows still hold (signoff sim reference_startup, three corners). A development deck had given 43 deg at fast_hot with an inductor break, which dropped the second stage's gate from the amplifier's output node.
 - VREF overshoots to about 1.0 V on a 1.3 V ramp before it settles. The reset waits for the bias and compares VREF against a level from the bias current.
 
 ## Limiter
@@ -111,16 +114,22 @@ The regulator's departures and failures are listed in its own section below, as 
 | Soft-start ramp 9.8 us at ss with bcs passives, -25 C | rhigh for the soft-start resistor spreads by about 2.5:1 over corners and temperature | rppd (2 MOhm) and 5.8 pF. The ramp at that crossing is still 10.07 us, limited by OTA slewing rather than by the RC. These loaded VREF, so the soft start went back to rhigh, 6 MOhm with 1.4 pF, for a ramp of 15 to 27 us (demodulator section) |
 | Rail at -25 V before IBIAS in the start-up testbench | an ideal 50 uA sink on a rail that is held off | the start-up testbench loads the rail with 1.2 V / iload as a resistor |
 
-### Open point: load steps
+### Load steps
 
-No requirement names a load step, but the large-signal response to one is poor, because the gate slews at about 17 mV/us (0.5 uA into Cc). A 1 uA to 50 uA step and back at VRECT 3.3 V (loadramp, dev) gives:
+The pass gate slewed at about 17 mV/us (0.5 uA of OTA tail into Cc of 30 pF). A new bench, regulator_step, steps the digital core's load from 1 to 50 uA and back with 1 us edges, then with 100 ns edges, with the real reference and bandgap feeding the block. With the old sizes it took the rail to 0.82 V and 1.39 V at tt, VRECT 3.3 V (signoff sim regulator_step, schematic).
 
-| Edge | tt | slow_cold | fast_hot |
+The gate does not wait for Cc. Rz sits between the gate and Cc, so the gate moves at once by the OTA's output current times Rz, and the pass device needs about 0.2 V of gate swing from 1 to 50 uA. With 0.5 uA and 320 kOhm that jump was 0.16 V, and the rest waited for Cc.
+
+| Attempt | Rail through 1 us steps, worst corner | Worst phase margin | Run |
 |---|---|---|---|
-| 1 us: rail min / max (V) | 0.85 / 1.38 | 1.07 / 1.30 | 0.17 / 1.58 |
-| 10 us: rail min / max (V) | 1.08 / 1.33 | 1.12 / 1.28 | 0.94 / 1.42 |
+| tail 1.5 uA, Rz 320 kOhm rhigh, Cc 30 pF | 1.065 to 1.331 V (fast_hot) | 30 deg (slow_cold, 50 uA) | regulator_step and regulator_loop, three corners |
+| tail 1.5 uA, Rz 160 kOhm rhigh, Cc 60 pF | 0.72 to 1.46 V (fast_hot) | 60 deg | same |
+| tail 3 uA, Rz 160 kOhm rhigh, Cc 60 pF | 1.052 to 1.342 V (fast_hot) | 46 deg (slow_cold) | same |
+| tail 3 uA, Rz 160 kOhm rppd, Cc 60 pF (kept) | 1.076 to 1.310 V (slow_cold and fast_hot, before the step bench waited for the soft start) | 55 deg (slow_cold, 50 uA) | same |
 
-A core whose current moves by tens of microamps within 10 us would take the rail out of 1.05 to 1.35 V. Possible fixes are a class-AB or adaptively biased OTA output, or a larger tail current paid from the 1.1 uA left in the quiescent budget. This has not been attempted here.
+The jump trades against the margin at 50 uA, since both scale with gm times Rz. A larger tail with a smaller Rz keeps the jump and moves the pole of Rz with the gate's own capacitance up. rhigh made it worse across corners: its bcs value shrank the jump at fast_hot and its wcs value lowered that pole at slow_cold. rppd spreads far less.
+
+The first version of the step bench started its steps at 60 us, while the rail was still rising at slow_cold (1.11 V at VRECT 1.5 V). The steps now start at 100 us. The tail costs 2.5 uA more quiescent current (18.3 to 20.7 uA, signoff sim quiescent, tt, schematic).
 
 ## Load modulator
 
