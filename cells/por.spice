@@ -15,9 +15,12 @@ XrD2 DIV DL VSS rhigh w=0.5u l=770u b=0
 XcD DIV VSS cap_cmim w=13u l=13u
 
 * hysteresis: once released, 141 um more in the lower leg moves the reassert about 50 mv down
-* shorted by n1, which is high while the reset is asserted
+* shorted while the reset is asserted, from RST_N through an inverter of its own: with its gate on n1,
+* RST_N followed the rail up at power-up in 5 of 20 mismatch samples
 XrH DL VSS VSS rhigh w=0.5u l=141u b=0
-XmH DL N1 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XmH DL RB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XmHP RB RST_N VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XmHN RB RST_N VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * vref check level, 0.25 ua into rppd: 0.45 v, tracks the reference's own rppd
 XrX VX VSS VSS rppd w=0.5u l=3500u b=0

@@ -24,7 +24,8 @@ Short notes on each design failure met while building the blocks (cause and fix)
 - With the reference started 15 us after the rail was up, the reset released at 14 us, before any bias (row por_waits_for_bias, every corner). The comparators work at a few nA of tail current, which the bias pin's leakage gives. A bias check now compares half the bias current against rhigh from the rail and joins the release stack; the reset waits 0.5 to 0.6 us after the bias appears.
 - With the lv comparators, the reset released at 0.89 V on a 1 ms ramp although the rail check had not tripped. A comparator output cannot fall below its pair's tail, about 0.4 V, and the lv gates of the release stack read that as high. The release stack is hv (Vth 0.6 V).
 
-- The reset had no stated hysteresis. The bench por_fall raises the rail, dips it to 0.7 V for 2 us, then lowers it slowly, with VRECT held at 1.3 V so that only the rail check can see it. Its first version raised the rail in 10 us and lowered it at 4 mV/us, and read 47 to 74 mV of hysteresis; most of that was the divider filter's lag on the fast ramp. With both slopes at 6 mV/us the hysteresis was 10 mV at tt and slow_cold (signoff sim por_fall, schematic). The lower leg of the rail divider now has 141 um more rhigh, shorted by an lv NMOS while the reset is asserted, so the reassert level sits 56 to 89 mV under the release level and the 2 us dip reasserts the reset at every corner (signoff sim por_fall, three corners, schematic).
+- The reset had no stated hysteresis. The bench por_fall raises the rail, dips it to 0.7 V for 2 us, then lowers it slowly, with VRECT held at 1.3 V so that only the rail check can see it. Its first version raised the rail in 10 us and lowered it at 4 mV/us, and read 47 to 74 mV of hysteresis; most of that was the divider filter's lag on the fast ramp. With both slopes at 6 mV/us the hysteresis was 10 mV at tt and slow_cold (signoff sim por_fall, schematic). The lower leg of the rail divider now has 141 um more rhigh, shorted by an lv NMOS while the reset is asserted, so the reassert level sits 57 to 100 mV under the release level and the 2 us dip reasserts the reset at every corner (signoff sim por_fall, three corners, schematic).
+- With that switch's gate on n1, the reset released at 0.31 V in 5 of 20 mismatch samples (signoff sim por, tt, 10 us ramp, 20 samples): RST_N followed the rail up at power-up. The switch is now driven from RST_N through an inverter of its own, and the 20 samples release at 0.939 to 0.995 V (same run after the change).
 
 ## Demodulator
 
