@@ -1,99 +1,125 @@
 limiter loop gains while clamping
-.param rp=3.83k rdiode=1.1k
+.include ../top/rfid_afe.spice
+.param rp=3.83k
 
-* the field as seen from the rectified node is vt behind 2 rp, with the tank envelope on 92 pf
-* and the rectifier as its incremental resistance ahead of c_s; one shunt half carries the average current
-
-* proportional paths, loop broken at the rectified node
+* field as seen from the bridge: vt behind 2 rp, the tank's 92 pF on the pin
 vfield field 0 {vt}
 rtank field tank {2*rp}
 ctank tank 0 92p
-vshunt tank drain 0
-rrect tank vplant {rdiode}
-xcs vplant 0 cap_cmim w=365u l=365u
-iload vplant 0 70u
-lbreak vplant vrect 1g
-cinject vrect inject 1
-vinject inject 0 dc 0 ac 1
-xdut drain 0 vrect vref ibias isense 0 limiter
-vref_src ref_src 0 0.6
-rref ref_src vref 10k
-cref vref 0 2p
-ibias vrect ibias 1u
-rbias vrect ibias 100meg
-vsum sum 0 0.5
-xrsum isense sum 0 rppd w=1u l=390u
 
-* trim loop, broken at the sense tap with the proportional paths closed
-vfield2 field2 0 {vt}
-rtank2 field2 tank2 {2*rp}
-ctank2 tank2 0 92p
-rrect2 tank2 vrect2 {rdiode}
-xcs2 vrect2 0 cap_cmim w=365u l=365u
-iload2 vrect2 0 70u
-xdut2 tank2 0 vrect2 vref2 ibias2 isense2 0 limiter
-vref_src2 ref_src2 0 0.6
-rref2 ref_src2 vref2 10k
-cref2 vref2 0 2p
-ibias2 vrect2 ibias2 1u
-rbias2 vrect2 ibias2 100meg
-vsum2 sum2 0 0.5
-xrsum2 isense2 sum2 0 rppd w=1u l=390u
-xrtop2 vrect2 tap2 0 rhigh w=0.5u l=2425u
-xrbot2 tap2 0 0 rhigh w=0.5u l=661u
-lbreak2 tap2 xdut2.sense 1g
-cinject2 xdut2.sense inject2 1
-vinject2 inject2 0 dc 0 ac 1
+* the front end's blocks on VRECT, shunt drain joined to the tank through the break
+* VREF comes from a source through the bandgap's output resistance, because the whole chip has no DC solution
+xrect tank 0 vrect 0 rectifier
+vinject tank drain dc 0 ac 0
+iinject 0 tank dc 0 ac 0
+xlim drain 0 vrect vref ib_lim isense 0 limiter
+xmod drain 0 vrect vdd mod 0 load_mod
+xref vrect ib_reg ib_lim ib_dem ib_por ib_bg 0 reference
+xreg vrect vref ib_reg vdd 0 regulator
+rrst vdd rst_n 100k
+xdem vrect isense vref vdd ib_dem rst_n dout 0 ask_demod
+vref_src ref_src 0 0.6
+rref ref_src vref 650k
+cref vref 0 60f
+rbg ib_bg 0 100k
+
+* digital core and MOD as in the chain
+bload vdd 0 i = 50u*tanh(max(v(vdd), 0)/0.1)
+ccore vdd 0 20p
+vmod modsrc 0 0
+rmod modsrc mod 1k
+cdout dout 0 5f
+
+* trim loop break at the integrator input, opened only for its own run
+lbreak xlim.sense xlim.senseg 1g
+ctrim xlim.senseg trim_inject 1
+vtrim trim_inject 0 dc 0 ac 0
 
 .control
 set num_threads=1
-* the cell's own sense divider is opened, so the replica tap reaches the integrator only through lbreak2
-alter @n.xdut2.xrs1.nr1[l] = 1e3
-alter @n.xdut2.xrs2.nr1[l] = 1e3
+alter @n.xlim.xrlink.nr1[l] = 1e3
 op
 let vrect_v = v(vrect)
-let shunt_ma = i(vshunt)*1e3
-let trim_fb_v = v(xdut2.fb)
-let vrect2_v = v(vrect2)
-print vrect_v shunt_ma trim_fb_v
-ac dec 40 10 100meg
+let tank_v = v(tank)
+let shunt_ma = i(vinject)*1e3
+let trim_fb_v = v(xlim.fb)
+let vref_v = v(vref)
+let vdd_v = v(vdd)
+let ib_lim_v = v(ib_lim)
+let trim_na = @n.xlim.xmtl.nsg13_hv_nmos[ids]*1e9
+print vrect_v tank_v shunt_ma trim_fb_v vref_v vdd_v trim_na
 
-let freq = real(frequency)
+* trim loop, link opened, fast loop closed
+alter vtrim acmag = 1
+ac dec 40 10 100meg
+alter vtrim acmag = 0
+alter @n.xlim.xrlink.nr1[l] = 4e-6
+
+* fast loop, voltage then current injection in the drain wire
+alter ctrim = 1e-18
+alter vinject acmag = 1
+ac dec 40 1k 100meg
+alter vinject acmag = 0
+alter iinject acmag = 1
+ac dec 40 1k 100meg
+
+let freq = real(ac2.frequency)
 let points = length(freq)
+let loop_v = -ac2.v(drain)/ac2.v(tank)
+let loop_i = ac3.i(vinject)/(1 - ac3.i(vinject))
+let fast = (loop_v*loop_i - 1)/(loop_v + loop_i + 2)
 let gm_1mhz_ms = 0
 let k = 0
 while k < points
   if freq[k] <= 1e6
-    let gm_1mhz_ms = 1e3*mag(i(vshunt)[k]/v(vrect)[k])
+    let gm_1mhz_ms = 1e3*mag(ac3.i(vinject)[k]/ac3.v(vrect)[k])
   end
   let k = k + 1
 end
 print gm_1mhz_ms
+let dbgk = 0
+while dbgk < points
+  let ff = freq[dbgk]
+  if ff > 0.99e5
+    let gg = mag(fast[dbgk])
+    let pp = 180/pi*cph(fast[dbgk])
+    let gv = mag(ac3.v(vrect)[dbgk]/ac3.v(tank)[dbgk])
+    let gl = mag(ac3.i(vinject)[dbgk]/ac3.v(vrect)[dbgk])*1e3
+    let pl = 180/pi*cph(-ac3.i(vinject)[dbgk]/ac3.v(vrect)[dbgk])
+    echo "DBG $&ff $&gg $&pp rect=$&gv gm=$&gl ph=$&pl"
+  end
+  let dbgk = dbgk + 10
+end
 
-let fast = -v(vplant)/v(vrect)
-let trim = -v(tap2)/v(xdut2.sense)
+let tfreq = real(ac1.frequency)
+let trim = -ac1.v(xlim.sense)/ac1.v(xlim.senseg)
+let trim_dc_gain_db = db(mag(trim[0]))
+print trim_dc_gain_db
 
 * every downward unity crossing, the worst margin is reported
 let which = 0
 while which < 2
   if which = 0
+    let f = freq
     let gain = mag(fast)
     let phase = 180/pi*cph(fast)
   else
+    let f = tfreq
     let gain = mag(trim)
     let phase = 180/pi*cph(trim)
   end
+  let n = length(f)
   let found = 0
   let worst = 1000
   let ugf = 0
   let k = 1
-  while k < points
+  while k < n
     let above = gain[k-1]
     let below = gain[k]
     if above >= 1
       if below < 1
         let frac = ln(above)/(ln(above) - ln(below))
-        let fcross = freq[k-1]*exp(frac*ln(freq[k]/freq[k-1]))
+        let fcross = f[k-1]*exp(frac*ln(f[k]/f[k-1]))
         let pcross = phase[k-1] + frac*(phase[k] - phase[k-1])
         let margin = 180 + pcross
         if margin < worst
@@ -109,7 +135,7 @@ while which < 2
     if op1.trim_fb_v < 0.05
       let found = 0
     end
-    if op1.trim_fb_v > op1.vrect2_v - 0.15
+    if op1.trim_fb_v > op1.vrect_v - 0.15
       let found = 0
     end
   end

@@ -5,7 +5,7 @@
 XmsA LA G VSS VSS sg13_hv_nmos w=60u l=0.45u ng=12 as=12.1p ad=12.1p ps=69.9u pd=69.9u
 XmsB LB G VSS VSS sg13_hv_nmos w=60u l=0.45u ng=12 as=12.1p ad=12.1p ps=69.9u pd=69.9u
 * 1/133 of one half, so 1.2 mA costs about 9 uA of gate drive
-XmsD G G VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XmsD G G VSS VSS sg13_hv_nmos w=1.35u l=0.45u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
 * 75 ff: takes the coil ripple coupled through the shunt overlap, kept small for the gate pole
 XcG G VSS cap_cmim w=7u l=7u
 
@@ -31,10 +31,10 @@ XmCc Y X2 YC VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=2.65p ad=2.65p ps=16.1u pd=1
 * 1 mohm: load pole near 6 mhz
 XrY VRECT Y VSS rhigh w=0.5u l=308u
 * 60 kohm rhigh degeneration: its corner spread cancels the gain spread of the sense stage
-XrC VRECT SC VSS rhigh w=0.5u l=18.5u
+XrC VRECT SC VSS rhigh w=0.5u l=6.2u
 * 1 pf bypass: lead zero near 2.5 mhz against the rectifier pole
-XcC VRECT SC cap_cmim w=26u l=26u
-XmC3 G Y SC SC sg13_hv_pmos w=8u l=0.4u ng=2 as=2.12p ad=2.12p ps=13.1u pd=13.1u
+XcC VRECT SC cap_cmim w=45u l=45u
+XmC3 G Y SC SC sg13_hv_pmos w=24u l=0.4u ng=4 as=5.1p ad=5.1p ps=31.4u pd=31.4u
 
 * isense copy of the gate drive, w/16 and 16 times the degeneration
 XrCc VRECT SCc VSS rhigh w=0.5u l=296u
@@ -51,8 +51,10 @@ XmB3 TAIL PB VRECT VRECT sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * 10 mohm tap at 0.214, 2.8 V against 0.6 V
 XrS1 VRECT SENSE VSS rhigh w=0.5u l=2425u
 XrS2 SENSE VSS VSS rhigh w=0.5u l=661u
+* about 1 kohm, opened by limiter_loop to break the trim loop
+XrLink SENSE SENSEG VSS rppd w=1u l=4u
 * input wells on VRECT, so no drain can forward-bias them when the tail is off
-XmA1 DA SENSE TAIL VRECT sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XmA1 DA SENSEG TAIL VRECT sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XmA2 DB VREF TAIL VRECT sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XmL1 DA DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XmL2 DC DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -61,16 +63,13 @@ XmL4 FB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 XmP5 DC DC VRECT VRECT sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XmP6 FB DC VRECT VRECT sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 0.73 pf: trim crossover 15 to 20 khz
-XcI FB VSS cap_cmim w=22u l=22u
-* clamps the integrator just above full trim, so it does not wind up to VRECT below the set point
-XmFC FB FB VSS VSS sg13_hv_nmos w=0.5u l=30u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XcI FB VSS cap_cmim w=41u l=41u
 
 * trim current into the sense tap, bounded both ways by the bias
 * sink up to 50 na against a fixed 18 na source, about +-0.07 V at VRECT, nothing with IBIAS at zero
 XmT X FB TS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XrT TS TL VSS rhigh w=0.5u l=617u
-XmTL TL IBIAS VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XmT0 X PB VRECT VRECT sg13_hv_pmos w=0.5u l=14u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XmTL TL IBIAS VSS VSS sg13_hv_nmos w=2.5u l=20u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 
 * wire loads
 XwG G VSS cparasitic c=30f
