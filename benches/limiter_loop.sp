@@ -9,7 +9,10 @@ ctank tank 0 92p
 
 * the front end's blocks on VRECT, shunt drain joined to the tank through the break
 * VREF comes from a source through the bandgap's output resistance, because the whole chip has no DC solution
-xrect tank 0 vrect 0 rectifier
+* the bridge conducts at the carrier's peaks only, so its envelope resistance lies 0.09 to 0.40 kOhm
+* above that of the same bridge driven from dc (70 to 80 uA at 3 V field, slow_cold to fast_hot)
+rpeak tank bridge 400
+xrect bridge 0 vrect 0 rectifier
 vinject tank drain dc 0 ac 0
 iinject 0 tank dc 0 ac 0
 xlim drain 0 vrect vref ib_lim isense 0 limiter

@@ -14,7 +14,7 @@ XcG G VSS cap_cmim w=7u l=7u
 XrC1a VRECT X2 VSS rppd w=0.5u l=5500u
 XrC1b X2 X VSS rppd w=0.5u l=2360u
 * length sets the trip, 1.3 mA of shunt at 2.80 V with no bias
-XrC2 X VSS VSS rhigh w=0.5u l=322u
+XrC2 X VSS VSS rhigh w=0.5u l=390u
 * 0.66 pf over the upper leg: 1.2x lead, trips early on the turn-on ramp
 XcC1 VRECT X cap_cmim w=21u l=21u
 * keeps the cascode gate with VRECT at turn-on
@@ -29,7 +29,7 @@ XrS SS VSS VSS rhigh w=0.5u l=16u
 * cascode hides the wide drain from the load node
 XmCc Y X2 YC VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=2.65p ad=2.65p ps=16.1u pd=16.1u
 * 1 mohm: load pole near 6 mhz
-XrY VRECT Y VSS rhigh w=0.5u l=308u
+XrY VRECT Y VSS rhigh w=0.5u l=230u
 * 60 kohm rhigh degeneration: its corner spread cancels the gain spread of the sense stage
 XrC VRECT SC VSS rhigh w=0.5u l=6.2u
 * 1 pf bypass: lead zero near 2.5 mhz against the rectifier pole
@@ -69,7 +69,7 @@ XcI FB VSS cap_cmim w=41u l=41u
 * sink up to 50 na against a fixed 18 na source, about +-0.07 V at VRECT, nothing with IBIAS at zero
 XmT X FB TS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XrT TS TL VSS rhigh w=0.5u l=617u
-XmTL TL IBIAS VSS VSS sg13_hv_nmos w=2.5u l=20u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XmTL TL IBIAS VSS VSS sg13_hv_nmos w=3.5u l=20u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
 
 * wire loads
 XwG G VSS cparasitic c=30f
