@@ -7,8 +7,10 @@ vsb LB shuntB 0
 vsupply VRECT supply 0
 xdut shuntA shuntB supply VREF IBIAS ISENSE 0 limiter
 
-* coil and reader, a dip of one bit from 20 us
-Ve env 0 pwl(0 0 1u 1 20u 1 21u {mdip} {21u+tbit} {mdip} {22u+tbit} 1)
+* coil and reader, a dip of one bit from 40 us
+* the bias and VREF are up from the start here, unlike in the chip, and the trim needs about 30 us
+* to recover from what it integrated while VRECT rose, so the dip and the step wait for it
+Ve env 0 pwl(0 0 1u 1 40u 1 41u {mdip} {41u+tbit} {mdip} {42u+tbit} 1)
 Be emf LB v = {vt/30}*v(env)*sin(2*3.14159265*fc*time)
 Rs emf n1 4.26
 Ls n1 LA 1.5u
@@ -21,10 +23,10 @@ Cref VREF 0 2p
 Ibias VRECT IBIAS 1u
 Rbias VRECT IBIAS 100meg
 
-* regulator and chip load with a 0.3 mA step from 40 us to 50 us
+* regulator and chip load with a 0.3 mA step from 60 us to 70 us
 * the load collapses below 0.5 V as the regulator does, so the operating point at zero field is sane
 Bload VRECT 0 i = 70u*tanh(max(v(VRECT), 0)/0.2)
-Istep VRECT 0 pwl(0 0 40u 0 40.1u 0.3m 50u 0.3m 50.1u 0)
+Istep VRECT 0 pwl(0 0 60u 0 60.1u 0.3m 70u 0.3m 70.1u 0)
 
 * demodulator summing node
 Vis ISENSE isn 0
@@ -36,24 +38,24 @@ Csum isn 0 1p
 set num_threads=1
 option method=gear reltol=1e-4
 save v(vrect) v(isn) v(la) v(lb) i(vis) i(vsa) i(vsb) i(vsupply)
-tran 1n 52u 0 1n
+tran 1n 72u 0 1n
 
 let coil = abs(v(la) - v(lb))
-meas tran coil_peak_v max coil from=0 to=40u
-meas tran coil_step_peak_v max coil from=40u to=52u
+meas tran coil_peak_v max coil from=0 to=60u
+meas tran coil_step_peak_v max coil from=60u to=72u
 * the dip is taken between ripple minima, before and during, so the carrier ripple does not add to it
-meas tran vrect_set_v avg v(vrect) from=16u to=20u
-meas tran vrect_set_min_v min v(vrect) from=16u to=20u
-meas tran vrect_dip_min_v min v(vrect) from=20u to=34u
+meas tran vrect_set_v avg v(vrect) from=36u to=40u
+meas tran vrect_set_min_v min v(vrect) from=36u to=40u
+meas tran vrect_dip_min_v min v(vrect) from=40u to=54u
 let vrect_dip_mv = 1e3*(vrect_set_min_v - vrect_dip_min_v)
-meas tran vrect_step_set_v avg v(vrect) from=37u to=40u
-meas tran vrect_min_v min v(vrect) from=40u to=52u
+meas tran vrect_step_set_v avg v(vrect) from=57u to=60u
+meas tran vrect_min_v min v(vrect) from=60u to=72u
 
 * isense and the shunt current that it copies, before and during the dip
 let ishunt = i(vsa) + i(vsb)
-meas tran shunt_avg avg ishunt from=16u to=20u
-meas tran isense_avg avg i(vis) from=16u to=20u
-meas tran isense_dip_avg avg i(vis) from=24u to=30u
+meas tran shunt_avg avg ishunt from=36u to=40u
+meas tran isense_avg avg i(vis) from=36u to=40u
+meas tran isense_dip_avg avg i(vis) from=44u to=50u
 let shunt_ma = shunt_avg*1e3
 let isense_ua = isense_avg*1e6
 let isense_dip_ua = isense_dip_avg*1e6
@@ -63,16 +65,16 @@ print vrect_dip_mv shunt_ma isense_ua isense_dip_ua copy_ratio isense_dip_pct
 
 * supply current of the block itself, isense and the bias input excluded
 let iown = i(vsupply) - i(vis)
-meas tran iown_avg avg iown from=16u to=20u
+meas tran iown_avg avg iown from=36u to=40u
 let supply_ua = iown_avg*1e6
 print supply_ua
 
-* delay from the middle of the envelope ramp (20.5 us) to half the fall at the summing node
-meas tran node_high avg v(isn) from=16u to=20u
-meas tran node_low avg v(isn) from=24u to=30u
+* delay from the middle of the envelope ramp (40.5 us) to half the fall at the summing node
+meas tran node_high avg v(isn) from=36u to=40u
+meas tran node_low avg v(isn) from=44u to=50u
 let node_half = (node_high + node_low)/2
-meas tran node_half_t when v(isn)=node_half fall=1 from=20u
-let isense_delay_us = (node_half_t - 20.5e-6)*1e6
+meas tran node_half_t when v(isn)=node_half fall=1 from=40u
+let isense_delay_us = (node_half_t - 40.5e-6)*1e6
 print isense_delay_us
 .endc
 .end
