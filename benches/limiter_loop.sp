@@ -20,6 +20,7 @@ xmod drain 0 vrect vdd mod 0 load_mod
 xref vrect ib_reg ib_lim ib_dem ib_por ib_bg 0 reference
 xreg vrect vref ib_reg vdd 0 regulator
 rrst vdd rst_n 100k
+.nodeset v(xdem.o1)=0.1 v(xdem.o2)=1.1
 xdem vrect isense vref vdd ib_dem rst_n dout 0 ask_demod
 vref_src ref_src 0 0.6
 rref ref_src vref 650k

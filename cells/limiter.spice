@@ -14,7 +14,7 @@ XcG G VSS cap_cmim w=7u l=7u
 XrC1a VRECT X2 VSS rppd w=0.5u l=5500u
 XrC1b X2 X VSS rppd w=0.5u l=2360u
 * length sets the trip, 1.3 mA of shunt at 2.80 V with no bias
-XrC2 X VSS VSS rhigh w=0.5u l=390u
+XrC2 X VSS VSS rhigh w=0.5u l=368u
 * 0.66 pf over the upper leg: 1.2x lead, trips early on the turn-on ramp
 XcC1 VRECT X cap_cmim w=21u l=21u
 * keeps the cascode gate with VRECT at turn-on
@@ -29,16 +29,16 @@ XrS SS VSS VSS rhigh w=0.5u l=16u
 * cascode hides the wide drain from the load node
 XmCc Y X2 YC VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=2.65p ad=2.65p ps=16.1u pd=16.1u
 * 1 mohm: load pole near 6 mhz
-XrY VRECT Y VSS rhigh w=0.5u l=230u
+XrY VRECT Y VSS rhigh w=0.5u l=308u
 * 60 kohm rhigh degeneration: its corner spread cancels the gain spread of the sense stage
 XrC VRECT SC VSS rhigh w=0.5u l=6.2u
 * 1 pf bypass: lead zero near 2.5 mhz against the rectifier pole
 XcC VRECT SC cap_cmim w=45u l=45u
-XmC3 G Y SC SC sg13_hv_pmos w=24u l=0.4u ng=4 as=5.1p ad=5.1p ps=31.4u pd=31.4u
+XmC3 G Y SC SC sg13_hv_pmos w=12u l=0.4u ng=2 as=3.18p ad=3.18p ps=19.1u pd=19.1u
 
 * isense copy of the gate drive, w/16 and 16 times the degeneration
 XrCc VRECT SCc VSS rhigh w=0.5u l=296u
-XmC3c ISENSE Y SCc SCc sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XmC3c ISENSE Y SCc SCc sg13_hv_pmos w=0.5u l=0.8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * bias from IBIAS
 XmB0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
