@@ -14,7 +14,7 @@ XcG G VSS cap_cmim w=7u l=7u
 XrC1a VRECT X2 VSS rppd w=0.5u l=5500u
 XrC1b X2 X VSS rppd w=0.5u l=2360u
 * length sets the trip, 1.3 mA of shunt at 2.80 V with no bias
-XrC2 X VSS VSS rhigh w=0.5u l=368u
+XrC2 X VSS VSS rhigh w=0.5u l=379u
 * 0.66 pf over the upper leg: 1.2x lead, trips early on the turn-on ramp
 XcC1 VRECT X cap_cmim w=21u l=21u
 * keeps the cascode gate with VRECT at turn-on
@@ -50,7 +50,7 @@ XmB3 TAIL PB VRECT VRECT sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * trim integrator against VREF
 * 10 mohm tap at 0.214, 2.8 V against 0.6 V
 XrS1 VRECT SENSE VSS rhigh w=0.5u l=2425u
-XrS2 SENSE VSS VSS rhigh w=0.5u l=661u
+XrS2 SENSE VSS VSS rhigh w=0.5u l=680u
 * about 1 kohm, opened by limiter_loop to break the trim loop
 XrLink SENSE SENSEG VSS rppd w=1u l=4u
 * input wells on VRECT, so no drain can forward-bias them when the tail is off
