@@ -7,25 +7,28 @@ vfield field 0 {vt}
 rtank field tank {2*rp}
 ctank tank 0 92p
 
-* the front end's blocks on VRECT, shunt drain joined to the tank through the break
-* VREF comes from a source through the bandgap's output resistance, because the whole chip has no DC solution
 * the bridge conducts at the carrier's peaks only, so its envelope resistance lies 0.09 to 0.40 kOhm
 * above that of the same bridge driven from dc (70 to 80 uA at 3 V field, slow_cold to fast_hot)
 rpeak tank bridge 400
 xrect bridge 0 vrect 0 rectifier
+
+* the blocks on VRECT, the shunt's drain joined to the tank through the loop break
 vinject tank drain dc 0 ac 0
 iinject 0 tank dc 0 ac 0
 xlim drain 0 vrect vref ib_lim isense 0 limiter
 xmod drain 0 vrect vdd mod 0 load_mod
 xref vrect ib_reg ib_lim ib_dem ib_por ib_bg 0 reference
 xreg vrect vref ib_reg vdd 0 regulator
-rrst vdd rst_n 100k
-.nodeset v(xdem.o1)=0.1 v(xdem.o2)=1.1
 xdem vrect isense vref vdd ib_dem rst_n dout 0 ask_demod
+
+* the bandgap and the reset are left out, because neither has a dc solution of its own here
+* VREF comes through the bandgap's 0.65 MOhm output, RST_N is released, and the comparator's state is picked
 vref_src ref_src 0 0.6
 rref ref_src vref 650k
 cref vref 0 60f
 rbg ib_bg 0 100k
+rrst vdd rst_n 100k
+.nodeset v(xdem.o1)=0.1 v(xdem.o2)=1.1
 
 * digital core and MOD as in the chain
 bload vdd 0 i = 50u*tanh(max(v(vdd), 0)/0.1)
@@ -34,13 +37,15 @@ vmod modsrc 0 0
 rmod modsrc mod 1k
 cdout dout 0 5f
 
-* trim loop break at the integrator input, opened only for its own run
+* trim loop break at the integrator input
 lbreak xlim.sense xlim.senseg 1g
 ctrim xlim.senseg trim_inject 1
 vtrim trim_inject 0 dc 0 ac 0
 
 .control
 set num_threads=1
+* the trim link stays open for every run, since the solver fails on a second operating point after an alter
+* so the fast loop is measured with the trim open, whose own gain is under 0.01 above 0.5 MHz
 alter @n.xlim.xrlink.nr1[l] = 1e3
 op
 let vrect_v = v(vrect)
@@ -49,18 +54,15 @@ let shunt_ma = i(vinject)*1e3
 let trim_fb_v = v(xlim.fb)
 let vref_v = v(vref)
 let vdd_v = v(vdd)
-let ib_lim_v = v(ib_lim)
 let trim_na = @n.xlim.xmtl.nsg13_hv_nmos[ids]*1e9
 print vrect_v tank_v shunt_ma trim_fb_v vref_v vdd_v trim_na
 
-* trim loop, link opened, fast loop closed
+* trim loop, fast loop closed
 alter vtrim acmag = 1
 ac dec 40 10 100meg
 alter vtrim acmag = 0
-alter @n.xlim.xrlink.nr1[l] = 4e-6
 
 * fast loop, voltage then current injection in the drain wire
-alter ctrim = 1e-18
 alter vinject acmag = 1
 ac dec 40 1k 100meg
 alter vinject acmag = 0
@@ -81,24 +83,22 @@ while k < points
   let k = k + 1
 end
 print gm_1mhz_ms
-let dbgk = 0
-while dbgk < points
-  let ff = freq[dbgk]
-  if ff > 0.99e5
-    let gg = mag(fast[dbgk])
-    let pp = 180/pi*cph(fast[dbgk])
-    let gv = mag(ac3.v(vrect)[dbgk]/ac3.v(tank)[dbgk])
-    let gl = mag(ac3.i(vinject)[dbgk]/ac3.v(vrect)[dbgk])*1e3
-    let pl = 180/pi*cph(-ac3.i(vinject)[dbgk]/ac3.v(vrect)[dbgk])
-    echo "DBG $&ff $&gg $&pp rect=$&gv gm=$&gl ph=$&pl"
-  end
-  let dbgk = dbgk + 10
-end
 
 let tfreq = real(ac1.frequency)
 let trim = -ac1.v(xlim.sense)/ac1.v(xlim.senseg)
 let trim_dc_gain_db = db(mag(trim[0]))
 print trim_dc_gain_db
+let trim_hf_gain = 0
+let k = 0
+while k < length(tfreq)
+  if tfreq[k] >= 5e5
+    if mag(trim[k]) > trim_hf_gain
+      let trim_hf_gain = mag(trim[k])
+    end
+  end
+  let k = k + 1
+end
+print trim_hf_gain
 
 * every downward unity crossing, the worst margin is reported
 let which = 0
@@ -140,6 +140,9 @@ while which < 2
       let found = 0
     end
     if op1.trim_fb_v > op1.vrect_v - 0.15
+      let found = 0
+    end
+    if trim_dc_gain_db < 20
       let found = 0
     end
   end

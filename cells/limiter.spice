@@ -4,7 +4,7 @@
 * 60 um: 1.5 mA at 1 V gate, and a low return path for LB below VSS
 XmsA LA G VSS VSS sg13_hv_nmos w=60u l=0.45u ng=12 as=12.1p ad=12.1p ps=69.9u pd=69.9u
 XmsB LB G VSS VSS sg13_hv_nmos w=60u l=0.45u ng=12 as=12.1p ad=12.1p ps=69.9u pd=69.9u
-* 1/133 of one half, so 1.2 mA costs about 9 uA of gate drive
+* 1/44 of one half: 1.1 mA costs about 25 uA of gate drive, and the gate pole stays above 10 mhz at 4 V field
 XmsD G G VSS VSS sg13_hv_nmos w=1.35u l=0.45u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
 * 75 ff: takes the coil ripple coupled through the shunt overlap, kept small for the gate pole
 XcG G VSS cap_cmim w=7u l=7u
@@ -13,7 +13,7 @@ XcG G VSS cap_cmim w=7u l=7u
 * rppd over rhigh: the ratio falls when the threshold rises, so the trip holds over corners
 XrC1a VRECT X2 VSS rppd w=0.5u l=5500u
 XrC1b X2 X VSS rppd w=0.5u l=2360u
-* length sets the trip, 1.3 mA of shunt at 2.80 V with no bias
+* length sets the bias-free trip, about 0.15 V under the trimmed set point at 12 V field
 XrC2 X VSS VSS rhigh w=0.5u l=379u
 * 0.66 pf over the upper leg: 1.2x lead, trips early on the turn-on ramp
 XcC1 VRECT X cap_cmim w=21u l=21u
@@ -30,13 +30,13 @@ XrS SS VSS VSS rhigh w=0.5u l=16u
 XmCc Y X2 YC VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=2.65p ad=2.65p ps=16.1u pd=16.1u
 * 1 mohm: load pole near 6 mhz
 XrY VRECT Y VSS rhigh w=0.5u l=308u
-* 60 kohm rhigh degeneration: its corner spread cancels the gain spread of the sense stage
+* 20 kohm rhigh degeneration: its corner spread cancels the gain spread of the sense stage
 XrC VRECT SC VSS rhigh w=0.5u l=6.2u
-* 1 pf bypass: lead zero near 2.5 mhz against the rectifier pole
+* 3 pf bypass: lead zero near 2.5 mhz against the rectifier pole
 XcC VRECT SC cap_cmim w=45u l=45u
 XmC3 G Y SC SC sg13_hv_pmos w=12u l=0.4u ng=2 as=3.18p ad=3.18p ps=19.1u pd=19.1u
 
-* isense copy of the gate drive, w/16 and 16 times the degeneration
+* isense copy of the gate drive, 1/48 in w/l and in degeneration
 XrCc VRECT SCc VSS rhigh w=0.5u l=296u
 XmC3c ISENSE Y SCc SCc sg13_hv_pmos w=0.5u l=0.8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -48,7 +48,7 @@ XmB2 PB PB VRECT VRECT sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XmB3 TAIL PB VRECT VRECT sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * trim integrator against VREF
-* 10 mohm tap at 0.214, 2.8 V against 0.6 V
+* 10 mohm tap at 0.219, 2.75 V against 0.6 V
 XrS1 VRECT SENSE VSS rhigh w=0.5u l=2425u
 XrS2 SENSE VSS VSS rhigh w=0.5u l=680u
 * about 1 kohm, opened by limiter_loop to break the trim loop
@@ -62,11 +62,12 @@ XmL3 DB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 XmL4 FB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XmP5 DC DC VRECT VRECT sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XmP6 FB DC VRECT VRECT sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 0.73 pf: trim crossover 15 to 20 khz
+* 2.5 pf: trim crossover 19 to 28 khz
 XcI FB VSS cap_cmim w=41u l=41u
 
-* trim current into the sense tap, bounded both ways by the bias
-* sink up to 50 na against a fixed 18 na source, about +-0.07 V at VRECT, nothing with IBIAS at zero
+* trim current out of the sense tap, which only raises the set point
+* sink up to 0.35 ua from the bias, well over the 0.26 V droop from 4 to 12 V and the corner spread
+* with IBIAS at zero there is no trim at all, so the turn-on clamp keeps its bias-free trip
 XmT X FB TS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XrT TS TL VSS rhigh w=0.5u l=617u
 XmTL TL IBIAS VSS VSS sg13_hv_nmos w=3.5u l=20u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
