@@ -71,6 +71,7 @@ ac dec 40 1k 100meg
 
 let freq = real(ac2.frequency)
 let points = length(freq)
+* middlebrook's double injection, exact whatever the impedances either side of the break
 let loop_v = -ac2.v(drain)/ac2.v(tank)
 let loop_i = ac3.i(vinject)/(1 - ac3.i(vinject))
 let fast = (loop_v*loop_i - 1)/(loop_v + loop_i + 2)

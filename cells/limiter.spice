@@ -14,7 +14,7 @@ XcG G VSS cap_cmim w=7u l=7u
 XrC1a VRECT X2 VSS rppd w=0.5u l=5500u
 XrC1b X2 X VSS rppd w=0.5u l=2360u
 * length sets the bias-free trip, about 0.15 V under the trimmed set point at 12 V field
-XrC2 X VSS VSS rhigh w=0.5u l=379u
+XrC2 X VSS VSS rhigh w=0.5u l=388u
 * 0.66 pf over the upper leg: 1.2x lead, trips early on the turn-on ramp
 XcC1 VRECT X cap_cmim w=21u l=21u
 * keeps the cascode gate with VRECT at turn-on
@@ -48,9 +48,9 @@ XmB2 PB PB VRECT VRECT sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XmB3 TAIL PB VRECT VRECT sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * trim integrator against VREF
-* 10 mohm tap at 0.219, 2.75 V against 0.6 V
+* 10 mohm tap at 0.223, 2.70 V against 0.6 V
 XrS1 VRECT SENSE VSS rhigh w=0.5u l=2425u
-XrS2 SENSE VSS VSS rhigh w=0.5u l=680u
+XrS2 SENSE VSS VSS rhigh w=0.5u l=695u
 * about 1 kohm, opened by limiter_loop to break the trim loop
 XrLink SENSE SENSEG VSS rppd w=1u l=4u
 * input wells on VRECT, so no drain can forward-bias them when the tail is off
