@@ -13,7 +13,7 @@ XcG G VSS cap_cmim w=7u l=7u
 * rppd over rhigh: the ratio falls when the threshold rises, so the trip holds over corners
 XrC1a VRECT X2 VSS rppd w=0.5u l=5500u
 XrC1b X2 X VSS rppd w=0.5u l=2360u
-* length sets the bias-free trip, about 0.15 V under the trimmed set point at 12 V field
+* length sets the bias-free trip, 0.1 to 0.3 V under the trimmed set point at 12 V field
 XrC2 X VSS VSS rhigh w=0.5u l=388u
 * 0.66 pf over the upper leg: 1.2x lead, trips early on the turn-on ramp
 XcC1 VRECT X cap_cmim w=21u l=21u
@@ -28,12 +28,13 @@ XmC1 YC X SS VSS sg13_hv_nmos w=200u l=1u ng=20 as=40.5p ad=40.5p ps=224u pd=224
 XrS SS VSS VSS rhigh w=0.5u l=16u
 * cascode hides the wide drain from the load node
 XmCc Y X2 YC VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=2.65p ad=2.65p ps=16.1u pd=16.1u
-* 1 mohm: load pole near 6 mhz
+* 1 mohm sense load
 XrY VRECT Y VSS rhigh w=0.5u l=308u
 * 20 kohm rhigh degeneration: its corner spread cancels the gain spread of the sense stage
 XrC VRECT SC VSS rhigh w=0.5u l=6.2u
 * 3 pf bypass: lead zero near 2.5 mhz against the rectifier pole
 XcC VRECT SC cap_cmim w=45u l=45u
+* 12 um: 25 uA of gate drive at 12 V without loading Y, whose pole sets the margin at 4 V
 XmC3 G Y SC SC sg13_hv_pmos w=12u l=0.4u ng=2 as=3.18p ad=3.18p ps=19.1u pd=19.1u
 
 * isense copy of the gate drive, 1/48 in w/l and in degeneration
@@ -62,7 +63,7 @@ XmL3 DB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 XmL4 FB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XmP5 DC DC VRECT VRECT sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XmP6 FB DC VRECT VRECT sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 2.5 pf: trim crossover 19 to 28 khz
+* 2.5 pf: trim crossover 21 to 29 khz
 XcI FB VSS cap_cmim w=41u l=41u
 
 * trim current out of the sense tap, which only raises the set point
