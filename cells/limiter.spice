@@ -34,7 +34,7 @@ XrY VRECT Y VSS rhigh w=0.5u l=308u
 XrC VRECT SC VSS rhigh w=0.5u l=6.2u
 * 3 pf bypass: lead zero near 2.5 mhz against the rectifier pole
 XcC VRECT SC cap_cmim w=45u l=45u
-* 12 um: 25 uA of gate drive at 12 V without loading Y, whose pole sets the margin at 4 V
+* 12 um: 25 uA of gate drive at 12 V; 24 um loaded Y and cost 3 to 5 deg of margin
 XmC3 G Y SC SC sg13_hv_pmos w=12u l=0.4u ng=2 as=3.18p ad=3.18p ps=19.1u pd=19.1u
 
 * isense copy of the gate drive, 1/48 in w/l and in degeneration
