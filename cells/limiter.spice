@@ -4,8 +4,8 @@
 * 60 um: 1.5 mA at 1 V gate, and a low return path for LB below VSS
 XmsA LA G VSS VSS sg13_hv_nmos w=60u l=0.45u ng=12 as=12.1p ad=12.1p ps=69.9u pd=69.9u
 XmsB LB G VSS VSS sg13_hv_nmos w=60u l=0.45u ng=12 as=12.1p ad=12.1p ps=69.9u pd=69.9u
-* 1/133 of one half, so 1.2 mA costs about 9 uA of gate drive
-XmsD G G VSS VSS sg13_hv_nmos w=0.45u l=0.45u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+* 1/44 of one half: 1.1 mA costs about 25 uA of gate drive, and the gate pole stays above 10 mhz at 4 V field
+XmsD G G VSS VSS sg13_hv_nmos w=1.35u l=0.45u ng=1 as=0.459p ad=0.459p ps=3.38u pd=3.38u
 * 75 ff: takes the coil ripple coupled through the shunt overlap, kept small for the gate pole
 XcG G VSS cap_cmim w=7u l=7u
 
@@ -13,8 +13,8 @@ XcG G VSS cap_cmim w=7u l=7u
 * rppd over rhigh: the ratio falls when the threshold rises, so the trip holds over corners
 XrC1a VRECT X2 VSS rppd w=0.5u l=5500u
 XrC1b X2 X VSS rppd w=0.5u l=2360u
-* length sets the trip, 1.3 mA of shunt at 2.80 V with no bias
-XrC2 X VSS VSS rhigh w=0.5u l=322u
+* length sets the bias-free trip, 0.1 to 0.3 V under the trimmed set point at 12 V field
+XrC2 X VSS VSS rhigh w=0.5u l=388u
 * 0.66 pf over the upper leg: 1.2x lead, trips early on the turn-on ramp
 XcC1 VRECT X cap_cmim w=21u l=21u
 * keeps the cascode gate with VRECT at turn-on
@@ -28,17 +28,18 @@ XmC1 YC X SS VSS sg13_hv_nmos w=200u l=1u ng=20 as=40.5p ad=40.5p ps=224u pd=224
 XrS SS VSS VSS rhigh w=0.5u l=16u
 * cascode hides the wide drain from the load node
 XmCc Y X2 YC VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=2.65p ad=2.65p ps=16.1u pd=16.1u
-* 1 mohm: load pole near 6 mhz
+* 1 mohm sense load
 XrY VRECT Y VSS rhigh w=0.5u l=308u
-* 60 kohm rhigh degeneration: its corner spread cancels the gain spread of the sense stage
-XrC VRECT SC VSS rhigh w=0.5u l=18.5u
-* 1 pf bypass: lead zero near 2.5 mhz against the rectifier pole
-XcC VRECT SC cap_cmim w=26u l=26u
-XmC3 G Y SC SC sg13_hv_pmos w=8u l=0.4u ng=2 as=2.12p ad=2.12p ps=13.1u pd=13.1u
+* 20 kohm rhigh degeneration: its corner spread cancels the gain spread of the sense stage
+XrC VRECT SC VSS rhigh w=0.5u l=6.2u
+* 3 pf bypass: lead zero near 2.5 mhz against the rectifier pole
+XcC VRECT SC cap_cmim w=45u l=45u
+* 12 um: 25 uA of gate drive at 12 V; 24 um loaded Y and cost 3 to 5 deg of margin
+XmC3 G Y SC SC sg13_hv_pmos w=12u l=0.4u ng=2 as=3.18p ad=3.18p ps=19.1u pd=19.1u
 
-* isense copy of the gate drive, w/16 and 16 times the degeneration
+* isense copy of the gate drive, 1/48 in w/l and in degeneration
 XrCc VRECT SCc VSS rhigh w=0.5u l=296u
-XmC3c ISENSE Y SCc SCc sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XmC3c ISENSE Y SCc SCc sg13_hv_pmos w=0.5u l=0.8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * bias from IBIAS
 XmB0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -48,11 +49,13 @@ XmB2 PB PB VRECT VRECT sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XmB3 TAIL PB VRECT VRECT sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * trim integrator against VREF
-* 10 mohm tap at 0.214, 2.8 V against 0.6 V
+* 10 mohm tap at 0.223, 2.70 V against 0.6 V
 XrS1 VRECT SENSE VSS rhigh w=0.5u l=2425u
-XrS2 SENSE VSS VSS rhigh w=0.5u l=661u
+XrS2 SENSE VSS VSS rhigh w=0.5u l=695u
+* about 1 kohm, opened by limiter_loop to break the trim loop
+XrLink SENSE SENSEG VSS rppd w=1u l=4u
 * input wells on VRECT, so no drain can forward-bias them when the tail is off
-XmA1 DA SENSE TAIL VRECT sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XmA1 DA SENSEG TAIL VRECT sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XmA2 DB VREF TAIL VRECT sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XmL1 DA DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XmL2 DC DA VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -60,17 +63,15 @@ XmL3 DB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 XmL4 FB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XmP5 DC DC VRECT VRECT sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XmP6 FB DC VRECT VRECT sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 0.73 pf: trim crossover 15 to 20 khz
-XcI FB VSS cap_cmim w=22u l=22u
-* clamps the integrator just above full trim, so it does not wind up to VRECT below the set point
-XmFC FB FB VSS VSS sg13_hv_nmos w=0.5u l=30u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* 2.5 pf: trim crossover 21 to 29 khz
+XcI FB VSS cap_cmim w=41u l=41u
 
-* trim current into the sense tap, bounded both ways by the bias
-* sink up to 50 na against a fixed 18 na source, about +-0.07 V at VRECT, nothing with IBIAS at zero
+* trim current out of the sense tap, which only raises the set point
+* sink up to 0.35 ua from the bias, well over the 0.26 V droop from 4 to 12 V and the corner spread
+* with IBIAS at zero there is no trim at all, so the turn-on clamp keeps its bias-free trip
 XmT X FB TS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XrT TS TL VSS rhigh w=0.5u l=617u
-XmTL TL IBIAS VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XmT0 X PB VRECT VRECT sg13_hv_pmos w=0.5u l=14u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XmTL TL IBIAS VSS VSS sg13_hv_nmos w=3.5u l=20u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
 
 * wire loads
 XwG G VSS cparasitic c=30f
