@@ -1,18 +1,32 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/rfid_afe.toml
 CORNER ?= tt
 VT ?= 3.0
 
-.PHONY: setup build test chain signoff lock crossover first-bit time-chain clean
+.PHONY: setup build test layout layout-png chain signoff lock crossover first-bit time-chain clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-# every netlist parses in ngspice with the kit's models
-build:
+# every netlist parses in ngspice with the kit's models; the demodulator's GDS for sign-off
+build: layout
 	$(PYTHON) -m suitag.netcheck cells top
+
+# Magic leaves out the resistor implant layers, which the KLayout step adds
+layout: build/gds/ask_demod.gds
+
+build/gds/ask_demod.gds: layout/ask_demod.tcl layout/resistor_layers.py
+	mkdir -p build/gds
+	rm -f build/gds/ask_demod_magic.gds
+	PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ask_demod.tcl < /dev/null > build/gds/ask_demod_magic.log 2>&1
+	$(PYTHON_EXE) layout/resistor_layers.py build/gds/ask_demod_magic.gds $@
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/ask_demod.gds doc/ask_demod_layout.png
 
 test: setup build
 	$(PYTHON) -m pytest -q tests

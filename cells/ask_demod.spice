@@ -21,7 +21,11 @@ XrLP PK LP VSS rppd w=0.5u l=200u b=0
 XcLP LP VSS cap_cmim w=18u l=18u
 
 * differentiator: 2 pf into rhigh 1 meg, 2 us, so the pulse of one edge has died by the next
-XcD LP DIF cap_cmim w=36u l=36u
+* four 18 um units, since the kit's mim is 30 um at most; common centroid with the twin's
+XcD1 LP DIF cap_cmim w=18u l=18u
+XcD2 LP DIF cap_cmim w=18u l=18u
+XcD3 LP DIF cap_cmim w=18u l=18u
+XcD4 LP DIF cap_cmim w=18u l=18u
 XrD DIF VL VSS rhigh w=0.5u l=338u b=0
 
 * the comparator's level, half the rail, shared by both inputs so its value does not matter
@@ -34,7 +38,10 @@ XcL VL VSS cap_cmim w=26u l=26u
 * the comparator's reference: VL through the differentiator's own r and c, so DIF - VLF is the high-pass of LP alone
 * with VL taken straight, the rail's slow settling after reset left DIF 15 to 20 mv under VL (2 us times the slope)
 XrF VL VLF VSS rhigh w=0.5u l=338u b=0
-XcF VLF VSS cap_cmim w=36u l=36u
+XcF1 VLF VSS cap_cmim w=18u l=18u
+XcF2 VLF VSS cap_cmim w=18u l=18u
+XcF3 VLF VSS cap_cmim w=18u l=18u
+XcF4 VLF VSS cap_cmim w=18u l=18u
 
 * comparator with hysteresis, inputs DIF and VLF
 * subthreshold pair, cross-coupled loads twice the diodes: about +-25 mv
@@ -48,7 +55,10 @@ XmX2 O2 O1 VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * preset: while RST_N is low and for about 10 us after, o1 is pulled down, which is the carrier-on state
 * the delay covers the dip that charging the rail leaves on VRECT just before the release
 XrR RST_N RD VSS rhigh w=0.5u l=1000u b=0
-XcR RD VSS cap_cmim w=58u l=58u
+XcR1 RD VSS cap_cmim w=29u l=29u
+XcR2 RD VSS cap_cmim w=29u l=29u
+XcR3 RD VSS cap_cmim w=29u l=29u
+XcR4 RD VSS cap_cmim w=29u l=29u
 XmR1 RB RD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XmR2 RB RD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XmR3 O1 RB VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -63,11 +73,4 @@ XmI2 QB Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68
 XmI3 DOUT QB VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XmI4 DOUT QB VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire loads
-XwS ISENSE VSS cparasitic c=10f
-XwK PK VSS cparasitic c=10f
-XwL LP VSS cparasitic c=10f
-XwD DIF VSS cparasitic c=10f
-XwF VLF VSS cparasitic c=10f
-XwO DOUT VSS cparasitic c=5f
 .ends ask_demod
