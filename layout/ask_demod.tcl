@@ -203,6 +203,8 @@ set pattern {}
 for {set i 0} {$i < 18} {incr i} { lappend pattern 0 1 }
 set x [expr {[resistors level $x $rowy rhigh 55.556 $pattern {{VDD VL} {VL VSS}}] + 1.0}]
 set x [expr {[resistors preset $x $rowy rhigh 55.556 [lrepeat 18 0] {{RST_N RD}}] + 1.0}]
+set resistorright [expr {$x - 0.6}]
+set resistory $rowy
 set rowtop 0
 foreach name {summing lowpass twin level preset} { set rowtop [expr {max($rowtop, [lindex [bbox $name] 3])}] }
 
@@ -273,6 +275,7 @@ set x [group [expr {$x + 2.5}] $rowy VSS n {
     {invn1 sg13_lv_nmos 0.5 0.13 {QB VSS} Q}
     {invn2 sg13_lv_nmos 1 0.13 {DOUT VSS} QB}
 }]
+set rowright $x
 set rowtop 0
 set rowbottom 1e9
 foreach name {bias bias1 tail bias2 pullup follower pair loads dummyl1 presetp outp mirrorp invp1 invp2 presetn presetpull mirrorn outn invn1 invn2} {
@@ -290,7 +293,16 @@ set x [expr {[mim levelcap $x $capy 26 VL VSS t2] + 0.6}]
 set x [expr {[mim valleycap $x $capy 18 PK VSS t2] + 0.6}]
 set x [expr {[mim lowpasscap $x $capy 18 LP VSS t2] + 0.6}]
 
-# tracks: one per net and channel, in order of first use
+# tracks: one per net and channel, the comparator's outputs apart and next to the devices, the rest in order of first use
+set order(t1) {IBIAS VSS PB TAIL VRECT PK VDD DOUT QB M O2 RB Q O1}
+set order(t2) {O1 Q RB O2 M QB RD DIF VLF}
+foreach chan {t1 t2} {
+    set used($chan) 0
+    foreach net $order($chan) {
+        set track($chan,$net) [expr {$channel($chan) + $trackpitch * $used($chan) + 0.4}]
+        incr used($chan)
+    }
+}
 set right 0
 foreach item $links {
     lassign $item chan net px py kind
@@ -298,8 +310,8 @@ foreach item $links {
         if {![info exists used($chan)]} { set used($chan) 0 }
         set track($chan,$net) [expr {$channel($chan) + $trackpitch * $used($chan) + 0.4}]
         incr used($chan)
-        lappend channels($net) $chan
     }
+    if {![info exists channels($net)] || $chan ni $channels($net)} { lappend channels($net) $chan }
     lappend span($chan,$net) $px
     set right [expr {max($right, $px)}]
 }
@@ -337,11 +349,23 @@ foreach item $links {
     }
 }
 
-# risers in Metal4 join a net's tracks in different channels
+# risers in Metal4 join a net's tracks in different channels; those of the transistor row alone stand
+# right of it, which keeps the comparator's outputs short
 set riser [expr {$right + 2.0}]
+set local [expr {$rowright + 1.5}]
 foreach net [lsort [array names channels]] {
     set ends {}
-    if {[llength $channels($net)] > 1} {
+    if {[lsort $channels($net)] eq {t1 t2}} {
+        set x $local
+        set local [expr {$local + $trackpitch}]
+        foreach chan {t1 t2} {
+            set ty $track($chan,$net)
+            lappend span($chan,$net) $x
+            square metal4 $x $ty 0.38
+            square via3 $x $ty 0.2
+        }
+        vline metal4 $x $track(t1,$net) $track(t2,$net) 0.3
+    } elseif {[llength $channels($net)] > 1} {
         foreach chan $channels($net) {
             set ty $track($chan,$net)
             lappend ends $ty
@@ -354,6 +378,21 @@ foreach net [lsort [array names channels]] {
         set riser [expr {$riser + $trackpitch}]
     }
 }
+# Metal3 over the resistors, tied to VSS: without it the plates and tracks above couple to every unit's joint,
+# and the extracted netlist's matrix fills in (the chain ran ten times slower)
+# in strips joined at the top, since wider Metal3 needs slits
+set shieldtop [expr {$channel(r) - 0.6}]
+for {set x 1.6} {$x < $resistorright} {set x [expr {$x + 20.6}]} {
+    rect metal3 $x [expr {$resistory - 1.0}] [expr {min($x + 20.0, $resistorright)}] $shieldtop
+}
+rect metal3 1.6 [expr {$shieldtop - 1.0}] $resistorright $shieldtop
+square via3 2.0 [expr {$channel(r) - 0.8}] 0.2
+square metal4 2.0 [expr {$channel(r) - 0.8}] 0.38
+vline metal4 2.0 [expr {$channel(r) - 0.8}] $track(r,VSS) 0.3
+square via3 2.0 $track(r,VSS) 0.2
+square metal4 2.0 $track(r,VSS) 0.38
+lappend span(r,VSS) 2.0
+
 foreach key [array names span] {
     set xs $span($key)
     lappend xs [expr {[lindex $xs 0] + 1.0}]
