@@ -43,7 +43,8 @@ XwO DOUT 0 cparasitic c=5f
 
 .control
 set num_threads=1
-option reltol=1e-3
+* klu: with the extracted netlist's small couplings between resistor joints, Sparse takes eight times as long
+option reltol=1e-3 klu
 save v(env) v(vrect) v(vdd) v(dout) v(rst_n)
 tran 10n 125u 0 20n
 linearize v(env) v(vrect) v(vdd) v(dout) v(rst_n)

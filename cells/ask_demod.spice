@@ -22,10 +22,11 @@ XcLP LP VSS cap_cmim w=18u l=18u
 
 * differentiator: 2 pf into rhigh 1 meg, 2 us, so the pulse of one edge has died by the next
 * four 18 um units, since the kit's mim is 30 um at most; common centroid with the twin's
-XcD1 LP DIF cap_cmim w=18u l=18u
-XcD2 LP DIF cap_cmim w=18u l=18u
-XcD3 LP DIF cap_cmim w=18u l=18u
-XcD4 LP DIF cap_cmim w=18u l=18u
+* DIF takes the top plate, so the bottom plate's capacitance to the substrate loads LP instead
+XcD1 DIF LP cap_cmim w=18u l=18u
+XcD2 DIF LP cap_cmim w=18u l=18u
+XcD3 DIF LP cap_cmim w=18u l=18u
+XcD4 DIF LP cap_cmim w=18u l=18u
 XrD DIF VL VSS rhigh w=0.5u l=338u b=0
 
 * the comparator's level, half the rail, shared by both inputs so its value does not matter

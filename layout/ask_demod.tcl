@@ -52,7 +52,7 @@ proc link {channel net x y kind} {
     lappend links [list $channel $net $x $y $kind]
 }
 
-# a multi-finger MOS without ring: diffusion and gate nets listed left to right
+# a MOS without its own ring: diffusion and gate nets listed left to right
 proc fingers {name x y cell w l diffusions gates} {
     set nf [llength $gates]
 
@@ -213,7 +213,7 @@ set capy $rowy
 set x 2.0
 set x [expr {[mim preset1 $x $capy 29 RD VSS b] + 0.6}]
 set x [expr {[mim preset2 $x $capy 29 RD VSS b] + 0.6}]
-foreach {name top bottom} {twinf1 VLF VSS twind1 LP DIF twind2 LP DIF twinf2 VLF VSS} {
+foreach {name top bottom} {twinf1 VLF VSS twind1 DIF LP twind2 DIF LP twinf2 VLF VSS} {
     set x [expr {[mim $name $x $capy 18 $top $bottom b] + 0.6}]
 }
 set capy [expr {$rowy + 30.8}]
@@ -221,7 +221,7 @@ set x 2.0
 set x [expr {[mim preset3 $x $capy 29 RD VSS r] + 0.6}]
 set x [expr {[mim preset4 $x $capy 29 RD VSS r] + 0.6}]
 set capy [expr {$rowy + 30.8 + 30.2 - 19.2}]
-foreach {name top bottom} {twind3 LP DIF twinf3 VLF VSS twinf4 VLF VSS twind4 LP DIF} {
+foreach {name top bottom} {twind3 DIF LP twinf3 VLF VSS twinf4 VLF VSS twind4 DIF LP} {
     set x [expr {[mim $name $x $capy 18 $top $bottom r] + 0.6}]
 }
 
@@ -293,9 +293,10 @@ set x [expr {[mim levelcap $x $capy 26 VL VSS t2] + 0.6}]
 set x [expr {[mim valleycap $x $capy 18 PK VSS t2] + 0.6}]
 set x [expr {[mim lowpasscap $x $capy 18 LP VSS t2] + 0.6}]
 
-# tracks: one per net and channel, the comparator's outputs apart and next to the devices, the rest in order of first use
-set order(t1) {IBIAS VSS PB TAIL VRECT PK VDD DOUT QB M O2 RB Q O1}
-set order(t2) {O1 Q RB O2 M QB RD DIF VLF}
+# tracks: one per net and channel, the comparator's outputs next to the devices with quiet nets beside them,
+# the rest in order of first use
+set order(t1) {IBIAS PB VRECT PK DOUT QB M RB Q TAIL O2 VDD O1 VSS}
+set order(t2) {O1 VSS O2 VDD Q RB M QB RD DIF VLF}
 foreach chan {t1 t2} {
     set used($chan) 0
     foreach net $order($chan) {
