@@ -1,8 +1,8 @@
 demod_edge: the demodulator alone, reader dips on VRECT as at 3 V field with 1 us ramps, the chain's pattern
 .include ../cells/reference.spice
 
-* VRECT before and in a dip at 3 V field, tt (chain, schematic)
-.param vhigh=1.55
+* VRECT before and in a dip at 3 V field, tt (chain)
+.param vhigh=1.87
 .param vlow=1.40
 
 * reader: 1 us ramps centred on the bit edges, bit time 9.4395 us, bits 1 0 1 0 0 0 1 0 from 40 us
