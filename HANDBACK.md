@@ -30,16 +30,16 @@ From the bottom: a channel (b), the resistor row with the MIM units over it, a c
 
 ## Sign-off of the demodulator
 
-`signoff run signoff/ask_demod.toml -j 2 -v`, RUNTIME, final layout (commit COMMIT): **RESULT**.
+`signoff run signoff/ask_demod.toml -j 2 -v`, 2026-12-23 05:46 UTC, final layout (commit 2f42415): **SIGNOFF PASS**.
 
 | Check | Result |
 |---|---|
 | DRC (kit's KLayout deck) | no violation (density and antenna rules not run, as signoff notes) |
 | LVS | 46 devices and 8 ports match, port order as configured |
-| Extraction | WIRING fF of wiring, C only |
+| Extraction | 1467 fF of wiring, C only |
 | Area (CELL.area_um2) | 21,468 um2 against the goal of 30,000 |
 | Fault layout_ring_on_tail | caught by LVS (tail merged with VSS) |
-| demod_edge_delay | DELAY us at most (limit 0.7 us), table below |
+| demod_edge_delay | 0.221 us at most, at slow_cold (limit 0.7 us), table below |
 
 Edge delay of the demodulator alone (benches/demod_edge.sp: VRECT stepping between 1.87 and 1.40 V with 1 us ramps, the levels of the chain at tt, 3 V; worst of the pattern's 7 edges, from the middle of the VRECT ramp to DOUT at half the rail):
 
@@ -49,25 +49,29 @@ Edge delay of the demodulator alone (benches/demod_edge.sp: VRECT stepping betwe
 | slow_cold | 0.221 us | 0.120 us |
 | fast_hot | 0.164 us | 0.060 us |
 
-The schematic meets the plan's 0.7 us (peak detector and low-pass 0.3 us, differentiator and Schmitt 0.4 us) at all three corners, so the row is held to 0.7 us, as its `about` says. The bench first stepped VRECT between 1.55 and 1.40 V, a guess, and gave 0.584, 0.521 and 0.684 us extracted and 0.344, 0.321 and 0.384 us on the schematic (tt, slow_cold, fast_hot). The chain's own VRECT at tt, 3 V is 1.87 V before a dip and 1.39 to 1.41 V in it (chain with klu, below), so the bench now uses those levels. The chain's edge delay of about 1 us is mostly VRECT's own fall through the storage capacitor, which this bench leaves out by its 1 us ramps.
+The schematic meets the plan's 0.7 us (peak detector and low-pass 0.3 us, differentiator and Schmitt 0.4 us) at all three corners, so the row is held to 0.7 us, as its `about` says. The bench first stepped VRECT between 1.55 and 1.40 V, a guess, and gave 0.584, 0.521 and 0.684 us extracted and 0.344, 0.321 and 0.384 us on the schematic (tt, slow_cold, fast_hot). The chain's own VRECT at tt, 3 V is 1.87 V before a dip and 1.39 to 1.41 V in it (chain with klu, below), so the bench now uses those levels. The rest of the chain's delay of about 1 us lies ahead of the demodulator: in the chain VRECT falls more slowly than the bench's 1 us ramp (at tt, 3 V it is still at 1.47 V, against about 1.40 V later in the dip, 2.6 us after the middle of the first falling envelope edge; hand run of the chain deck with klu).
 
 ## The chain with the extracted demodulator
 
 | Run | Solver | Result |
 |---|---|---|
-| `signoff sim signoff/rfid_afe.toml chain --corner tt --at vt=3.0,12.0 --at mi=0.1 -j 2`, 05:04 to 05:19, layout of commit 2654465 | Sparse (the deck's default) | both runs stopped by the bench's 15 minute limit; signoff listed ask_demod as extracted (every other block schematic) |
-| the same `signoff sim`, 04:20 to 04:35, first layout (commit 0ef385d) | Sparse | same time-out |
-| chain decks of `signoff sim` (final layout, extracted netlist from that run), `option reltol=1e-3 klu`, run by hand in `/tmp/chainklu2`, measured by `python3 -m suitag.measure chain` | KLU | below |
+| `signoff sim signoff/rfid_afe.toml chain --corner tt --at vt=3.0,12.0 --at mi=0.1 --samples 0 -j 2`, 04:20 to 04:35, first layout (commit 0ef385d) | Sparse (the decks' default) | both runs stopped by the bench's 15 minute limit |
+| the same, 05:04 to 05:19, layout of commit 2654465 | Sparse | the same time-out |
+| the same, 05:47 to 05:53, final layout, with `[spice] options = "klu"` added to `signoff/rfid_afe.toml` for the run only (not committed) | KLU | table below, `build/chain_klu_tt` |
+| `signoff sim ... chain --corner slow_cold --at vt=3.0 --at mi=0.1 -j 1`, 05:55 to 05:59, same temporary option | KLU | table below, `build/chain_klu_sc` |
+| signoff's chain decks of the final layout run by hand with `option reltol=1e-3 klu` (`/tmp/chainklu2`), measured by `python3 -m suitag.measure chain` | KLU | the same figures as signoff's at tt; CPU 299 s (tt, 3 V), 324 s (tt, 12 V), 304 s (slow_cold, 3 V) |
 
-| Corner, field | bit_errors | edge_delay_us | rail | CPU |
+Every one of these runs simulated the netlist extracted in the same run: signoff lists every block but ask_demod as schematic ("Schematic of rectifier, limiter, load_mod, reference, bandgap and 2 more").
+
+| Corner, field | bit_errors | edge_delay_us | rail | coil peak |
 |---|---|---|---|---|
-| tt, 3 V | 0 | 0.975 | 1.192 to 1.216 V | 299 s |
-| tt, 12 V | see the last section | | | |
-| slow_cold, 3 V | 0 | 1.103 | 1.150 to 1.207 V | 304 s |
+| tt, 3 V | 0 | 0.975 | 1.192 to 1.216 V | 2.588 V |
+| tt, 12 V | 0 | 0.435 | 1.200 to 1.207 V | 3.508 V |
+| slow_cold, 3 V | 0 | 1.103 | 1.150 to 1.207 V | 2.615 V |
 
-The same hand runs on the layout of commit 2654465 gave tt 3 V: 0 errors, 0.977 us, 313 s; tt 12 V: 0 errors, 0.433 us, 344 s. On the schematic the README gives 0.78 us at tt, 3 V and 0.24 us at tt, 12 V; the brief's earlier slow_cold figure was 0.92 us.
+On the schematic the README gives 0.78 us at tt, 3 V and 0.24 us at tt, 12 V (its tt chain runs), and 1.19 us at slow_cold, 3 V from its full run, made before the comparator took its reference through VLF.
 
-**These chain figures are not sign-off figures**: they come from signoff's own decks with one option added, run outside signoff. Signoff itself could not finish a chain with the extracted demodulator (next section).
+The table still reads "met on the schematic" for bit_errors and edge_delay, because the other six blocks are schematics in the same run. Naming the block does not change that: a temporary own row on quiescent.iq_ua with `cell = "ask_demod"` (with the temporary KLU option, `signoff sim ... quiescent --corner tt`, 05:59 to 06:01, not committed) also read "met on the schematic", at 18.33 uA. So in a configuration of kind models the status reads "on the schematic" while any block of the bench is a schematic, and the rows' own `about` ("demodulator extracted") carries the meaning.
 
 ## Design failures met
 
@@ -77,14 +81,18 @@ The same hand runs on the layout of commit 2654465 gave tt 3 V: 0 errors, 0.977 
 | pSD.i, pSD.j (PMOS gate enclosure, NMOS gate spacing) on every single device | the generator, asked for `guard 1 botc 0`, puts its tap ring too close to the gate | devices generated without rings, a drawn tap ring around each group | `signoff run --only drc` |
 | M2.b inside the w = 0.5 um, l = 0.13 um NMOS | the generator's gate via comes within 0.12 um of the drain and source vias | those devices take no generated vias, and their own vias sit lower on the drain and source | `signoff run --only drc` |
 | M2.d on the resistor heads | Metal2 stubs under the minimum area | 0.4 um Metal2 squares on every head | `signoff run --only drc` |
-| demodulator delay 0.78 us at tt (0.34 us on the schematic) | about 50 fF on O1 and on O2, 19.5 fF between them, from 150 um tracks to a riser column at the right edge; removing the O1 and O2 couplings alone gave 0.48 us (development copy of the extracted deck) | risers of the transistor-only nets beside the transistor row; O1 and O2 tracks next to the devices, each between quiet nets | `signoff sim ... demod_edge`, tt |
-| 0.701 us at fast_hot against 0.7 us (with the first bench's 0.15 V dip) | DIF carried 103 fF against 79 fF on VLF, most of it the XcD bottom plates over the shield | XcD's top plate on DIF (`XcD1..4 DIF LP`), so LP carries the bottom plates; also the quiet tracks above | `signoff sim ... demod_edge`, three corners |
+| demodulator delay 0.78 us at tt (0.34 us on the schematic), first bench's 0.15 V dip | about 50 fF on O1 and on O2, 19.5 fF between them, from 150 um tracks to a riser column at the right edge; removing the O1 and O2 couplings alone gave 0.48 us (development copy of the extracted deck) | risers of the transistor-only nets beside the transistor row; O1 and O2 tracks next to the devices, each between quiet nets | `signoff sim ... demod_edge`, tt |
+| 0.701 us at fast_hot against 0.7 us (with the first bench's 0.15 V dip) | DIF carried 103 fF against 79 fF on VLF, most of it the XcD bottom plates over the shield | XcD's top plate on DIF (`XcD1..4 DIF LP`), so LP carries the bottom plates; also the quiet tracks above. DIF now carries 77 fF and VLF 80 fF, O1 27 fF and O2 26 fF (extraction of the final layout) | `signoff sim ... demod_edge`, three corners |
 | the chain with the extracted demodulator does not finish in 15 minutes (schematic: 330 s) | every resistor unit's body is extracted as a floating net (signoff ties it through 1e15 Ohm), coupled to the heads and jumpers of its neighbours by 0.02 to 0.05 fF; with these entries ngspice's Sparse solver takes 8 to 10 times as long per iteration for the same 6,300 time points (demod_edge: 50 s against 7 s with those couplings removed, 6 s with KLU, 4 s on the schematic) | not mendable in the layout within this work: it needs `option klu` in every deck that simulates the demodulator (below). The shield over the resistors did not change it | demod_edge development copies in /tmp/diag |
 
 ## Changes to files not mine
 
-- **Decks** `benches/chain.sp`, `benches/chain_first_bit.sp`, `benches/quiescent.sp` and `benches/load_mod.sp` (every deck that includes the top level): change `option reltol=1e-3` to `option reltol=1e-3 klu`, with the comment `* klu: with the extracted netlist's small couplings between resistor joints, Sparse takes eight times as long`. With the `[[cell]]` now in `signoff/rfid_afe.toml`, every chain row times out without it. The chain at tt, 3 V took 299 s with KLU, as fast as the schematic. An alternative is `[spice] options = "klu"` in `signoff/rfid_afe.toml`, but no bench there runs `.noise`, which KLU breaks, only because the model bench does not exist yet, so the per-deck option is safer.
-- `suitag/netcheck.py` needs no change (`make test`: 9 netlists, 0 faults, 43 tests passed).
+- **The solver for every run that simulates the demodulator.** With the `[[cell]]` now in `signoff/rfid_afe.toml`, every chain row times out on the default Sparse solver. Either of these mends it:
+  - `[spice]` with `options = "klu"` in `signoff/rfid_afe.toml`. Signoff then writes `.option seed=1 klu` into every deck's header. This is what the `signoff sim` runs with KLU above used, and the chain took about 5 minutes a run. KLU breaks `.noise` (kit notes), so the model bench will need Sparse back in its own decks, or this option dropped.
+  - `option reltol=1e-3 klu` in `benches/chain.sp`, `benches/chain_first_bit.sp`, `benches/quiescent.sp` and `benches/load_mod.sp` (the decks that include the top level), with the comment `* klu: with the extracted netlist's small couplings between resistor joints, Sparse takes eight times as long`. This is what the hand runs used.
+- With the extracted demodulator and KLU, quiescent reads 18.33 uA at tt (`signoff sim ... quiescent`, 06:01, temporary option), as on the schematic.
+- `suitag/netcheck.py` needs no change (`make test`, 05:39: 9 netlists, 0 faults, 43 tests passed).
+- `.ci/run` needs no change: `make test` builds the GDS through `build`. The GDS target needs Magic and `$PYTHON_EXE` with the klayout module, both on this machine; a fresh clone built it in 1.3 s.
 
 ## signoff/pending
 
@@ -96,7 +104,7 @@ Drop:
 Add, until the decks take KLU (then drop it):
 
 ```
-chain_extracted_time   with the demodulator extracted, the chain does not finish in its 15 minutes on ngspice's Sparse solver (signoff sim chain, tt, 3 and 12 V); with option klu it takes 299 to 344 s and reads 0 bit errors and 0.975 us at tt, 3 V and 1.103 us at slow_cold, 3 V (chain decks run by hand with klu)
+chain_extracted_time   with the demodulator extracted, the chain does not finish in its 15 minutes on ngspice's Sparse solver (signoff sim chain, tt, 3 and 12 V); with klu it takes about 5 minutes and reads 0 bit errors, 0.975 us at tt, 3 V, 0.435 us at tt, 12 V and 1.103 us at slow_cold, 3 V (signoff sim chain with a temporary [spice] options = "klu")
 ```
 
 If CI runs before the decks change, the locked chain rows (`rfid_afe:spec:bit_errors*`, `edge_delay`, `rail_*`, `coil_peak`, `bit_errors_2v7`, `bit_errors_8pct`) fail as not measured.
@@ -107,22 +115,22 @@ Results table, replace the edge delay rows' note and add:
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
-| demodulator alone, edge delay (plan) | 0.7 us at most | DELAY us extracted (0.120 us schematic) | slow_cold | signoff run ask_demod |
+| demodulator alone, edge delay (plan) | 0.7 us at most | 0.221 us extracted (0.120 us schematic) | slow_cold | signoff run ask_demod |
 | demodulator area (plan) | 30,000 um2 at most | 21,468 um2 | | signoff run ask_demod |
 
 The first paragraph under Results should say that the demodulator is drawn and that the chain simulates its extracted netlist. Under Use, add a row: `make layout` builds `build/gds/ask_demod.gds` with Magic and KLayout, and `make layout-png` redraws `doc/ask_demod_layout.png`. The layout picture can follow the chain picture:
 
-`![ask_demod layout, 157 x 143 um (make layout-png)](doc/ask_demod_layout.png)`
+`![ask_demod layout, 151 x 143 um (make layout-png)](doc/ask_demod_layout.png)`
 
 ## Text for the design notes (Demodulator section)
 
 - The demodulator is drawn by `layout/ask_demod.tcl` from the kit's generated devices in 21,468 um2. The comparator pair is ABBA with a shared tail and its loads are interdigitated, each group with end dummies and its own tap ring. The summing resistors share one 58.33 um rppd unit, interleaved 3 to 2, and the differentiator's RC is drawn against its twin on VLF, the capacitors in common centroid.
 - The kit's MIM is 30 um at most, so XcD and XcF are four 18 um units each and XcR four 29 um units. The perimeter raises XcD and XcF by 1.4% and XcR by 0.9%.
-- XcD's top plate is DIF. With LP on the top plate, DIF carried 103 fF of wiring against 79 fF on VLF and the demodulator's delay at fast_hot was 0.701 us (signoff sim demod_edge, extracted).
+- XcD's top plate is DIF. With LP on the top plate, DIF carried 103 fF of wiring against 79 fF on VLF and the demodulator's delay at fast_hot was 0.701 us (signoff sim demod_edge, extracted, 0.15 V dip). DIF now carries 77 fF and VLF 80 fF.
 - The wiring at first doubled the demodulator's delay, from 0.34 to 0.78 us at tt (demod_edge with a 0.15 V dip), through about 50 fF on each comparator output. Their tracks were shortened and set between quiet nets, for 0.584 us at tt and 0.684 us at fast_hot in the same bench. With the chain's own 0.47 V dip on VRECT the drawn demodulator takes 0.16 to 0.22 us over the three corners (demod_edge, extracted).
 - A Metal3 shield on VSS covers the resistors under the MIM plates.
 - Each resistor unit's body is extracted as a floating net with couplings of a few hundredths of a femtofarad. ngspice's Sparse solver then takes eight times as long (demod_edge), so every deck that simulates the demodulator uses KLU.
-- With the extracted demodulator the chain reads 0 bit errors and 0.975 us at tt, 3 V and 1.103 us at slow_cold, 3 V (chain decks with klu, run by hand).
+- With the extracted demodulator the chain reads 0 bit errors, with edge delays of 0.975 us at tt, 3 V, 0.435 us at tt, 12 V and 1.103 us at slow_cold, 3 V (signoff sim chain with klu).
 
 ## Review-table entry (doc/design_review.rst)
 
@@ -139,6 +147,5 @@ The first paragraph under Results should say that the demodulator is drawn and t
 
 ## Not run, and still open
 
-- The chain at tt, 12 V on the final layout was started by hand with KLU (the last section gives its figure if it finished before the hand-back).
-- No whole `signoff run signoff/rfid_afe.toml`, as required.
+- No whole `signoff run signoff/rfid_afe.toml` was made, and the chain was not run at fast_hot or with mismatch on the extracted netlist.
 - The model bench, its noise and threshold mismatch do not exist yet.
