@@ -16,7 +16,7 @@ Vdd vddsrc 0 pwl(0 0 2u 0 7u 1.2)
 Rdd vddsrc VDD 100
 Cdd VDD 0 20p
 
-* reset released at 12 us through the reset's output resistance
+* reset released at 12 us through 10 kohm
 Vrst rstsrc 0 pwl(0 0 12u 0 12.1u 1.2)
 Rrst rstsrc RST_N 10k
 
