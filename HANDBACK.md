@@ -30,7 +30,7 @@ From the bottom: a channel (b), the resistor row with the MIM units over it, a c
 
 ## Sign-off of the demodulator
 
-`signoff run signoff/ask_demod.toml -j 2 -v`, 2026-12-23 05:46 UTC, final layout (commit 2f42415): **SIGNOFF PASS**.
+`signoff run signoff/ask_demod.toml -j 2 -v`, 2026-12-23 05:46 UTC, final layout (commit 2f42415): **SIGNOFF PASS**. Rerun at 06:03 after the row's `about` and a bench comment changed (commit ad69a2e): SIGNOFF PASS with the same figures.
 
 | Check | Result |
 |---|---|
