@@ -27,7 +27,8 @@ Rmod modsrc MOD 1k
 
 .control
 set num_threads=1
-option reltol=1e-3
+* klu: the extracted demodulator's small couplings between resistor joints slow sparse about eightfold
+option reltol=1e-3 klu
 save v(env) v(la) v(lb) v(vrect) v(vdd) v(dout) v(rst_n)
 tran 2n 105.5u 0 2n
 let coil = abs(v(la)-v(lb))

@@ -23,7 +23,8 @@ Rmod modsrc MOD 1k
 * averaged over 20 carrier periods once settled
 .control
 set num_threads=1
-option reltol=1e-3
+* klu: the extracted demodulator's small couplings between resistor joints slow sparse about eightfold
+option reltol=1e-3 klu
 save i(vsupply) i(vload) v(vrect) @n.xrect.xmpr.nsg13_hv_pmos[ids]
 tran 2n 60u 0 2n
 let tend = 60e-6
