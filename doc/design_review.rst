@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, working from the
-requirements and the plan alone. A second reading of the plan added three cases (R1 to R3). Each row
+requirements and the plan alone. A second reading of the plan added three cases (R1 to R3), and a review of the first whole circuit, its benches and its waveforms added R4 to R10. Each row
 gives the failing case, its severity, the fix taken and the test or run that covers it. Where the
 covering bench is not built yet, the row says so and the item stands in ``signoff/pending``.
 
@@ -111,6 +111,66 @@ covering bench is not built yet, the row says so and the item stands in ``signof
    * - R3
      - Rows that need the extracted demodulator can pass on its schematic.
      - high
-     - Not built yet. When the demodulator is drawn, the chain and the model bench take its netlist
-       extracted in the same run, and fail if it is missing or older than the layout.
-     - Pending (``layout``).
+     - The demodulator is drawn (``layout/ask_demod.tcl``) and ``signoff/rfid_afe.toml`` gives it its layout,
+       so every run that includes it simulates the netlist extracted from that layout in the same run.
+     - ``signoff/ask_demod.toml``: DRC, LVS, area and row ``demod_edge_delay`` at every corner; every chain
+       row on the extracted demodulator; the planted fault ``layout_ring_on_tail``.
+   * - R4
+     - ``limiter_loop`` held 200 pF of storage capacitance typed into the bench where the rectifier holds
+       100 pF. On the real C_S the fast loop read 38 deg at slow_cold, 4 V.
+     - high
+     - The bench drives the real rectifier and the blocks on VRECT from the field's DC equivalent, with the
+       bridge's envelope resistance taken from a run, and breaks the loop in the shunt's drain wire by
+       double injection. The shunt gate and its driver are faster.
+     - Rows ``limiter_phase_margin`` (4 and 12 V) and ``limiter_phase_margin_mid`` (6 and 8 V), every corner;
+       ``limiter_step`` stays damped (rows ``limiter_dip_vrect`` and ``limiter_step_vrect_low``).
+   * - R5
+     - The trim's range (+-0.07 V) was smaller than the proportional path's 0.26 V droop from 4 to 12 V,
+       so the slow loop was open below about 8 V and gave no figure at 4 V.
+     - high
+     - Sink-only trim of up to 0.35 uA from the bias, which only raises the set point and does nothing
+       before the bias is up; bias-free trip 0.1 to 0.3 V under the set point; set point 2.70 V for the
+       rise after a reader's dip.
+     - Rows ``limiter_trim_phase_margin`` (4 and 12 V), ``limiter_trim_phase_margin_mid`` (6 and 8 V) and
+       ``limiter_trim_ugf`` (10 to 50 kHz), every corner; ``coil_peak`` and ``coil_peak_no_bias``. The trim
+       still winds up in a dip that lets the clamp go at 4 to 4.4 V (pending, ``limiter_trim_windup``).
+   * - R6
+     - The regulator's pass gate slews at 17 mV/us (0.5 uA into 30 pF), so a 1 to 50 uA load step with
+       1 us edges takes the rail to 0.15 V at fast_hot, and a gate driven to VSS in dropout lets the rail
+       overshoot to 1.46 V when VRECT returns at 2.7 V field.
+     - high
+     - OTA tail at 3 uA with Rz at 160 kOhm of rppd and Cc at 60 pF: the gate jumps by the tail current
+       times Rz, which covers the 0.2 V of gate swing from 1 to 50 uA, and rppd keeps that jump and the
+       pole of Rz with the gate's capacitance from spreading over corners.
+     - ``benches/regulator_step.sp`` (rows ``regulator_step_rail_low`` and ``regulator_step_rail_high`` at
+       VRECT 1.5 and 3.3 V, every corner, with the 100 ns figures printed); row ``rail_high_2v7`` on the
+       chain at 2.7 V; rows ``regulator_phase_margin``, ``line_rejection`` and ``quiescent`` kept.
+   * - R7
+     - The reset's hysteresis is not shown, and nothing shows that a short rail dip reasserts it.
+     - medium
+     - A switched segment in the lower leg of the rail divider moves the reassert level about 50 mV below
+       the release level once the reset is released.
+     - ``benches/por_fall.sp`` with VRECT held at 1.3 V: rail up and down at 6 mV/us and a dip to 0.7 V
+       for 2 us (rows ``por_hysteresis`` and ``por_dip_reassert``, every corner).
+   * - R8
+     - The bandgap's amplifier loop and the reference's loop have no committed stability bench; a
+       development deck read 43 deg for the bandgap at fast_hot.
+     - medium
+     - The bandgap's dominant-pole capacitor went from 0.6 to 1 pF. Each block has a 1 kOhm rppd link that
+       the testbench opens to break its loop.
+     - ``benches/bias_loops.sp`` breaks each loop by double injection with the other closed, operating
+       point from 200 us of transient (rows ``reference_phase_margin`` and ``bandgap_phase_margin`` at VRECT
+       1.3 and 3.3 V, every corner).
+   * - R9
+     - The coil peaks at 3.551 V at fast_hot against 3.6 V, and VRECT falls to 1.351 V in a 3 V dip at
+       fast_hot; the rectifier's drop is the common cause.
+     - low
+     - The limiter's set point is 2.70 V (R5). The rectifier is unchanged.
+     - Row ``coil_peak``; the chain prints ``vrect_min_v``. No row is added; ``rectifier_drop`` stays pending.
+   * - R10
+     - The drawn demodulator's wiring doubles its delay, and its extracted netlist makes the chain too slow
+       for its time limit.
+     - high
+     - Short comparator-output tracks between quiet nets, XcD's top plate on DIF; KLU in every transient
+       deck that simulates the demodulator.
+     - Row ``demod_edge_delay``; every chain row runs on the extracted netlist within its limit.

@@ -39,6 +39,27 @@ Short notes on each design failure met while building the blocks (cause and fix)
 - The limiter's copy current went nowhere: the summing node was joined to the ISENSE pin by a wire-load capacitor instead of a wire, so at 12 V the pin rose to VRECT and the demodulator saw no dip (chain, tt, 12 V). The summing node is now the ISENSE pin.
 - The 10 us filter on the comparator's reference first used 2 MOhm and 5 pF. VREF has a 0.65 MOhm source, and with the regulator's soft-start RC (2 MOhm, 5.8 pF) these loads left VREF 7% low for tens of microseconds at slow_cold (chain, slow_cold, 3 V). The filter went to 10 MOhm and 1 pF, and was later removed with the VREF input (note above). The regulator's soft start is now 6 MOhm of rhigh and 1.4 pF (rail ramp 15 to 27 us, regulator_start).
 
+## Demodulator layout
+
+layout/ask_demod.tcl draws the demodulator from the kit's generated devices in 21,468 um2 (signoff run signoff/ask_demod.toml, extracted). From the bottom there is a channel, the resistor row under the MIM units, two channels, the transistor row, a channel and the three small MIM capacitors. Each channel holds one Metal3 track a net, and Metal4 risers join a net's tracks.
+
+- The comparator pair is one 4-finger device in ABBA with a shared tail and a dummy at each end, in its own p-tap ring. The loads are one 6-finger PMOS, interdigitated (X1 X2 L2 L1 X1 X2) with end dummies, in their own n-tap ring. A 1 to 2 finger count does not share drains in a common centroid.
+- XrS1 and XrS2 are 30 and 20 units of 58.33 um rppd in one interleaved array. XrD and XrF are interleaved units of rhigh, and XcD and XcF four 18 um units each in common centroid (F D D F over D F F D).
+- The kit's MIM is 30 um at most, so the schematic carries XcD, XcF and XcR as four units each. The perimeter raises XcD and XcF by 1.4% and XcR by 0.9%.
+- A Metal3 shield on VSS covers the resistor row under the MIM plates.
+
+| Failure | Cause | Fix | Run |
+|---|---|---|---|
+| VDD, DOUT and QB shorted to VSS | each device's ring was tapped at its bottom centre, and on the 0.13 um devices that via touched the drain and source drops | ring taps at a corner, then one ring a group | signoff extract |
+| pSD.i and pSD.j on every device | the generator's own ring (guard 1) sits too close to the gate | devices generated without rings, a drawn ring around each group | signoff run --only drc |
+| M2.b inside the 0.5/0.13 um NMOS | the generated gate via comes within 0.12 um of the drain and source vias | those devices take no generated vias | signoff run --only drc |
+| M2.d on resistor heads | Metal2 stubs under the minimum area | 0.4 um Metal2 squares on every head | signoff run --only drc |
+| demodulator delay 0.78 us at tt against 0.34 us on the schematic | about 50 fF on each comparator output and 19.5 fF between them, from 150 um tracks to a riser column | risers beside the transistor row, O1 and O2 between quiet tracks | demod_edge, tt, first version of the bench |
+| 0.701 us at fast_hot | DIF carried 103 fF against 79 fF on VLF, mostly XcD's bottom plates over the shield | XcD's top plate on DIF | demod_edge, three corners, first version of the bench |
+| the chain with the drawn demodulator did not finish in its 15 minutes | every resistor unit's body is extracted as a net of its own with couplings of a few hundredths of a femtofarad to its neighbours, and Sparse takes about eight times as long an iteration (demod_edge: 50 s against 6 s with KLU) | option klu in every transient deck that simulates the demodulator | signoff sim chain, tt |
+
+demod_edge first stepped VRECT between 1.55 and 1.40 V, a guessed dip, and read 0.521 to 0.684 us extracted. It now steps between the chain's own levels at tt and 3 V (1.87 and 1.40 V), and reads 0.164 to 0.221 us extracted and 0.060 to 0.120 us on the schematic (signoff run signoff/ask_demod.toml and signoff sim --schematic, three corners). Most of the chain's edge delay is VRECT's own fall through the storage capacitor, which this bench leaves out.
+
 ## Bandgap
 
 The bandgap's departures and failures are listed in its own section below, as found while designing it. Its repeated unit devices were first written out by a short script during design; the netlist is maintained by hand since.
@@ -77,20 +98,25 @@ The bandgap's departures and failures are listed in its own section below, as fo
 - A clamp with 13 to 23 mS and an rhigh load pole at 2.5 MHz ran in a relaxation cycle that collapsed the coil each 0.6 us (phase margin 3 deg). Fixed by the cascode on the sense device, a lower load resistor, degeneration in the sense device and the two leads.
 - The cascode gate tap lagged VRECT at turn-on and starved the sense device, so the coil reached 4.4 V. Fixed by a capacitor across the upper part of the divider.
 - The trim resistor tied from the integrator to the tap made the integrator lossy (loop gain 3 at DC). Replaced by a gate-driven trim sink.
-- The integrator wound up to VRECT during turn-on and needed 20 us to return, holding VRECT near 2.95 V. Fixed by the bounded trim currents and the clamp on the integrator node.
+- The integrator wound up to VRECT during turn-on and needed 20 us to return, holding VRECT near 2.95 V. Fixed then by bounded trim currents and a clamp on the integrator node, both since replaced by the sink-only trim below.
 - Every cap_cmim adds an internal node behind 55 mOhm. Three tracking capacitors were removed, which cut the CPU time of the attack bench by a quarter.
+
+- The loop bench held 200 pF of storage capacitance, typed in, where the rectifier holds 100 pF. On the real C_S the old limiter read 47.9, 38.5 and 59.2 deg at 4 V and 46.2, 49.4 and 44.4 deg at 12 V (tt, slow_cold, fast_hot; limiter_loop on the new plant). The gate pole (0.5 uA in a 1/133 diode at 4 V) and the sense load's pole lay near the 1.6 to 5 MHz crossover. The gate diode is now 1/44 of a shunt half, the gate driver's degeneration a third with 3 pF across it, the driver 12 um (24 um loaded the sense node and gave 47.3 deg) and the ISENSE copy 1/48.
+- The trim was open from about 3.6 to 8 V: the proportional path alone held VRECT under the set point, the trim's +-0.07 V was smaller than the 0.26 V droop from 4 to 12 V, and the clamp diode on the integrator made it lossy (trim gain at 10 Hz of -0.5 to 1.2 dB at 12 V). The trim now only sinks current from the sense tap, up to 0.35 uA taken from the bias, so it can only raise the set point and does nothing before the bias is up. The fixed source and the clamp diode are gone and the integrator holds 2.5 pF.
+- With the trim raising the set point, the envelope model read the bias-free VRECT about 0.1 V lower than the coil bench, and with IBIAS at zero VRECT rose past 2.82 V at fast_hot, 12 V (development copy of limiter_step). The bias-free trip was lowered to 2.66 V there, 0.1 to 0.3 V under the trimmed set point at 12 V.
+- limiter_dip_vrect read 108 and 119 mV at fast_hot, 12 V. The bench feeds VREF and the bias from time zero, which the chip never does, so the trim overshot to 2.90 V near 16 us and was still unwinding at the dip at 20 us. The dip now comes at 40 us and the load step at 60 us (55.7 mV at fast_hot).
+- With the set point at 2.8 V the coil reached 3.611 V at fast_hot, 12 V: the trim corrects the droop during a reader's dip, and the field's return then lifts VRECT by 50 to 65 mV. The set point went to 2.75 V (3.536 V), then 2.70 V (3.487 V) (chain, fast_hot, 12 V, schematic).
+- The whole front end has no DC solution in ngspice, so limiter_loop replaces the bandgap by 0.6 V through its 0.65 MOhm output and leaves the reset out, with RST_N released through 100 kOhm and the comparator's state picked by a nodeset. Holding RST_N low instead turned on the demodulator's preset, which cut the shunt current at 4 V from 61 to 19 uA. Where the reset did converge (tt) the margin moved by 0.7 deg. With the drawn demodulator in the bench, KLU landed the operating point on a dead rail (VDD 26 mV), so this bench stays on Sparse and takes about 60 s a run.
 
 ### Departures and open points
 
 - The fast path and the clamp are one bias-free proportional path (reason above).
-- The coil stays under the specification's 3.6 V from turn-on at every corner, but not under the 3.45 V budget. With the set point at 2.85 V the coil peaks at 3.55 to 3.58 V. The rectifier drop plus the LB undershoot measures 0.70 to 0.75 V at 12 V with the shunt on the coil, against the 0.5 V that the budget assumes. A 0.3 mA load step on VRECT lifts the coil to 3.84 V, because the rectifier then carries 0.37 mA.
-- The trim is bounded to about +-0.07 V so that wind-up cannot lift VRECT far at turn-on. Below about 8 V the bias-free path alone holds VRECT between 2.36 and 2.7 V, under the 2.8 V set point. The integrator then rests at its clamp, and limiter_loop prints no trim margin at vt = 4, so the locked row limiter_trim_phase_margin at 4 V has no figure and fails.
-- The envelope model of limiter_loop puts 1.1 mA in the shunt at 12 V where the coil bench carries 0.68 mA, so its operating point is about 0.1 V lower. At slow_cold 12 V the trim then sits near its limit, which gives the 5 kHz crossover. In the coil bench the trim regulates at every corner (2.83 to 2.86 V, with about +20 mV of OTA offset and settling left at 20 us).
-- The trim target is VRECT at 2.8 V from a 0.214 rhigh tap against VREF. An OTA systematic offset of about +15 mV in VRECT remains.
-- A 12 V dip moves VRECT by 50 to 85 mV (limiter_step, ripple minimum to ripple minimum), and the 0.3 mA load step by 150 to 170 mV, against the plan's 0.1 V for a dip. The conductance at 1 MHz is 5.3 to 6.5 mS in the envelope model, but the shunt mean in the coil bench is 0.6 of the model's, so the real conductance is lower.
-- With VREF at 0 and IBIAS present, the trim lowers the set point by 0.07 V only, and there is no lock-up.
+- limiter_loop drives the real rectifier and the blocks on VRECT from the field's DC equivalent and breaks the fast loop in the shunt's drain wire by double injection. The bridge conducts at the carrier's peaks only, so 400 Ohm is added for its envelope resistance. A development deck read the rectifier's incremental resistance at 3 V field through the coil model and from DC (1.17 against 0.90 kOhm at tt, 0.94 against 0.84 at slow_cold, 1.37 against 0.97 at fast_hot), and the largest difference is used at every corner.
+- The trimmed set point is 2.70 V, under the plan's 2.8 V, for the rise after a reader's dip (above). The coil peaks at 3.46 to 3.49 V at 12 V (chain, three corners, schematic).
+- The trim still winds up while a reader's dip takes VRECT under the clamp. At 4.0 and 4.4 V field the coil peaks at 3.317 and 3.506 V after the dips against 3.07 and 3.13 V before, and VRECT stays about 0.2 V over the set point for tens of microseconds (chain, tt, 10%, schematic). Three attempts to hold the integrator while the clamp does not conduct were withdrawn: a PMOS in the OTA's tail gated from the sense node cost 3.5 deg of fast margin and left limiter_loop without an operating point at slow_cold, 4 V, and an NMOS in the load return gated from the shunt gate, with or without a 25 nA bypass, left it without one at tt and slow_cold, 4 V. It stands in `signoff/pending`.
+- A 12 V dip moves VRECT by 56 to 76 mV (limiter_step, three corners), and the 0.3 mA load step leaves it at 2.58 V at least.
+- The copy ratio N is about 1370 to 1660 at 12 V (limiter_step: 0.98 to 1.0 mA of shunt against 0.61 to 0.72 uA of ISENSE), and the gate drive is about 25 uA at 12 V, taken from the shunted surplus.
 - Quiescent current at 3 V meets 3 uA only if the 1 uA IBIAS is counted in the reference's share.
-- The copy ratio N rises from about 1000 at 12 V to 1550 at 6 V and 2200 at 4 V, because the shunt mean per unit of gate drive changes with the coil swing.
 
 ## Regulator
 
