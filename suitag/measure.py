@@ -215,6 +215,33 @@ def loop_figures(frequency, gain, phase):
     }
 
 
+def wiring_capacitors(netlist, cell):
+    """Count of capacitor elements in a cell's subcircuit, which only an extracted netlist carries.
+
+    The schematic's capacitors are the kit's cap_cmim instances, so a count of zero means that the
+    run simulated the schematic of the cell and not the netlist extracted from its layout.
+    """
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise MeasureError(f"{netlist}: no netlist")
+    inside, found, count = False, False, 0
+    for line in netlist.read_text().split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            inside = found = True
+        elif inside and words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "Cc":
+            count += 1
+    if not found:
+        raise MeasureError(f"{netlist}: no subcircuit {cell}")
+    if count == 0:
+        raise MeasureError(f"{netlist}: {cell} has no wiring capacitance, so it is not the extracted netlist")
+    return count
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m suitag.measure")
     parser.add_argument("kind", choices=["chain", "por", "por_fall", "rectifier", "loop"])
@@ -224,6 +251,8 @@ def main(argv=None):
     parser.add_argument("--dip", type=float, nargs=2, default=[70e-6, 76e-6], metavar=("START", "STOP"))
     parser.add_argument("--fall", type=float, default=120e-6)
     parser.add_argument("--prefix", default="", help="put before each figure's name")
+    parser.add_argument("--extracted", nargs=2, metavar=("CELL", "NETLIST"),
+                        help="fail unless CELL in NETLIST is an extracted netlist")
     args = parser.parse_args(argv)
     try:
         waves = read_waves(args.file, "frequency" if args.kind == "loop" else "time")
@@ -247,6 +276,8 @@ def main(argv=None):
         else:
             release = release_level(waves)
             figures, notes = {"release_v": release}, [] if release is not None else ["RST_N never rises"]
+        if args.extracted:
+            figures[f"{args.extracted[0]}_wiring_capacitors"] = wiring_capacitors(args.extracted[1], args.extracted[0])
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 2

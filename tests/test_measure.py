@@ -241,3 +241,38 @@ def test_fall_run_too_short_fails():
 def test_fall_file_missing_or_garbled_fails(tmp_path):
     assert measure.main(["por_fall", str(tmp_path / "absent.dat")]) != 0
     assert measure.main(["por_fall", "tests/cases/garbled.dat"]) != 0
+
+
+def netlist(tmp_path, body):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt other A B\nC9 A B 1f\n.ends other\n.subckt ask_demod A B VSS\n" + body + ".ends ask_demod\n")
+    return path
+
+
+def test_extracted_netlist_counts_its_capacitors(tmp_path):
+    path = netlist(tmp_path, "X0 A B VSS rppd l=5u w=0.5u\nC0 A VSS 1.2f\nC1 B VSS 0.3f\nc2 A B 0.1f\n")
+    assert measure.wiring_capacitors(path, "ask_demod") == 3
+
+
+def test_schematic_netlist_fails(tmp_path):
+    path = netlist(tmp_path, "X0 A B VSS rppd l=5u w=0.5u\nXc1 A VSS cap_cmim w=5u l=5u\n")
+    with pytest.raises(measure.MeasureError):
+        measure.wiring_capacitors(path, "ask_demod")
+
+
+def test_missing_cell_or_netlist_fails(tmp_path):
+    path = netlist(tmp_path, "C0 A VSS 1f\n")
+    with pytest.raises(measure.MeasureError):
+        measure.wiring_capacitors(path, "por")
+    with pytest.raises(measure.MeasureError):
+        measure.wiring_capacitors(tmp_path / "absent.spice", "ask_demod")
+
+
+def test_chain_with_schematic_demodulator_fails(tmp_path):
+    data = waves()
+    names = ["time", "env", "vrect", "vdd", "dout", "rst_n"]
+    path = tmp_path / "chain.dat"
+    np.savetxt(path, np.column_stack([data[name] for name in names])[::4],
+               header=" ".join(["time"] + [f"v({name})" for name in names[1:]]), comments="")
+    schematic = netlist(tmp_path, "Xc1 A VSS cap_cmim w=5u l=5u\n")
+    assert measure.main(["chain", str(path), "--extracted", "ask_demod", str(schematic)]) != 0
