@@ -69,14 +69,26 @@ Runs named here: **full** is `signoff run signoff/rfid_afe.toml` started 2026-12
 
 The project needs `signoff`, the sign-off command installed on the design machines. It runs the benches of `signoff/rfid_afe.toml` at every corner and holds each figure to the locked limits. Only its last line SIGNOFF PASS is a sign-off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
-On a fresh machine with ngspice, the IHP kit under `$PDK_ROOT` and `signoff`, two commands do all the set-up:
+On a fresh machine with ngspice, Magic, Netgen, KLayout's Python module, the IHP kit under `$PDK_ROOT` and `signoff`, two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make test` | installs the Python packages, checks every netlist against the project's rules and elaborates the chip in ngspice, then runs the tests of the project's own code (the test command) |
+| `make test` | installs the Python packages, draws the demodulator into `build/gds/ask_demod.gds`, checks every netlist against the project's rules and elaborates the chip in ngspice, then runs the tests of the project's own code (the test command) |
 | `make chain` | runs the chain at tt and 3 V field and writes `doc/chain_tt.png` with envelope, VRECT, rail and DOUT (`CORNER=slow_cold VT=12.0` for others) |
 
-Other targets: `make signoff` (every check), `make crossover` (the chain from 3.6 to 6 V field), `make first-bit` (the chain with its pattern from 20 us), `make time-chain` (CPU time of a 12 V chain at slow_cold), `make lock` (copies the locked limits from the shared folder beside the clone).
+Other targets:
+
+| Target | What it runs |
+|---|---|
+| `make signoff` | every check of `signoff/rfid_afe.toml` |
+| `make layout`, `make layout-png` | the demodulator's GDS (Magic, then KLayout for the resistor layers that Magic leaves out), and `doc/ask_demod_layout.png` from it |
+| `make crossover`, `make crossover-corners` | the chain from 3.6 to 6 V field at tt, and at slow_cold and fast_hot, recorded in `doc/runs` |
+| `make crossings` | each block's short benches at ss, -25 C and ff, 85 C with bcs and with wcs passives (`signoff/crossings/`), recorded in `doc/runs/crossings.txt` |
+| `make first-bit` | the chain with its pattern from 20 us |
+| `make time-chain` | CPU time of a 12 V chain at slow_cold |
+| `make lock` | copies the locked limits from the shared folder beside the clone |
+
+The configuration `signoff/ask_demod.toml` signs off the drawn demodulator alone (DRC, LVS, extraction, its own edge delay and its area). In `signoff/rfid_afe.toml` the demodulator has its layout, so every bench that includes it simulates the netlist extracted in the same run, and the chain's measurement fails if the demodulator in the run carries no wiring capacitance.
 
 ## Layout of the repository
 
@@ -85,8 +97,9 @@ Other targets: `make signoff` (every check), `make crossover` (the chain from 3.
 | `cells/` | one subcircuit a block |
 | `top/` | the top level `rfid_afe`, included by the benches |
 | `benches/` | ngspice decks |
-| `suitag/` | measurements of the chain and reset benches, netlist rules, plots |
-| `signoff/` | sign-off configuration, the locked limits and the open items |
+| `layout/` | the demodulator's Magic script, the KLayout layer step and the layout plot |
+| `suitag/` | measurements of the chain, reset, rectifier and loop benches, netlist rules, plots |
+| `signoff/` | sign-off configurations, the locked limits and the open items; `signoff/crossings/` for `make crossings` |
 | `tests/` | tests of the Python code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design notes, the review table and recorded runs |
 
