@@ -115,6 +115,8 @@ The bandgap's departures and failures are listed in its own section below, as fo
 - The trimmed set point is 2.70 V, under the plan's 2.8 V, for the rise after a reader's dip (above). The coil peaks at 3.46 to 3.49 V at 12 V (chain, three corners, schematic).
 - The trim still winds up while a reader's dip takes VRECT under the clamp. At 4.0 and 4.4 V field the coil peaks at 3.317 and 3.506 V after the dips against 3.07 and 3.13 V before, and VRECT stays about 0.2 V over the set point for tens of microseconds (chain, tt, 10%, schematic). Three attempts to hold the integrator while the clamp does not conduct were withdrawn: a PMOS in the OTA's tail gated from the sense node cost 3.5 deg of fast margin and left limiter_loop without an operating point at slow_cold, 4 V, and an NMOS in the load return gated from the shunt gate, with or without a 25 nA bypass, left it without one at tt and slow_cold, 4 V. It stands in `signoff/pending`.
 - A 12 V dip moves VRECT by 56 to 76 mV (limiter_step, three corners), and the 0.3 mA load step leaves it at 2.58 V at least.
+- The ISENSE copy is 1/24 of the gate drive. With 1/48 the summing node dipped by 34 mV at 6 V field and 8% (16 mV of it from VRECT), and the demodulator missed every edge at fast_hot while tt read them all (make crossover-corners and development chain decks printing ISENSE, extracted demodulator). With 1/24 the same case reads no error with a 0.89 us delay, and the chain at 12 V still reads no error with the coil at 3.46 to 3.50 V (chain, slow_cold and fast_hot, 10% and 8%). With 1/48 the current term lifted the summing node 0.20 V above 0.4 VRECT at 12 V (development chain deck, tt), so 1/24 should give about twice that; the node was not printed with 1/24.
+- At the crossings of process and passives the bias-free trip moves far: at the end of limiter_attack (12 V, no bias) VRECT is 2.99 V at ss, -25 C with bcs passives, 2.43 V at slow_cold, 2.42 V at fast_hot and 1.93 V at ff, 85 C with wcs passives (make crossings). The rppd-over-rhigh divider cancels the transistors' and temperature's spread only in the locked pairings, and the passive corner alone moves the trip by about 0.56 V. At ss with bcs passives the sink-only trim cannot lower VRECT (2.78 to 3.03 V from 4 to 12 V) and the no-bias coil peak is 3.71 V; at ff with wcs passives the trim saturates near 0.15 uA and VRECT sits at 2.20 to 2.64 V. Both stand in `signoff/pending`.
 - The copy ratio N is about 1370 to 1660 at 12 V (limiter_step: 0.98 to 1.0 mA of shunt against 0.61 to 0.72 uA of ISENSE), and the gate drive is about 25 uA at 12 V, taken from the shunted surplus.
 - Quiescent current at 3 V meets 3 uA only if the 1 uA IBIAS is counted in the reference's share.
 
@@ -187,11 +189,14 @@ User CPU time of one run on one thread, from the run folders of a whole `signoff
 | por_late | tt | 4.7 s |
 | reference_startup | tt, 1 ms ramp | 0.8 s |
 | cin | tt | 0.3 s |
-| limiter_loop | tt, 12 V | 0.8 s |
+| limiter_loop | tt, 12 V, the envelope model before the plant came from the circuit | 0.8 s |
 | limiter_attack | tt, 12 V | 12 s |
 | limiter_step | tt, 12 V (development copy of the deck) | 85 s |
 | regulator_loop | tt, 1 uA, VRECT 1.5 V | 0.3 s |
 | regulator_line | tt, 1 uA | 4.7 s |
 | rectifier | tt, 3 V | 15 s |
+| regulator_step | tt, VRECT 3.3 V (wall time of one signoff sim run) | 13 s |
+| limiter_loop | tt, 4 V, extracted demodulator on Sparse (wall time of one signoff sim run) | 59 s |
+| demod_edge | tt, extracted, KLU (development copy) | 6 s |
 
 The whole `signoff run` took 1821 s of wall time for its spec rows on 8 cores before the rectifier and limiter_step benches were added.
