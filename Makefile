@@ -8,7 +8,7 @@ CORNER ?= tt
 VT ?= 3.0
 JOBS ?= 4
 
-.PHONY: setup build test layout layout-png chain signoff lock crossover crossover-corners crossings first-bit time-chain clean
+.PHONY: setup build test results layout layout-png chain signoff lock crossover crossover-corners crossings first-bit time-chain clean
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -31,6 +31,12 @@ layout-png: layout
 
 test: setup build
 	$(PYTHON) -m pytest -q tests
+
+# the README's results from a whole sign-off run: make results BUILD=clone/build RUN="words naming the run"
+BUILD ?= build
+RUN ?= a signoff run
+results:
+	$(PYTHON) -m suitag.results README.md "$(RUN)" rfid_afe=$(BUILD)/signoff/rfid_afe/spec/table.md ask_demod=$(BUILD)/signoff/ask_demod/spec/table.md
 
 # the main job: the chain at one corner and field, with a plot of envelope, VRECT, rail and DOUT
 chain: setup layout
