@@ -44,6 +44,9 @@ vtrim trim_inject 0 dc 0 ac 0
 
 .control
 set num_threads=1
+* 1 tohm from every node: the drawn demodulator's resistor bodies are floating nets, and without it
+* each operating point went through gmin stepping, from a minute to more than twenty a run
+option rshunt=1e12
 * the trim link stays open for every run, since the solver fails on a second operating point after an alter
 * so the fast loop is measured with the trim open, whose own gain is under 0.01 above 0.5 MHz
 alter @n.xlim.xrlink.nr1[l] = 1e3
