@@ -106,7 +106,7 @@ The bandgap's departures and failures are listed in its own section below, as fo
 - With the trim raising the set point, the envelope model read the bias-free VRECT about 0.1 V lower than the coil bench, and with IBIAS at zero VRECT rose past 2.82 V at fast_hot, 12 V (development copy of limiter_step). The bias-free trip was lowered to 2.66 V there, 0.1 to 0.3 V under the trimmed set point at 12 V.
 - limiter_dip_vrect read 108 and 119 mV at fast_hot, 12 V. The bench feeds VREF and the bias from time zero, which the chip never does, so the trim overshot to 2.90 V near 16 us and was still unwinding at the dip at 20 us. The dip now comes at 40 us and the load step at 60 us (55.7 mV at fast_hot).
 - With the set point at 2.8 V the coil reached 3.611 V at fast_hot, 12 V: the trim corrects the droop during a reader's dip, and the field's return then lifts VRECT by 50 to 65 mV. The set point went to 2.75 V (3.536 V), then 2.70 V (3.487 V) (chain, fast_hot, 12 V, schematic).
-- The whole front end has no DC solution in ngspice, so limiter_loop replaces the bandgap by 0.6 V through its 0.65 MOhm output and leaves the reset out, with RST_N released through 100 kOhm and the comparator's state picked by a nodeset. Holding RST_N low instead turned on the demodulator's preset, which cut the shunt current at 4 V from 61 to 19 uA. Where the reset did converge (tt) the margin moved by 0.7 deg. With the drawn demodulator in the bench, KLU landed the operating point on a dead rail (VDD 26 mV), so this bench stays on Sparse and takes about 60 s a run.
+- The whole front end has no DC solution in ngspice, so limiter_loop replaces the bandgap by 0.6 V through its 0.65 MOhm output and leaves the reset out, with RST_N released through 100 kOhm and the comparator's state picked by a nodeset. Holding RST_N low instead turned on the demodulator's preset, which cut the shunt current at 4 V from 61 to 19 uA. Where the reset did converge (tt) the margin moved by 0.7 deg. With the drawn demodulator in the bench, each operating point went through gmin stepping, because the extracted resistor bodies are floating nets: a run took 59 s at tt, 4 V and more than 20 minutes at slow_cold, 8 V and at ss with bcs passives, 12 V. KLU landed on a dead rail (VDD 26 mV) or failed. With `option rshunt=1e12` (1 TOhm from every node) a run takes 6 to 7 s and reads the same margin (50.67 deg at fast_hot, 6 V, with and without it).
 
 ### Departures and open points
 
@@ -196,7 +196,7 @@ User CPU time of one run on one thread, from the run folders of a whole `signoff
 | regulator_line | tt, 1 uA | 4.7 s |
 | rectifier | tt, 3 V | 15 s |
 | regulator_step | tt, VRECT 3.3 V (wall time of one signoff sim run) | 13 s |
-| limiter_loop | tt, 4 V, extracted demodulator on Sparse (wall time of one signoff sim run) | 59 s |
+| limiter_loop | tt, 4 V, extracted demodulator, rshunt (wall time of one signoff sim run) | 7 s |
 | demod_edge | tt, extracted, KLU (development copy) | 6 s |
 
 The whole `signoff run` took 1821 s of wall time for its spec rows on 8 cores before the rectifier and limiter_step benches were added.
