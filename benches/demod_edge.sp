@@ -45,6 +45,8 @@ XwO DOUT 0 cparasitic c=5f
 set num_threads=1
 * klu: with the extracted netlist's small couplings between resistor joints, Sparse takes eight times as long
 option reltol=1e-3 klu
+* 1 tohm from every node: the extracted resistor bodies are floating nets, and the operating point fell back to a transient
+option rshunt=1e12
 save v(env) v(vrect) v(vdd) v(dout) v(rst_n)
 tran 10n 125u 0 20n
 linearize v(env) v(vrect) v(vdd) v(dout) v(rst_n)
