@@ -87,7 +87,7 @@ covering bench is not built yet, the row says so and the item stands in ``signof
      - Rows ``bit_errors`` at 3 and 12 V: the first bit is read at its middle, so a DOUT level left wrong
        before the pattern is an error. ``make first-bit`` runs the chain with its pattern from 20 us at tt,
        3 and 12 V (``doc/runs/first_bit_tt.txt``). DOUT stays at the carrier-on level until the first edge
-       that it reads, 10 us after RST_N rises, and misses the two bits that fall before.
+       that it reads, 10 us after RST_N rises, and misses the one zero that falls before.
    * - 11
      - The CI time rests on no measurement.
      - medium

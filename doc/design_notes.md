@@ -33,7 +33,7 @@ Short notes on each design failure met while building the blocks (cause and fix)
 - In the chain the demodulator flipped to the modulated state right after the reset released. Charging the rail draws VRECT down by 0.2 V just before the release, and the differentiator was still showing that fall. The comparator's preset now holds for about 10 us after RST_N rises.
 - Departure: the demodulator does not use VREF. Its comparator first took a filtered VREF, and 25 nA came out of that filter's return into VREF at 12 V field (probe at the pin, chain, tt); through the bandgap's 0.65 MOhm source this lifted VREF to 0.62 V, and with it the limiter's set point and the coil peak. The comparator's level is now half the rail, shared by both of its inputs, so its exact value does not matter.
 - From 4 to 6 V field at tt, DOUT fell at 42 us with the carrier unmodulated, and the first reader edge found it already low (make crossover, before the fix: one error at 4.0, 4.4 and 6.0 V). After the reset the rail still creeps up to 1.2 V for some 30 us. The differentiator returns to VL, half the rail, so DIF lagged VL by 2 us times VL's slope, 15 to 20 mV, when the preset let go, and the comparator's window of about +-25 mV was crossed. The comparator's reference input now takes VL through the differentiator's own R and C (VLF), so the difference of its inputs is the high-pass of LP alone. DIF - VLF stays within 6 mV after the reset, and the first dip gives -61 mV where DIF - VL gave -43 mV (development chain deck to 75 us, tt, 4 V). The crossover now has no error from 3.6 to 6 V at 10% and 8% and a worst delay of 0.76 us (make crossover, tt).
-- With the pattern from 20 us (make first-bit, tt, 3 and 12 V) the reset lets go at 27 us and the preset holds DOUT high for another 10 us, so the first zero (29.4 to 38.9 us) is missed and DOUT stays at the carrier-on level until the edge at 48.8 us. DOUT is never low before the reader's first edge that it reads, and every bit from the third on is read right.
+- With the pattern from 20 us (make first-bit, tt, 3 and 12 V, demodulator extracted) the reset lets go at 22 to 24 us and the preset holds DOUT high for another 10 us, so the first zero (29.4 to 38.9 us) is missed and DOUT stays at the carrier-on level until the fall at 48.3 us. One bit is read wrong, where the first whole circuit read two. DOUT is never low before the reader's first edge that it reads.
 - Edges came 1.1 to 1.4 us late with a 3 us differentiator and about +-40 mV of hysteresis, since the pulse of a falling edge had not died when the next rising one came. With 2 us and about +-25 mV the delay is 1.14 us at most (chain, tt, 3 V).
 
 - The limiter's copy current went nowhere: the summing node was joined to the ISENSE pin by a wire-load capacitor instead of a wire, so at 12 V the pin rose to VRECT and the demodulator saw no dip (chain, tt, 12 V). The summing node is now the ISENSE pin.
