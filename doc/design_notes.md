@@ -183,7 +183,7 @@ User CPU time of one run on one thread, from the run folders of a whole `signoff
 | Bench | Run | CPU time, one thread |
 |---|---|---|
 | chain | tt, 12 V, 8% | 328 s |
-| chain | slow_cold, 12 V, 10% and 8% (make time-chain) | 710 s for the two |
+| chain | slow_cold, 12 V, 10% and 8% (make time-chain, demodulator extracted, KLU) | 696 s for the two |
 | quiescent | tt, 3 V | 111 s |
 | por | tt, 1 ms ramp | 4.3 s |
 | por_late | tt | 4.7 s |
