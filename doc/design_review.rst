@@ -21,7 +21,7 @@ covering bench is not built yet, the row says so and the item stands in ``signof
      - high
      - Upper pair as hv PMOS diodes with switched n-wells and a gate held one replica threshold under
        VRECT. The replica is half the diode's W/L, which keeps the reverse charge to 2 to 5% of the
-       forward charge at 3 V; at 12 V it reaches 8.3% at fast_hot.
+       forward charge at 3 V; at 12 V it reaches 6.4% at fast_hot (CI run of commit 92a1e3a).
      - ``benches/rectifier.sp`` through the coil model prints forward and reverse charge per cycle, the
        ripple and the drop at 3 and 12 V (rows ``rectifier_reverse_charge`` and ``rectifier_drop``). At 12 V
        the reverse charge is over 5% at tt and fast_hot, and the drop is over budget; both are pending.

@@ -168,7 +168,7 @@ The first version of the step bench started its steps at 60 us, while the rail w
 
 ## Rectifier and limiter benches
 
-- The rectifier bench reads the channel currents of the two upper diodes (the PSP model's ids, a magnitude) and takes their direction from the pins: forward while the pin is above VRECT, back while below. Reverse charge is 2.0, 3.1 and 4.9% of the forward charge at 3 V and 4.6, 5.9 and 8.3% at 12 V (slow_cold, tt, fast_hot); the drop from coil peak to the mean of VRECT is 0.52 V at 3 V and 0.65 V at 12 V (signoff sim rectifier, schematic). Both are over the plan's budgets and stand in `signoff/pending`.
+- The rectifier bench reads the channel currents of the two upper diodes (the PSP model's ids, a magnitude) and takes their direction from the pins: forward while the pin is above VRECT, back while below. Reverse charge was 2.0, 3.1 and 4.9% of the forward charge at 3 V and 4.6, 5.9 and 8.3% at 12 V (slow_cold, tt, fast_hot) with the limiter's set point at 2.8 V; the drop from coil peak to the mean of VRECT was 0.52 V at 3 V and 0.65 V at 12 V (signoff sim rectifier, schematic). With the set point at 2.70 V the 12 V figures are 3.4, 4.5 and 6.4%, and the drop is 0.52 V at 3 V and 0.68 V at 12 V (CI run of commit 92a1e3a). Both rows are over the plan's budgets and stand in `signoff/pending`.
 - A reader dip at 12 V through the coil first read 74, 91 and 110 mV (slow_cold, tt, fast_hot), over the plan's 100 mV at fast_hot. The bench took the dip from the average of VRECT before it to the least instantaneous VRECT during it, so half the carrier ripple (about 13 mV) was counted as dip. It now takes both from ripple minima, and reads 50, 76 and 85 mV (signoff sim limiter_step, schematic); the 0.5 us averages of the development run below give 80 mV at tt. A 0.3 mA load step lowers VRECT to 2.67 V at worst. Through the dip and back VRECT moves monotonically: it reaches its new level within about 1 us of each envelope ramp, with no overshoot above the ripple (development run of the same deck, tt, 12 V, 0.5 us averages). So the tank and the rectifier ahead of C_S leave the loop well damped, as the envelope model of limiter_loop gives (52 to 72 deg).
 
 ## Sign-off and benches
@@ -199,4 +199,4 @@ User CPU time of one run on one thread, from the run folders of a whole `signoff
 | limiter_loop | tt, 4 V, extracted demodulator, rshunt (wall time of one signoff sim run) | 7 s |
 | demod_edge | tt, extracted, KLU (development copy) | 6 s |
 
-The whole `signoff run` took 1821 s of wall time for its spec rows on 8 cores before the rectifier and limiter_step benches were added.
+The whole `signoff run` took 1821 s of wall time for its spec rows on 8 cores before the rectifier and limiter_step benches were added. With the demodulator extracted and the benches of the repairs added, `.ci/run` took 1351 s of wall time and 10287 s of user CPU on 8 cores, 1332 s of it in the spec rows of `signoff/rfid_afe.toml` (CI run of commit 92a1e3a on a clean clone).
