@@ -379,9 +379,8 @@ foreach net [lsort [array names channels]] {
         set riser [expr {$riser + $trackpitch}]
     }
 }
-# Metal3 over the resistors, tied to VSS: without it the plates and tracks above couple to every unit's joint,
-# and the extracted netlist's matrix fills in (the chain ran ten times slower)
-# in strips joined at the top, since wider Metal3 needs slits
+# metal3 over the resistors, tied to VSS, so the plates and tracks above couple to VSS and not to each unit's joint
+# in strips joined at the top, since wider metal3 needs slits
 set shieldtop [expr {$channel(r) - 0.6}]
 for {set x 1.6} {$x < $resistorright} {set x [expr {$x + 20.6}]} {
     rect metal3 $x [expr {$resistory - 1.0}] [expr {min($x + 20.0, $resistorright)}] $shieldtop

@@ -14,8 +14,7 @@ def main(source, target):
     nsd = layout.layer(*NSD)
     extblock = layout.layer(*EXTBLOCK)
 
-    # Magic writes poly resistors without EXTBlock, and rhigh without nSD.
-    # Both follow the resistor's pSD, which Magic draws 0.18 um around the poly.
+    # magic writes poly resistors without extblock, and rhigh without nsd; both follow the resistor's psd
     found = 0
     for cell in layout.each_cell():
         if not cell.name.startswith(("rppd", "rhigh")):

@@ -284,8 +284,12 @@ def main(argv=None):
     for note in notes:
         print(f"note: {note}")
     for name, value in figures.items():
-        # a figure that could not be found is printed as a value that fails every row on it
-        print(f"{args.prefix}{name} = {value if value is not None else 999}")
+        # a figure that could not be found is left out, so every row on it reads as not measured;
+        # a stand-in number would pass a row with only a minimum
+        if value is None:
+            print(f"note: {args.prefix}{name} could not be measured")
+        else:
+            print(f"{args.prefix}{name} = {value}")
     return 0
 
 

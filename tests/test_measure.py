@@ -276,3 +276,14 @@ def test_chain_with_schematic_demodulator_fails(tmp_path):
                header=" ".join(["time"] + [f"v({name})" for name in names[1:]]), comments="")
     schematic = netlist(tmp_path, "Xc1 A VSS cap_cmim w=5u l=5u\n")
     assert measure.main(["chain", str(path), "--extracted", "ask_demod", str(schematic)]) != 0
+
+
+def test_unmeasured_figure_is_left_out(tmp_path, capsys):
+    data = reset_run(reassert=0.3)
+    path = tmp_path / "por.dat"
+    np.savetxt(path, np.column_stack([data["time"], data["vdd"], data["rst_n"]])[::10],
+               header="time v(vdd) v(rst_n)", comments="")
+    assert measure.main(["por_fall", str(path), "--dip", "70e-6", "76e-6", "--fall", "120e-6"]) == 0
+    out = capsys.readouterr().out
+    assert "hysteresis_mv =" not in out and "reassert_v =" not in out
+    assert "release_v =" in out and "could not be measured" in out

@@ -175,6 +175,7 @@ The first version of the step bench started its steps at 60 us, while the rail w
 
 - The chain first used Gear integration with reltol 1e-4; a 145 us run took more than 30 minutes of CPU. With trapezoidal integration and reltol 1e-3 it took 455 to 485 s (chain, tt, 3 V, earlier blocks) and now takes about 330 s (see the table below). That is above the plan's 3.5 minutes; the 2 ns step that the carrier needs sets about 73,000 time points, and device evaluation takes about 1.8 ms a Newton iteration for the whole chip. The 3.5 minute budget is listed as unmet in `signoff/pending`.
 - An ideal 50 uA sink on a rail that the regulator holds off drives the rail far below VSS. The benches' rail load draws its 50 uA only once the rail is up.
+- The measurement printed 999 for a figure that it could not find, which fails a row with a maximum but would pass one with only a minimum (por_hysteresis, por_dip_reassert, the phase margins). It now leaves such a figure out, so every row on it reads as not measured. No run in CI had such a figure.
 
 ## CPU time of the benches
 
