@@ -6,6 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from suitag.figures import printed
 from suitag.measure import MeasureError, wiring_capacitors
 from suitag.results import ResultsError, read_table
 
@@ -62,11 +63,59 @@ def characteristics(table, rows, spec):
     return out
 
 
-def splice(text, block):
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise ResultsError("the datasheet needs one characteristics begin marker followed by one end marker")
-    head, rest = text.split(BEGIN)
-    return head + "\n".join([BEGIN] + block + [END]) + rest.split(END, 1)[1]
+MODEL_COLUMNS = [
+    ("dip_voltage_term_mv", "dip, VRECT term (mV)"), ("dip_current_term_mv", "dip, copy term (mV)"),
+    ("pulse_fall_mv", "pulse, fall (mV)"), ("pulse_rise_mv", "pulse, rise (mV)"),
+    ("threshold_up_mv", "threshold up (mV)"), ("threshold_down_mv", "threshold down (mV)"),
+    ("threshold_sigma_up_mv", "sigma up (mV)"), ("threshold_sigma_down_mv", "sigma down (mV)"),
+    ("noise_uv", "noise (uV rms)"), ("ber", "error rate"), ("ber_margin_sigma", "margin (sigma)"),
+    ("delay_fall_us", "model delay, fall (us)"), ("transistor_delay_fall_us", "transistors, fall (us)"),
+    ("delay_rise_us", "model delay, rise (us)"), ("transistor_delay_rise_us", "transistors, rise (us)"),
+]
+
+
+def model_table(spec):
+    """The model's figures at each corner and field of the run, from each run's own log, a column a run."""
+    order = {"tt": 0, "slow_cold": 1, "fast_hot": 2}
+    folders = sorted((path for path in (Path(spec) / "model").glob("*") if path.is_dir()),
+                     key=lambda path: (order.get(path.name.split("_vt_")[0], 3), float(path.name.split("_vt_")[-1])))
+    if not folders:
+        raise MeasureError(f"{spec}/model: no run of the model")
+    logs = [(folder / "command.log").read_text() for folder in folders]
+    out = ["| Figure | " + " | ".join(folder.name.replace("_vt_", ", ") + " V" for folder in folders) + " |",
+           "|---" * (len(folders) + 1) + "|"]
+    for name, label in MODEL_COLUMNS:
+        values = [printed(log, name) for log in logs]
+        cells = [f"{value:.3g}" if name == "ber" else f"{value:.3f}" if abs(value) < 10 else f"{value:.1f}" for value in values]
+        out.append(f"| {label} | " + " | ".join(cells) + " |")
+    return out
+
+
+# the plan's share of the quiescent budget, uA; divider currents count in each block's share
+PLAN_SHARES = {"reference": 2, "bandgap": 3, "regulator": 4, "limiter": 3, "ask_demod": 5, "por": 1.5, "rectifier": 1.5, "load_mod": 0}
+INSTANCES = {"ref": "reference", "bg": "bandgap", "reg": "regulator", "lim": "limiter", "dem": "ask_demod", "por": "por",
+             "rect": "rectifier", "mod": "load_mod"}
+
+
+def quiescent_table(spec):
+    """Each block's measured share of the quiescent current against the plan's, from a quiescent_blocks run."""
+    logs = sorted((Path(spec) / "quiescent_blocks").glob("*/command.log"))
+    if len(logs) != 1:
+        raise MeasureError(f"{spec}/quiescent_blocks: {len(logs)} runs, not one")
+    log = logs[0].read_text()
+    out = ["| Block | Plan's share (uA) | Measured (uA) |", "|---|---|---|"]
+    for instance, block in INSTANCES.items():
+        value = printed(log, instance + "_ua")
+        out.append(f"| {block} | {PLAN_SHARES[block]} | {0.0 if abs(value) < 0.005 else value:.2f} |")
+    out.append(f"| total | {sum(PLAN_SHARES.values())} | {printed(log, 'total_ua'):.2f} |")
+    return out
+
+
+def splice(text, block, begin=BEGIN, end=END):
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise ResultsError(f"the datasheet needs one {begin} marker followed by one {end} marker")
+    head, rest = text.split(begin)
+    return head + "\n".join([begin] + block + [end]) + rest.split(end, 1)[1]
 
 
 def main(argv=None):
@@ -74,6 +123,9 @@ def main(argv=None):
     parser.add_argument("datasheet")
     parser.add_argument("build", help="build folder of a whole run of every configuration")
     parser.add_argument("run", help="words naming the run")
+    parser.add_argument("--blocks", required=True, help="spec folder of a quiescent_blocks run")
+    parser.add_argument("--blocks-run", required=True, help="words naming that run")
+    parser.add_argument("--sweeps-run", required=True, help="words naming the field sweeps' runs")
     args = parser.parse_args(argv)
     build = Path(args.build) / "signoff"
     try:
@@ -82,11 +134,21 @@ def main(argv=None):
             spec = build / name / "spec"
             rows = spec_rows(Path("signoff") / f"{name}.toml")
             block += [f"`signoff/{name}.toml`:", ""] + characteristics(spec / "table.md", rows, spec) + [""]
+        block += ["The model at each corner and field of the run, from the run's own logs:", ""]
+        block += model_table(build / "rfid_afe" / "spec")
+        block.append("")
         report = json.loads((build / DRAWN / "report.json").read_text())
         area = report["figures"][f"{DRAWN}.area_um2"]
         block.append(f"The drawn demodulator takes {area:,.0f} um2 and its sign-off ends {report['verdict']}.")
+        quiescent = [f"Generated by `make datasheet` from {args.blocks_run}: the mean over 20 carrier periods of the current "
+                     "into each block's VRECT and VDD pins at tt and 3 V field, unmodulated, with the limiter idle. "
+                     "The regulator's share is what it takes from VRECT less what it gives the rail, and the 50 uA load "
+                     "is left out. The reference's share holds the 1 uA that it sends to each of the other five blocks.", ""] + quiescent_table(args.blocks)
+        curves = [f"Drawn by `make datasheet` from the run folders of {args.run} and of {args.sweeps_run}."]
         path = Path(args.datasheet)
-        path.write_text(splice(path.read_text(), block))
+        text = splice(path.read_text(), block)
+        text = splice(text, quiescent, "<!-- quiescent begin -->", "<!-- quiescent end -->")
+        path.write_text(splice(text, curves, "<!-- curves begin -->", "<!-- curves end -->"))
     except (ResultsError, MeasureError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 2

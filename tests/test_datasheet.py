@@ -79,3 +79,29 @@ def test_chain_point_reads_corner_field_delay_and_peak(tmp_path):
 def test_chain_point_without_its_figures_fails(tmp_path, post):
     with pytest.raises(MeasureError):
         figures.chain_point(chain_folder(tmp_path, post=post))
+
+
+def test_model_table_a_column_a_run(tmp_path):
+    names = [name for name, _ in datasheet.MODEL_COLUMNS]
+    for folder, scale in (("tt_vt_12.0", 2.0), ("tt_vt_3.0", 1.0)):
+        (tmp_path / "model" / folder).mkdir(parents=True)
+        (tmp_path / "model" / folder / "command.log").write_text("".join(f"{name} = {scale * 1.5}\n" for name in names))
+    lines = datasheet.model_table(tmp_path)
+    assert lines[0] == "| Figure | tt, 3.0 V | tt, 12.0 V |"
+    assert lines[2] == "| dip, VRECT term (mV) | 1.500 | 3.000 |"
+    (tmp_path / "model" / "tt_vt_3.0" / "command.log").write_text("ber = 0\n")
+    with pytest.raises(MeasureError):
+        datasheet.model_table(tmp_path)
+
+
+def test_quiescent_table_against_the_plan(tmp_path):
+    folder = tmp_path / "quiescent_blocks" / "tt_vt_3.0"
+    folder.mkdir(parents=True)
+    names = list(datasheet.INSTANCES) + ["total"]
+    (folder / "command.log").write_text("".join(f"{name}_ua = {index + 0.5}\n" for index, name in enumerate(names)))
+    lines = datasheet.quiescent_table(tmp_path)
+    assert lines[2] == "| reference | 2 | 0.50 |"
+    assert lines[-1] == f"| total | {sum(datasheet.PLAN_SHARES.values())} | {len(names) - 0.5:.2f} |"
+    (folder / "command.log").write_text("ref_ua = 1\n")
+    with pytest.raises(MeasureError):
+        datasheet.quiescent_table(tmp_path)

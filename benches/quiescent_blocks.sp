@@ -1,0 +1,32 @@
+quiescent_blocks: each block's current from VRECT and from the rail at 3 v field, unmodulated
+* the runner puts the front end's blocks here at the top level, each VRECT and VDD pin on a probe
+.param fc=13.56e6
+
+Venv env 0 pwl(0 0 1u 1)
+Bemf emf LB v = {vt/30}*v(env)*sin(2*3.141592653589793*fc*time)
+Rcoil emf c1 4.26
+Lcoil c1 LA 1.5u
+Ccoil LA LB 92p
+
+Xrect LA LB VRECT 0 rectifier
+
+* digital core: 50 ua and 20 pf on the rail, one gate on DOUT
+Bload VDD 0 i = 50u*tanh(max(v(vdd), 0)/0.1)
+Ccore VDD 0 20p
+Cdout DOUT 0 5f
+Vmod modsrc 0 0
+Rmod modsrc MOD 1k
+
+.control
+set num_threads=1
+option reltol=1e-3 klu
+* the probes' vectors are kept whatever the save list
+save v(vdd) @n.xrect.xmpr.nsg13_hv_pmos[ids]
+tran 2n 60u 0 2n
+let replica = abs(@n.xrect.xmpr.nsg13_hv_pmos[ids])
+linearize
+set wr_singlescale
+set wr_vecnames
+wrdata blocks.dat all
+.endc
+.end

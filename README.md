@@ -115,6 +115,9 @@ Other targets:
 | `make crossover`, `make crossover-corners` | the chain from 3.6 to 6 V field at tt, and at slow_cold and fast_hot, recorded in `doc/runs` |
 | `make crossings` | each block's short benches at ss, -25 C and ff, 85 C with bcs and with wcs passives (`signoff/crossings/`), recorded in `doc/runs/crossings.txt` |
 | `make first-bit` | the chain with its pattern from 20 us |
+| `make model-sweep` | the demodulator's model at 2.7 V, from 3.6 to 6 V and at 8%, at each corner, recorded in `doc/runs` |
+| `make quiescent-blocks` | each block's share of the quiescent current at tt and 3 V, recorded in `doc/runs` |
+| `make datasheet` | the datasheet's characteristics, model and quiescent tables and its curves, from a whole sign-off run (`BUILD=clone/build RUN="words naming the run"`) and the sweeps |
 | `make time-chain` | CPU time of a 12 V chain at slow_cold |
 | `make lock` | copies the locked limits from the shared folder beside the clone |
 
@@ -128,7 +131,7 @@ The configuration `signoff/ask_demod.toml` signs off the drawn demodulator alone
 | `top/` | the top level `rfid_afe`, included by the benches |
 | `benches/` | ngspice decks |
 | `layout/` | the demodulator's Magic script, the KLayout layer step and the layout plot |
-| `suitag/` | measurements of the chain, reset, rectifier and loop benches, netlist rules, plots |
+| `suitag/` | measurements of the chain, reset, rectifier and loop benches, the demodulator's model, the per-block quiescent bench, netlist rules, the datasheet's tables and plots |
 | `signoff/` | sign-off configurations, the locked limits and the open items; `signoff/crossings/` for `make crossings` |
 | `tests/` | tests of the Python code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design notes, the review table and recorded runs |

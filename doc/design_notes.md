@@ -60,6 +60,16 @@ layout/ask_demod.tcl draws the demodulator from the kit's generated devices in 2
 
 demod_edge first stepped VRECT between 1.55 and 1.40 V, a guessed dip, and read 0.521 to 0.684 us extracted. It now steps between the chain's own levels at tt and 3 V (1.87 and 1.40 V), and reads 0.164 to 0.221 us extracted and 0.060 to 0.120 us on the schematic (signoff run signoff/ask_demod.toml and signoff sim --schematic, three corners). Most of the chain's edge delay is VRECT's own fall through the storage capacitor, which this bench leaves out.
 
+## Demodulator model
+
+suitag/model.py is the demodulator's model, run as the command bench `model` at every corner of the error-rate row (3 and 12 V). Its chain of equations follows the circuit. The summing node's step is the divider's share of VRECT's step plus the summing resistance times the copy current's step. The reader's 1 us ramp reaches the node through two first-order lags, the coil's envelope and the rectified node. The valley detector is a subthreshold PMOS follower against its pull-up current, C dp/dt = I (1 - exp(-e / n Vt)), where I/C is the slew and n Vt is the slew times the small-signal time constant. It is followed by the 0.1 us low-pass and the differentiator, and the comparator decides against its thresholds after its own delay. The bench takes every parameter from simulations of the netlist in hand at the corner in hand. A short front-end run through the coil with one reader dip of a bit time gives the steps of VRECT and of the copy current, the front end's lags and the Schmitt input's level before the edge. AC runs of the demodulator at the front end's levels give the stages' gains and time constants, a step gives the slew, .noise gives the noise at the Schmitt input, and two ramps on DIF give the comparator's static thresholds and delay, each in the nominal run and in 20 seeded mismatch samples. The same front-end run gives the extracted demodulator's own delays, against which the model's are compared.
+
+- The first front-end run put the dip at 45 us. At 3 V the front end was still settling there, and the Schmitt input stood at +15.8 mV when the edge came, against the model's 0, so the model crossed the lower threshold 0.25 us before the transistors did (signoff sim model, tt, 3 V). The dip now starts where the chain's pattern does (69.4 us), and the model starts from the measured level.
+- With one lag ahead of the summing node and a linear follower limited only by its slew, the model's rising edges came up to 0.25 us early, since the summing node rises along an S-shaped curve and the follower's pull-up takes over gradually. Two lags and the follower's exponential law brought the delay error to 0.08 us at tt, 3 V, and 0.14 us at 12 V (the same runs' data re-evaluated). At fast_hot and 12 V the model's rising edge stays 0.18 us late: the pull-up's bias lags VRECT's step, so in the front end the peak rises faster than the fixture's step shows.
+- The comparator's delay from ramps on DIF through 1 kOhm is 0.20 to 0.22 us; in the front-end run DOUT follows the Schmitt input's crossing by about 0.24 us, since DIF is then a high-impedance node.
+- The noise at the Schmitt input is 0.11 to 0.14 mV rms, under the plan's 3 mV, and the thresholds' 3-sigma spread is 10 mV, under its 20 mV. The nearest threshold with its 3-sigma offset lies 20 to 65 noise sigmas from the pulse's peak or from the resting level, so the error rate underflows to 0 or reads 1e-83.
+- The planted fault `isense_copy_resistor` draws the copy's degeneration resistor a decade long. At 12 V, tt, the copy-current term of the dip falls from 134 to 15.6 mV, the falling pulse to 18.8 mV against a 17.7 mV threshold, and the error rate to 1 (signoff sim model with the patch applied to a copy, tt, 12 V).
+
 ## Bandgap
 
 The bandgap's departures and failures are listed in its own section below, as found while designing it. Its repeated unit devices were first written out by a short script during design; the netlist is maintained by hand since.
