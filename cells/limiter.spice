@@ -37,10 +37,11 @@ XcC VRECT SC cap_cmim w=45u l=45u
 * 12 um: 25 uA of gate drive at 12 V; 24 um loaded Y and cost 3 to 5 deg of margin
 XmC3 G Y SC SC sg13_hv_pmos w=12u l=0.4u ng=2 as=3.18p ad=3.18p ps=19.1u pd=19.1u
 
-* isense copy of the gate drive, 1/24 in w/l and in degeneration
+* isense copy of the gate drive, 1/16 in w/l and in degeneration
 * 1/48 left a 34 mv dip at the summing node at 6 v field, 8%, and fast_hot missed every edge
-XrCc VRECT SCc VSS rhigh w=0.5u l=148u
-XmC3c ISENSE Y SCc SCc sg13_hv_pmos w=1u l=0.8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 1/24 left a 28 mv pulse at 6 v, fast_hot, short of the lower threshold at its 3-sigma offset (model)
+XrCc VRECT SCc VSS rhigh w=0.5u l=99.2u
+XmC3c ISENSE Y SCc SCc sg13_hv_pmos w=1.5u l=0.8u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * bias from IBIAS
 XmB0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
