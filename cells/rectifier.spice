@@ -6,22 +6,50 @@ XmnA LA LB VSS VSS sg13_hv_nmos w=60u l=0.45u ng=8 as=12.8p ad=11.4p ps=80u pd=6
 XmnB LB LA VSS VSS sg13_hv_nmos w=60u l=0.45u ng=8 as=12.8p ad=11.4p ps=80u pd=64u
 
 * upper pair, pmos diodes with the gate held a little below one threshold under VRECT
-* w: 0.52 v from coil peak to mean VRECT at 70 ua, slow_cold; w/l twice the replica's
-* reverse charge 2 to 5% of forward at 3 v, up to 8% at 12 v fast_hot (rectifier bench)
-XmpA VRECT VG LA NWA sg13_hv_pmos w=200u l=0.4u ng=20 as=37p ad=38p ps=222u pd=208u
-XmpB VRECT VG LB NWB sg13_hv_pmos w=200u l=0.4u ng=20 as=37p ad=38p ps=222u pd=208u
+* w/l 1.6 times the replica's
+XmpA VRECT VG LA NWA sg13_hv_pmos w=400u l=0.4u ng=40 as=74p ad=76p ps=444u pd=416u
+XmpB VRECT VG LB NWB sg13_hv_pmos w=400u l=0.4u ng=40 as=74p ad=76p ps=444u pd=416u
 
 * switched n-wells, each tied to the higher of its coil pin and VRECT
-XmwA1 NWA VRECT LA NWA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the pin side switches from VG, so the well joins the pin as forward conduction starts;
+* switched from VRECT it never closed at 3 v and the well floated 50 mv above the source at the peak
+XmwA1 NWA VG LA NWA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XmwA2 NWA LA VRECT NWA sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XmwB1 NWB VRECT LB NWB sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XmwB1 NWB VG LB NWB sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XmwB2 NWB LB VRECT NWB sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * threshold replica
-* rhigh 2.6 meg: 0.9 uA at VRECT 2.8 V, 0.3 uA at 1.3 V
-XmpR VG VG VRECT VRECT sg13_hv_pmos w=100u l=0.4u ng=10 as=19p ad=19p ps=112u pd=104u
-XrR VG VSS VSS rhigh w=0.5u l=880u b=0
-XcG VG VRECT cap_cmim w=10u l=10u
+XmpR VG VG VRECT VRECT sg13_hv_pmos w=250u l=0.4u ng=25 as=47.5p ad=47.5p ps=280u pd=260u
+
+* replica sink, one nmos gate-source voltage over rppd
+* a resistor to VSS gave 0.3 ua at VRECT 1.3 v and 0.9 ua at 2.8 v, and twice as much at fast_hot as at slow_cold;
+* this sink holds 0.83 to 0.90 ua at 3 and 12 v field at every corner
+XmnR VG BIAS TAP VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XmnT BIAS TAP VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XrT TAP VSS VSS rppd w=0.5u l=1300u b=0
+XrB VRECT BIAS VSS rhigh w=0.5u l=2000u b=0
+
+* gate hold
+* the gates draw their channel charge from VG at each forward peak; 0.15 pf let VG rise 0.16 v there
+XcG1 VG VRECT cap_cmim w=26u l=26u
+XcG2 VG VRECT cap_cmim w=26u l=26u
+XcG3 VG VRECT cap_cmim w=26u l=26u
+XcG4 VG VRECT cap_cmim w=26u l=26u
+XcG5 VG VRECT cap_cmim w=26u l=26u
+XcG6 VG VRECT cap_cmim w=26u l=26u
+XcG7 VG VRECT cap_cmim w=26u l=26u
+XcG8 VG VRECT cap_cmim w=26u l=26u
+XcG9 VG VRECT cap_cmim w=26u l=26u
+XcG10 VG VRECT cap_cmim w=26u l=26u
+XcG11 VG VRECT cap_cmim w=26u l=26u
+XcG12 VG VRECT cap_cmim w=26u l=26u
+
+* start-up pull-down on VG
+* XcG carries VG up with VRECT at power-up, and the sink alone took 10 us to open the replica;
+* XmpS pulls VG down until the replica copy XmpC lifts START to VRECT, and it stays off from then on
+XmpC START VG VRECT VRECT sg13_hv_pmos w=5u l=0.4u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XcK START VSS cap_cmim w=8u l=8u
+XmpS VSS START VG VRECT sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * storage capacitor, 100 pf: 26 mv ripple at 70 ua, and VRECT follows a reader edge within about 1 us
 XcS VRECT VSS cap_cmim w=258u l=258u
@@ -31,4 +59,5 @@ XwA LA VSS cparasitic c=60f
 XwB LB VSS cparasitic c=60f
 XwG VG VSS cparasitic c=20f
 XwR VRECT VSS cparasitic c=100f
+XwS BIAS VSS cparasitic c=10f
 .ends rectifier

@@ -68,7 +68,7 @@ suitag/model.py is the demodulator's model, run as the command bench `model` at 
 - With one lag ahead of the summing node and a linear follower limited only by its slew, the model's rising edges came up to 0.25 us early, since the summing node rises along an S-shaped curve and the follower's pull-up takes over gradually. Two lags and the follower's exponential law brought the delay error to 0.08 us at tt, 3 V, and 0.14 us at 12 V (the same runs' data re-evaluated). At fast_hot and 12 V the model's rising edge stays 0.18 us late: the pull-up's bias lags VRECT's step, so in the front end the peak rises faster than the fixture's step shows.
 - The comparator's delay from ramps on DIF through 1 kOhm is 0.20 to 0.22 us; in the front-end run DOUT follows the Schmitt input's crossing by about 0.24 us, since DIF is then a high-impedance node.
 - The noise at the Schmitt input is 0.11 to 0.14 mV rms, under the plan's 3 mV, and the thresholds' 3-sigma spread is 10 mV, under its 20 mV. The nearest threshold with its 3-sigma offset lies 20 to 65 noise sigmas from the pulse's peak or from the resting level, so the error rate underflows to 0 or reads 1e-83.
-- The planted fault `isense_copy_resistor` draws the copy's degeneration resistor a decade long. At 12 V, tt, the copy-current term of the dip falls from 134 to 15.6 mV, the falling pulse to 18.8 mV against a 17.7 mV threshold, and the error rate to 1 (signoff sim model with the patch applied to a copy, tt, 12 V).
+- The planted fault `isense_copy_resistor` draws the copy's degeneration resistor a decade long. At 12 V the copy-current term of the dip falls from 197 to 23 mV at tt and to 22 mV at fast_hot, the falling pulse to 2.3 and 16.3 mV against thresholds of -17.8 and -20.2 mV, and the error rate to 1; the transistors miss the edges too, so the delay error is not measured (signoff sim model with the patch applied to a copy, tt and fast_hot, 12 V).
 
 ## Bandgap
 
@@ -126,6 +126,7 @@ The bandgap's departures and failures are listed in its own section below, as fo
 - The trim still winds up while a reader's dip takes VRECT under the clamp. At 4.0 and 4.4 V field the coil peaks at 3.317 and 3.506 V after the dips against 3.07 and 3.13 V before, and VRECT stays about 0.2 V over the set point for tens of microseconds (chain, tt, 10%, schematic). Three attempts to hold the integrator while the clamp does not conduct were withdrawn: a PMOS in the OTA's tail gated from the sense node cost 3.5 deg of fast margin and left limiter_loop without an operating point at slow_cold, 4 V, and an NMOS in the load return gated from the shunt gate, with or without a 25 nA bypass, left it without one at tt and slow_cold, 4 V. It stands in `signoff/pending`.
 - A 12 V dip moves VRECT by 56 to 76 mV (limiter_step, three corners), and the 0.3 mA load step leaves it at 2.58 V at least.
 - The ISENSE copy is 1/24 of the gate drive. With 1/48 the summing node dipped by 34 mV at 6 V field and 8% (16 mV of it from VRECT), and the demodulator missed every edge at fast_hot while tt read them all (make crossover-corners and development chain decks printing ISENSE, extracted demodulator). With 1/24 the same case reads no error with a 0.89 us delay, and the chain at 12 V still reads no error with the coil at 3.46 to 3.50 V (chain, slow_cold and fast_hot, 10% and 8%). With 1/48 the current term lifted the summing node 0.20 V above 0.4 VRECT at 12 V (development chain deck, tt), so 1/24 should give about twice that; the node was not printed with 1/24.
+- The ISENSE copy is now 1/16. With 1/24 the demodulator's model missed the falling edge at fast_hot, 6 V field, with the lower threshold at its 3-sigma offset: the dip at the summing node was 55 mV (13 mV from VRECT, 42 mV from the copy), the falling pulse 28.4 mV against -30.2 mV (make model-sweep, demodulator extracted). With 1/16 the copy term is 61 mV and the falling pulse 38.8 mV, and the fast loop reads 48.9 deg at worst against 49.1 deg (signoff sim model and limiter_loop, three corners). At slow_cold, 12 V, the copy term fell from 126 to 80 mV instead of rising, which has not been traced yet; the falling pulse there is still 82 mV.
 - At the crossings of process and passives the bias-free trip moves far: at the end of limiter_attack (12 V, no bias) VRECT is 2.99 V at ss, -25 C with bcs passives, 2.43 V at slow_cold, 2.42 V at fast_hot and 1.93 V at ff, 85 C with wcs passives (make crossings). The rppd-over-rhigh divider cancels the transistors' and temperature's spread only in the locked pairings, and the passive corner alone moves the trip by about 0.56 V. At ss with bcs passives the sink-only trim cannot lower VRECT (2.78 to 3.03 V from 4 to 12 V) and the no-bias coil peak is 3.71 V; at ff with wcs passives the trim saturates near 0.15 uA and VRECT sits at 2.20 to 2.64 V. Both stand in `signoff/pending`.
 - The copy ratio N is about 1370 to 1660 at 12 V (limiter_step: 0.98 to 1.0 mA of shunt against 0.61 to 0.72 uA of ISENSE), and the gate drive is about 25 uA at 12 V, taken from the shunted surplus.
 - Quiescent current at 3 V meets 3 uA only if the 1 uA IBIAS is counted in the reference's share.
