@@ -6,9 +6,10 @@ XmnA LA LB VSS VSS sg13_hv_nmos w=60u l=0.45u ng=8 as=12.8p ad=11.4p ps=80u pd=6
 XmnB LB LA VSS VSS sg13_hv_nmos w=60u l=0.45u ng=8 as=12.8p ad=11.4p ps=80u pd=64u
 
 * upper pair, pmos diodes with the gate held a little below one threshold under VRECT
-* w/l 1.6 times the replica's
-XmpA VRECT VG LA NWA sg13_hv_pmos w=400u l=0.4u ng=40 as=74p ad=76p ps=444u pd=416u
-XmpB VRECT VG LB NWB sg13_hv_pmos w=400u l=0.4u ng=40 as=74p ad=76p ps=444u pd=416u
+* w/l 1.2 times the replica's
+* 400 um met the same budgets with more margin, but limiter_loop then found no operating point at slow_cold, 4 and 6 v
+XmpA VRECT VG LA NWA sg13_hv_pmos w=300u l=0.4u ng=30 as=56p ad=57p ps=333u pd=312u
+XmpB VRECT VG LB NWB sg13_hv_pmos w=300u l=0.4u ng=30 as=56p ad=57p ps=333u pd=312u
 
 * switched n-wells, each tied to the higher of its coil pin and VRECT
 * the pin side switches from VG, so the well joins the pin as forward conduction starts;
@@ -23,10 +24,10 @@ XmpR VG VG VRECT VRECT sg13_hv_pmos w=250u l=0.4u ng=25 as=47.5p ad=47.5p ps=280
 
 * replica sink, one nmos gate-source voltage over rppd
 * a resistor to VSS gave 0.3 ua at VRECT 1.3 v and 0.9 ua at 2.8 v, and twice as much at fast_hot as at slow_cold;
-* this sink holds 0.83 to 0.90 ua at 3 and 12 v field at every corner
+* this sink holds 1.20 to 1.35 ua at 3 and 12 v field at every corner
 XmnR VG BIAS TAP VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XmnT BIAS TAP VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XrT TAP VSS VSS rppd w=0.5u l=1300u b=0
+XrT TAP VSS VSS rppd w=0.5u l=900u b=0
 XrB VRECT BIAS VSS rhigh w=0.5u l=2000u b=0
 
 * gate hold
@@ -43,6 +44,10 @@ XcG9 VG VRECT cap_cmim w=26u l=26u
 XcG10 VG VRECT cap_cmim w=26u l=26u
 XcG11 VG VRECT cap_cmim w=26u l=26u
 XcG12 VG VRECT cap_cmim w=26u l=26u
+XcG13 VG VRECT cap_cmim w=26u l=26u
+XcG14 VG VRECT cap_cmim w=26u l=26u
+XcG15 VG VRECT cap_cmim w=26u l=26u
+XcG16 VG VRECT cap_cmim w=26u l=26u
 
 * start-up pull-down on VG
 * XcG carries VG up with VRECT at power-up, and the sink alone took 10 us to open the replica;
