@@ -4,10 +4,50 @@ Short notes on each design failure met while building the blocks (cause and fix)
 
 ## Rectifier
 
-- A first cut with a 40 um upper PMOS and a 1 um replica (ratio 40) returned 27% of the forward charge at 3 V, tt, and VRECT settled at 1.72 V. The reverse current of a threshold-compensated diode is the replica current times the W/L ratio. The replica is now half the diode's W/L and carries 0.3 to 0.9 uA from a 2.6 MOhm rhigh, so the reverse charge is 2% at slow_cold, 3% at tt and 4.9% at fast_hot (dev rectifier bench, 3 V, 70 uA).
-- Departure: the peak drop from coil to VRECT is 0.45 to 0.50 V at 70 uA in the dev rectifier bench and 0.52 V at slow_cold in the committed one, which takes the mean of VRECT; the plan allows 0.35 V. A wider diode lowers it only to 0.42 V while doubling the reverse charge (dev rectifier bench). VRECT in a 3 V dip stays at 1.39 V at tt (chain, 3 V), where the regulator still holds the rail at 1.17 V, so the budget that the drop serves is met.
+The bridge is a cross-coupled hv NMOS pair to VSS and two hv PMOS diodes (300/0.4 um) to VRECT with switched n-wells. The diodes' common gate VG sits one replica threshold under VRECT. The replica (250/0.4 um) carries 1.20 to 1.35 uA from a sink that holds one NMOS gate-source voltage over 900 um of rppd, so its current depends neither on VRECT nor much on the corner, and 16 pF of MIM hold VG to VRECT against the channel charge that the diodes draw at each forward peak. A pull-down on VG, cut off by a copy of the replica once the replica conducts, sets VG up at power-up. The rectifier draws 1.34 to 1.39 uA of its own at 3 V field (replica and the sink's bias branch, rectifier bench, three corners).
+
+- A first cut with a 40 um upper PMOS and a 1 um replica (ratio 40) returned 27% of the forward charge at 3 V, tt, and VRECT settled at 1.72 V. The reverse current of a threshold-compensated diode is the replica current times the W/L ratio. The replica was then made half the diode's W/L, carrying 0.3 to 0.9 uA from a 2.6 MOhm rhigh, so the reverse charge was 2% at slow_cold, 3% at tt and 4.9% at fast_hot (dev rectifier bench, 3 V, 70 uA).
+- The first cut's drop from coil peak to the mean of VRECT was 0.52 V at slow_cold against the plan's 0.35 V, and its reverse charge reached 6.4% of the forward charge at fast_hot, 12 V, against 5% (signoff sim rectifier, schematic). A wider diode lowered the drop only to 0.42 V while doubling the reverse charge (dev rectifier bench). The attempts below bring both within budget.
 - At 12 V field the coil peaked at 3.65 to 3.71 V (chain, every corner). The lower pair carries the limiter's shunt current back to the other pin; widening it from 20 to 60 um lowers the coil peak by 45 mV (limiter_attack, tt), at about 0.1 pF more on each pin.
 - Departure: C_S is 100 pF, not 200 pF. With 200 pF, VRECT took about 6 us to fall through a reader dip and 4 us to recover, because the tank feeds C_S through about 7.7 kOhm, and the demodulator's edges came 2.2 to 3.1 us late (chain, tt, 3 V). With 100 pF, VRECT moves within about 1.5 us (dev dip bench, tt) and the ripple at 70 uA is 26 mV.
+
+### Reverse charge and drop
+
+The rows rectifier_reverse_charge (at most 5% of the forward charge through the upper pair, 3 V and 12 V field) and rectifier_drop (coil peak less the mean of VRECT, at most 0.35 V at slow_cold, 3 V) are both read from the rectifier bench at 70 uA. Every figure below is from signoff sim rectifier, cin and limiter_attack at tt, slow_cold and fast_hot on the schematic; the first line is the cell before the attempts. The rise time is the time for a 0.7 us average of VRECT to reach 90% of its final value in the same rectifier runs.
+
+Attempt 1 held VG with 4 pF of MIM to VRECT in place of 0.15 pF. A probe of the rectifier bench at slow_cold, 3 V had shown VG rising 0.16 V at each forward peak, because the diodes' channels draw their charge from it, so the drop was 0.50 V at the 0.42 mA peak where a DC sweep of the same diode gives 0.35 V. The drop fell to 0.393 V and every reverse share fell, but the drop stayed 43 mV over its budget. The 4 pF also carries VG up with VRECT at power-up, and the rhigh took about 10 us to pull it back, so VRECT rose three times slower at slow_cold and the coil peaked at 3.40 V with no bias.
+
+Attempt 2 replaced the rhigh under the replica with a sink of one hv NMOS gate-source voltage over 2700 um of rppd, which holds 0.40 to 0.45 uA from VRECT 1.9 to 2.8 V at every corner (DC sweep of a development deck), and widened the diodes to 300 um at three times the replica's W/L. The rhigh's current had been 2.5 times larger at fast_hot than at slow_cold and three times larger at VRECT 2.8 V than at 1.3 V, which spread the reverse share from 2.0 to 6.4%. With the sink it lies within 2.7 to 3.3% at every corner and field, so both rows now bind at slow_cold, 3 V. The drop, 0.366 V, was still over. A probe showed the diode's n-well 50 mV above its source at the forward peak, because the well's switch to the pin closed only above VRECT plus one threshold, which LA never reaches at 3 V.
+
+Attempt 3 widened the diodes to 400 um on a 250 um replica at 0.83 to 0.94 uA, raised the gate hold to 12 pF, gated the pin-side well switches from VG so that the well joins the pin as forward conduction starts, and added the start-up pull-down on VG. Both rows were met (0.332 V, 3.73%), and the chain met all of its rows at the three corners, 3 V and 12 V, 10% and 8% (signoff sim chain). limiter_loop, however, found no operating point at slow_cold, 4 V and 6 V, where the first cell converges. The failure follows the diode width: the same cell with 300 um diodes converges at both points without gmin stepping, and 350 um or 400 um with other junction areas or finger counts fails at one of them or settles on a dead rail (VDD 11 mV, development copies of the bench).
+
+Attempt 4 (kept) returns to 300 um diodes, at 1.2 times the replica's W/L, with the replica at 1.20 to 1.35 uA (900 um of rppd) and 16 pF of gate hold. Both rows are met, with 13 mV and 1.1 points to spare at slow_cold, 3 V, and limiter_loop converges at all twelve points.
+
+| Cell | Reverse charge, 3 V (%) | Reverse charge, 12 V (%) | Drop, 3 V (V) | Drop, 12 V (V) |
+|---|---|---|---|---|
+| before | 2.05, 3.08, 4.91 | 3.40, 4.53, 6.44 | 0.516, 0.522, 0.528 | 0.679, 0.680, 0.683 |
+| attempt 1 | 1.77, 2.66, 4.28 | 2.21, 3.17, 4.83 | 0.393, 0.401, 0.408 | 0.488, 0.496, 0.505 |
+| attempt 2 | 3.25, 3.17, 3.06 | 3.09, 2.89, 2.72 | 0.366, 0.385, 0.409 | 0.469, 0.487, 0.512 |
+| attempt 3 | 3.73, 3.45, 3.25 | 3.45, 3.07, 2.83 | 0.332, 0.355, 0.382 | 0.423, 0.449, 0.477 |
+| attempt 4 | 3.90, 3.62, 3.41 | 3.40, 3.12, 2.91 | 0.337, 0.360, 0.386 | 0.429, 0.454, 0.483 |
+
+Each cell lists slow_cold, tt and fast_hot. The drop row judges slow_cold at 3 V alone; the other drops are printed by the same runs.
+
+| Cell | cin (pF) | coil_peak_no_bias, 12 V (V) | VRECT rise, 3 V (us) |
+|---|---|---|---|
+| before | 0.145, 0.143, 0.143 | 3.270, 3.109, 3.121 | 4.8, 5.5, 6.1 |
+| attempt 1 | 0.145, 0.143, 0.143 | 3.404, 2.971, 2.963 | 15.1, 8.3, 7.5 |
+| attempt 2 | 0.165, 0.160, 0.157 | 3.342, 2.934, 2.969 | 12.8, 7.5, 7.4 |
+| attempt 3 | 0.182, 0.177, 0.173 | 2.930, 2.898, 2.935 | 4.7, 6.3, 7.2 |
+| attempt 4 | 0.166, 0.161, 0.158 | 2.999, 2.904, 2.943 | 4.9, 6.5, 7.2 |
+
+With attempt 4 the other rows that run the rectifier were rerun at the three corners (signoff sim, schematic): limiter_loop reads a fast margin of 55.7 deg and a trim margin of 52.3 deg at worst (49.5 and 52.4 deg before), limiter_step a dip of 75.7 mV and a lowest VRECT of 2.594 V, and quiescent 21.26 uA at tt against 20.34 uA. load_mod's lowest rail is 1.147 V (1.146 V before), and the chain meets all of its rows at the three corners, 3 V and 12 V, 10% and 8% (edge delay 1.10 us, lowest rail 1.151 V and coil peak 3.29 V at worst). The quiescent bench counts the rectifier's own current as the channel current of XmpR, so it leaves out the sink's bias branch (0.05 to 0.35 uA).
+
+A capacitive lift of each diode's gate from the opposite pin, with a PMOS that returns the gate to VG while that pin is low, halved the reverse share at slow_cold, 3 V, but raised it at 12 V, where the gate came back below VG as the opposite pin fell and the current at the crossings grew (development decks, not an attempt of its own).
+
+### Can both budgets be met together
+
+They can, at these sizes, but only with the gate held, the replica current independent of VRECT and the corner, and the well joined to the pin at the onset of conduction, and the margins are narrow. Each diode carries a peak of about 0.5 mA for about 18% of a carrier period to deliver 70 uA, and at slow_cold that peak needs about 0.32 V across a 300 um diode at this compensation. The reverse current is the replica current times the W/L ratio, about 1.3 times more at 2 V of reverse bias through drain-induced barrier lowering, and it flows for the 82% of each period in which the pin is below VRECT, at 3 V two thirds of it while the other pin is high. The 5% budget at 70 uA thus allows about 2.3 uA of average leakage in each diode at 3 V. Near the kept sizing, each 10% more replica current buys about 2 mV of drop for about 0.35 points of reverse share at slow_cold (development runs), so the drop cannot be taken much below 0.33 V without the reverse share passing 5%. With the replica on a resistor, whose current spread 2.5 times between the corners, the two rows bound at different corners (the drop at slow_cold, the reverse charge at fast_hot, 12 V), and neither 200 nor 300 um met both (attempt 1 and a development run). At the crossings of process and passives the margin on the reverse charge nearly goes: the share is 4.82% at 3 V and 4.87% at 12 V at ss, -25 C with bcs passives (6.64% at 12 V before), where rppd's low value raises the replica current, and the drop there is 0.334 V; at ff, 85 C with wcs passives the share is 2.6% at most and the drop 0.394 V (signoff sim rectifier on the crossings configuration, schematic). The no-bias coil peak is 3.47 V at the first crossing, against 3.71 V before. Mismatch between the replica and the diodes and the drawn layout's wiring on VG and the wells are not in these figures.
 
 ## Reference
 
