@@ -21,9 +21,10 @@ Rmod modsrc MOD 1k
 set num_threads=1
 option reltol=1e-3 klu
 * the probes' vectors are kept whatever the save list
-save v(vdd) @n.xrect.xmpr.nsg13_hv_pmos[ids]
+save v(vdd) @n.xrect.xmpr.nsg13_hv_pmos[ids] @n.xrect.xmnt.nsg13_hv_nmos[ids]
 tran 2n 60u 0 2n
-let replica = abs(@n.xrect.xmpr.nsg13_hv_pmos[ids])
+* the rectifier's own draw: the threshold replica and its sink's bias branch (XrB into XmnT)
+let rect_bias = abs(@n.xrect.xmpr.nsg13_hv_pmos[ids]) + abs(@n.xrect.xmnt.nsg13_hv_nmos[ids])
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -49,9 +49,9 @@ def shares(waves, found):
         if name not in waves:
             raise MeasureError(f"no probe vector {name}")
         share[instance] = share.get(instance, 0.0) + float(waves[name][window].mean())
-    if "replica" not in waves:
-        raise MeasureError("no vector of the rectifier's replica")
-    share["xrect"] = float(waves["replica"][window].mean())
+    if "rect_bias" not in waves:
+        raise MeasureError("no vector of the rectifier's replica and sink bias")
+    share["xrect"] = float(waves["rect_bias"][window].mean())
     return share
 
 

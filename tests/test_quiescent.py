@@ -39,7 +39,7 @@ def waves(drop=None):
         "xreg:vdd#branch": np.where(early, 0.0, -51e-6),
         "xpor:vrect#branch": np.full_like(time, 0.5e-6),
         "xpor:vdd#branch": np.full_like(time, 1e-6),
-        "replica": np.full_like(time, 0.3e-6),
+        "rect_bias": np.full_like(time, 0.3e-6),
     }
     if drop:
         del data[drop]
@@ -52,7 +52,7 @@ def test_shares_count_the_rail_and_leave_the_load():
     assert share == pytest.approx({"xreg": 3e-6, "xpor": 1.5e-6, "xrect": 0.3e-6})
 
 
-@pytest.mark.parametrize("drop", ["xpor:vdd#branch", "replica"])
+@pytest.mark.parametrize("drop", ["xpor:vdd#branch", "rect_bias"])
 def test_missing_vector_fails(drop):
     with pytest.raises(MeasureError):
         quiescent.shares(waves(drop), [("xreg", "VRECT", 1), ("xreg", "VDD", 4), ("xpor", "VRECT", 2), ("xpor", "VDD", 1)])
