@@ -20,11 +20,12 @@ covering bench is not built yet, the row says so and the item stands in ``signof
        returns several times the charge it delivers at 3 V.
      - high
      - Upper pair as hv PMOS diodes with switched n-wells and a gate held one replica threshold under
-       VRECT. The replica is half the diode's W/L, which keeps the reverse charge to 2 to 5% of the
-       forward charge at 3 V; at 12 V it reaches 6.4% at fast_hot (CI run of commit 92a1e3a).
+       VRECT by 16 pF. The replica takes a fixed current from a sink of one gate-source voltage over
+       rppd, and the diodes are 1.2 times its W/L, which keeps the reverse charge to 2.9 to 3.9% of the
+       forward charge at 3 and 12 V (CI run of commit 6a0a4b1, schematic).
      - ``benches/rectifier.sp`` through the coil model prints forward and reverse charge per cycle, the
-       ripple and the drop at 3 and 12 V (rows ``rectifier_reverse_charge`` and ``rectifier_drop``). At 12 V
-       the reverse charge is over 5% at tt and fast_hot, and the drop is over budget; both are pending.
+       ripple and the drop at 3 and 12 V (rows ``rectifier_reverse_charge`` and ``rectifier_drop``, both
+       met; the drop is 0.337 V at slow_cold, the corner at which the plan sets it).
    * - 2
      - 3 pF across the coil detunes the tank by half its bandwidth, and at 3 V in a dip VRECT falls
        under what the rail needs.
@@ -165,8 +166,10 @@ covering bench is not built yet, the row says so and the item stands in ``signof
      - The coil peaks at 3.551 V at fast_hot against 3.6 V, and VRECT falls to 1.351 V in a 3 V dip at
        fast_hot; the rectifier's drop is the common cause.
      - low
-     - The limiter's set point is 2.70 V (R5). The rectifier is unchanged.
-     - Row ``coil_peak``; the chain prints ``vrect_min_v``. No row is added; ``rectifier_drop`` stays pending.
+     - The limiter's set point is 2.70 V (R5). The rectifier was later redesigned for its drop and reverse
+       charge (design notes, Rectifier).
+     - Row ``coil_peak``; the chain prints ``vrect_min_v``. After the rectifier's redesign the coil peaks
+       at 3.29 V at fast_hot, 12 V, and ``rectifier_drop`` is met (CI run of commit 6a0a4b1).
    * - R10
      - The drawn demodulator's wiring doubles its delay, and its extracted netlist makes the chain too slow
        for its time limit.

@@ -75,17 +75,31 @@ MODEL_COLUMNS = [
 
 
 def model_table(spec):
-    """The model's figures at each corner and field of the run, from each run's own log, a column a run."""
+    """The model's figures at each corner and field of the run, from each run's own log, a column a run. A run named
+    by its corner alone (a row judged at the corner's own parameters) is left out where another run of that corner
+    printed the same figures, and kept with its corner's name otherwise."""
     order = {"tt": 0, "slow_cold": 1, "fast_hot": 2}
-    folders = sorted((path for path in (Path(spec) / "model").glob("*") if path.is_dir()),
-                     key=lambda path: (order.get(path.name.split("_vt_")[0], 3), float(path.name.split("_vt_")[-1])))
+    folders = [path for path in (Path(spec) / "model").glob("*") if path.is_dir()]
     if not folders:
         raise MeasureError(f"{spec}/model: no run of the model")
-    logs = [(folder / "command.log").read_text() for folder in folders]
-    out = ["| Figure | " + " | ".join(folder.name.replace("_vt_", ", ") + " V" for folder in folders) + " |",
-           "|---" * (len(folders) + 1) + "|"]
-    for name, label in MODEL_COLUMNS:
-        values = [printed(log, name) for log in logs]
+    logs = {folder.name: (folder / "command.log").read_text() for folder in folders}
+    figures = {name: [printed(log, column) for column, _ in MODEL_COLUMNS] for name, log in logs.items()}
+    keep = []
+    for name in logs:
+        if "_vt_" not in name and any(other != name and other.startswith(name + "_") and figures[other] == figures[name]
+                                      for other in logs):
+            continue
+        keep.append(name)
+
+    def key(name):
+        corner, _, field = name.partition("_vt_")
+        return (order.get(corner, 3), corner, float(field) if field else 0.0)
+
+    keep.sort(key=key)
+    out = ["| Figure | " + " | ".join(name.replace("_vt_", ", ") + " V" if "_vt_" in name else name for name in keep) + " |",
+           "|---" * (len(keep) + 1) + "|"]
+    for index, (name, label) in enumerate(MODEL_COLUMNS):
+        values = [figures[folder][index] for folder in keep]
         cells = [f"{value:.3g}" if name == "ber" else f"{value:.3f}" if abs(value) < 10 else f"{value:.1f}" for value in values]
         out.append(f"| {label} | " + " | ".join(cells) + " |")
     return out

@@ -94,6 +94,20 @@ def test_model_table_a_column_a_run(tmp_path):
         datasheet.model_table(tmp_path)
 
 
+def test_model_table_a_run_at_the_corners_parameters(tmp_path):
+    names = [name for name, _ in datasheet.MODEL_COLUMNS]
+    for folder, scale in (("tt", 1.0), ("tt_vt_3.0", 1.0), ("tt_vt_12.0", 2.0), ("slow_cold_vt_3.0", 3.0)):
+        (tmp_path / "model" / folder).mkdir(parents=True)
+        (tmp_path / "model" / folder / "command.log").write_text("".join(f"{name} = {scale * 1.5}\n" for name in names))
+    # a repeat of the 3 V run is left out
+    assert datasheet.model_table(tmp_path)[0] == "| Figure | tt, 3.0 V | tt, 12.0 V | slow_cold, 3.0 V |"
+    # a run that printed other figures stays, named by its corner
+    (tmp_path / "model" / "tt" / "command.log").write_text("".join(f"{name} = 4.5\n" for name in names))
+    lines = datasheet.model_table(tmp_path)
+    assert lines[0] == "| Figure | tt | tt, 3.0 V | tt, 12.0 V | slow_cold, 3.0 V |"
+    assert lines[2] == "| dip, VRECT term (mV) | 4.500 | 1.500 | 3.000 | 4.500 |"
+
+
 def test_quiescent_table_against_the_plan(tmp_path):
     folder = tmp_path / "quiescent_blocks" / "tt_vt_3.0"
     folder.mkdir(parents=True)

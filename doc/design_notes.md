@@ -47,7 +47,7 @@ A capacitive lift of each diode's gate from the opposite pin, with a PMOS that r
 
 ### Can both budgets be met together
 
-They can, at these sizes, but only with the gate held, the replica current independent of VRECT and the corner, and the well joined to the pin at the onset of conduction, and the margins are narrow. Each diode carries a peak of about 0.5 mA for about 18% of a carrier period to deliver 70 uA, and at slow_cold that peak needs about 0.32 V across a 300 um diode at this compensation. The reverse current is the replica current times the W/L ratio, about 1.3 times more at 2 V of reverse bias through drain-induced barrier lowering, and it flows for the 82% of each period in which the pin is below VRECT, at 3 V two thirds of it while the other pin is high. The 5% budget at 70 uA thus allows about 2.3 uA of average leakage in each diode at 3 V. Near the kept sizing, each 10% more replica current buys about 2 mV of drop for about 0.35 points of reverse share at slow_cold (development runs), so the drop cannot be taken much below 0.33 V without the reverse share passing 5%. With the replica on a resistor, whose current spread 2.5 times between the corners, the two rows bound at different corners (the drop at slow_cold, the reverse charge at fast_hot, 12 V), and neither 200 nor 300 um met both (attempt 1 and a development run). At the crossings of process and passives the margin on the reverse charge nearly goes: the share is 4.82% at 3 V and 4.87% at 12 V at ss, -25 C with bcs passives (6.64% at 12 V before), where rppd's low value raises the replica current, and the drop there is 0.334 V; at ff, 85 C with wcs passives the share is 2.6% at most and the drop 0.394 V (signoff sim rectifier on the crossings configuration, schematic). The no-bias coil peak is 3.47 V at the first crossing, against 3.71 V before. Mismatch between the replica and the diodes and the drawn layout's wiring on VG and the wells are not in these figures.
+They can, at these sizes, but only with the gate held, the replica current independent of VRECT and the corner, and the well joined to the pin at the onset of conduction, and the margins are narrow. Each diode carries a peak of about 0.5 mA for about 18% of a carrier period to deliver 70 uA, and at slow_cold that peak needs about 0.32 V across a 300 um diode at this compensation. The reverse current is the replica current times the W/L ratio, about 1.3 times more at 2 V of reverse bias through drain-induced barrier lowering, and it flows for the 82% of each period in which the pin is below VRECT, at 3 V two thirds of it while the other pin is high. The 5% budget at 70 uA thus allows about 2.3 uA of average leakage in each diode at 3 V. Near the kept sizing, each 10% more replica current buys about 2 mV of drop for about 0.35 points of reverse share at slow_cold (development runs), so the drop cannot be taken much below 0.33 V without the reverse share passing 5%. With the replica on a resistor, whose current spread 2.5 times between the corners, the two rows bound at different corners (the drop at slow_cold, the reverse charge at fast_hot, 12 V), and neither 200 nor 300 um met both (attempt 1 and a development run). At the crossings of process and passives the margin on the reverse charge nearly goes: the share is 4.82% at 3 V and 4.87% at 12 V at ss, -25 C with bcs passives (6.64% at 12 V before), where rppd's low value raises the replica current, and the drop there is 0.334 V; at ff, 85 C with wcs passives the share is 2.6% at most and the drop 0.394 V (signoff sim rectifier on the crossings configuration, schematic). make crossings on commit 6a0a4b1 recorded the same cell at 4.82% and 4.85% (3 and 12 V) with a drop of 0.334 V at ss, -25 C with bcs passives. At fast_hot the drop is 0.386 V and at ff, 85 C with wcs passives 0.394 V, above 0.35 V; the plan sets the drop budget at slow_cold, where the locked row judges it, and make crossings, which judges every row at each corner that it runs, lists those two rectifier runs as missed (doc/runs/crossings.txt, schematic). The no-bias coil peak is 3.47 V at the first crossing, against 3.71 V before. Mismatch between the replica and the diodes and the drawn layout's wiring on VG and the wells are not in these figures.
 
 ## Reference
 
@@ -73,7 +73,7 @@ They can, at these sizes, but only with the gate held, the replica current indep
 - In the chain the demodulator flipped to the modulated state right after the reset released. Charging the rail draws VRECT down by 0.2 V just before the release, and the differentiator was still showing that fall. The comparator's preset now holds for about 10 us after RST_N rises.
 - Departure: the demodulator does not use VREF. Its comparator first took a filtered VREF, and 25 nA came out of that filter's return into VREF at 12 V field (probe at the pin, chain, tt); through the bandgap's 0.65 MOhm source this lifted VREF to 0.62 V, and with it the limiter's set point and the coil peak. The comparator's level is now half the rail, shared by both of its inputs, so its exact value does not matter.
 - From 4 to 6 V field at tt, DOUT fell at 42 us with the carrier unmodulated, and the first reader edge found it already low (make crossover, before the fix: one error at 4.0, 4.4 and 6.0 V). After the reset the rail still creeps up to 1.2 V for some 30 us. The differentiator returns to VL, half the rail, so DIF lagged VL by 2 us times VL's slope, 15 to 20 mV, when the preset let go, and the comparator's window of about +-25 mV was crossed. The comparator's reference input now takes VL through the differentiator's own R and C (VLF), so the difference of its inputs is the high-pass of LP alone. DIF - VLF stays within 6 mV after the reset, and the first dip gives -61 mV where DIF - VL gave -43 mV (development chain deck to 75 us, tt, 4 V). The crossover now has no error from 3.6 to 6 V at 10% and 8% and a worst delay of 0.76 us (make crossover, tt).
-- With the pattern from 20 us (make first-bit, tt, 3 and 12 V, demodulator extracted) the reset lets go at 22 to 24 us and the preset holds DOUT high for another 10 us, so the first zero (29.4 to 38.9 us) is missed and DOUT stays at the carrier-on level until the fall at 48.3 us. One bit is read wrong, where the first whole circuit read two. DOUT is never low before the reader's first edge that it reads.
+- With the pattern from 20 us (make first-bit on commit 6a0a4b1, tt, 3 and 12 V, demodulator extracted) the reset lets go at 22 to 24 us and the preset holds DOUT high for another 10 us, so the first zero (29.4 to 38.9 us) is missed and DOUT stays at the carrier-on level until the fall at 48.5 to 49.3 us. One bit is read wrong, where the first whole circuit read two. DOUT is never low before the reader's first edge that it reads.
 - Edges came 1.1 to 1.4 us late with a 3 us differentiator and about +-40 mV of hysteresis, since the pulse of a falling edge had not died when the next rising one came. With 2 us and about +-25 mV the delay is 1.14 us at most (chain, tt, 3 V).
 
 - The limiter's copy current went nowhere: the summing node was joined to the ISENSE pin by a wire-load capacitor instead of a wire, so at 12 V the pin rose to VRECT and the demodulator saw no dip (chain, tt, 12 V). The summing node is now the ISENSE pin.
@@ -107,7 +107,7 @@ suitag/model.py is the demodulator's model, run as the command bench `model` at 
 - The first front-end run put the dip at 45 us. At 3 V the front end was still settling there, and the Schmitt input stood at +15.8 mV when the edge came, against the model's 0, so the model crossed the lower threshold 0.25 us before the transistors did (signoff sim model, tt, 3 V). The dip now starts where the chain's pattern does (69.4 us), and the model starts from the measured level.
 - With one lag ahead of the summing node and a linear follower limited only by its slew, the model's rising edges came up to 0.25 us early, since the summing node rises along an S-shaped curve and the follower's pull-up takes over gradually. Two lags and the follower's exponential law brought the delay error to 0.08 us at tt, 3 V, and 0.14 us at 12 V (the same runs' data re-evaluated). At fast_hot and 12 V the model's rising edge stays 0.18 us late: the pull-up's bias lags VRECT's step, so in the front end the peak rises faster than the fixture's step shows.
 - The comparator's delay from ramps on DIF through 1 kOhm is 0.20 to 0.22 us; in the front-end run DOUT follows the Schmitt input's crossing by about 0.24 us, since DIF is then a high-impedance node.
-- The noise at the Schmitt input is 0.11 to 0.14 mV rms, under the plan's 3 mV, and the thresholds' 3-sigma spread is 10 mV, under its 20 mV. The nearest threshold with its 3-sigma offset lies 20 to 65 noise sigmas from the pulse's peak or from the resting level, so the error rate underflows to 0 or reads 1e-83.
+- The noise at the Schmitt input is 0.105 to 0.146 mV rms, under the plan's 3 mV, and the thresholds' 3-sigma spread is 9.5 to 10.1 mV, under its 20 mV. The pulses at the Schmitt input are 39 to 118 mV against thresholds of +15.6 to +18.0 and -15.8 to -20.3 mV, and the nearest threshold with its 3-sigma offset lies 15.6 to 64 noise sigmas from the pulse's peak or from the resting level, so the error rate underflows to 0 or reads at most 3.4e-51 (slow_cold, 12 V, 8%). The smallest pulses are at fast_hot, 4.4 and 6 V, 39.0 to 42.4 mV, where the ISENSE copy's 1/24 had left 28.4 mV (make model-sweep on commit 6a0a4b1, three corners, 2.7 and 3.6 to 6 V, 8% at 3 and 12 V, demodulator extracted). Across that sweep the model's edge delay differs from the transistors' by 0.05 to 0.21 us, most at fast_hot, 4.4 V; the row model_delay judges tt alone.
 - The planted fault `isense_copy_resistor` draws the copy's degeneration resistor a decade long. At 12 V the copy-current term of the dip falls from 197 to 23 mV at tt and to 22 mV at fast_hot, the falling pulse to 2.3 and 16.3 mV against thresholds of -17.8 and -20.2 mV, and the error rate to 1; the transistors miss the edges too, so the delay error is not measured (signoff sim model with the patch applied to a copy, tt and fast_hot, 12 V).
 
 ## Bandgap
@@ -167,7 +167,7 @@ The bandgap's departures and failures are listed in its own section below, as fo
 - A 12 V dip moves VRECT by 56 to 76 mV (limiter_step, three corners), and the 0.3 mA load step leaves it at 2.58 V at least.
 - The ISENSE copy is 1/24 of the gate drive. With 1/48 the summing node dipped by 34 mV at 6 V field and 8% (16 mV of it from VRECT), and the demodulator missed every edge at fast_hot while tt read them all (make crossover-corners and development chain decks printing ISENSE, extracted demodulator). With 1/24 the same case reads no error with a 0.89 us delay, and the chain at 12 V still reads no error with the coil at 3.46 to 3.50 V (chain, slow_cold and fast_hot, 10% and 8%). With 1/48 the current term lifted the summing node 0.20 V above 0.4 VRECT at 12 V (development chain deck, tt), so 1/24 should give about twice that; the node was not printed with 1/24.
 - The ISENSE copy is now 1/16. With 1/24 the demodulator's model missed the falling edge at fast_hot, 6 V field, with the lower threshold at its 3-sigma offset: the dip at the summing node was 55 mV (13 mV from VRECT, 42 mV from the copy), the falling pulse 28.4 mV against -30.2 mV (make model-sweep, demodulator extracted). With 1/16 the copy term is 61 mV and the falling pulse 38.8 mV, and the fast loop reads 48.9 deg at worst against 49.1 deg (signoff sim model and limiter_loop, three corners). At slow_cold, 12 V, the copy term fell from 126 to 80 mV instead of rising, which has not been traced yet; the falling pulse there is still 82 mV.
-- At the crossings of process and passives the bias-free trip moves far: at the end of limiter_attack (12 V, no bias) VRECT is 2.99 V at ss, -25 C with bcs passives, 2.43 V at slow_cold, 2.42 V at fast_hot and 1.93 V at ff, 85 C with wcs passives (make crossings). The rppd-over-rhigh divider cancels the transistors' and temperature's spread only in the locked pairings, and the passive corner alone moves the trip by about 0.56 V. At ss with bcs passives the sink-only trim cannot lower VRECT (2.78 to 3.03 V from 4 to 12 V) and the no-bias coil peak is 3.71 V; at ff with wcs passives the trim saturates near 0.15 uA and VRECT sits at 2.20 to 2.64 V. Both stand in `signoff/pending`.
+- At the crossings of process and passives the bias-free trip moves far: at the end of limiter_attack (12 V, no bias) VRECT is 3.01 V at ss, -25 C with bcs passives, 2.45 V at slow_cold, 2.43 V at fast_hot and 1.95 V at ff, 85 C with wcs passives (make crossings on commit 6a0a4b1, schematic). The rppd-over-rhigh divider cancels the transistors' and temperature's spread only in the locked pairings, and the passive corner alone moves the trip by 0.48 to 0.56 V. At ss with bcs passives the sink-only trim cannot lower VRECT (2.79 to 3.03 V from 4 to 12 V) and the no-bias coil peak is 3.47 V (3.71 V with the rectifier before its redesign); at ff with wcs passives the trim saturates at 144 to 171 nA and VRECT sits at 2.20 to 2.64 V. Both stand in `signoff/pending`.
 - The copy ratio N is about 1370 to 1660 at 12 V (limiter_step: 0.98 to 1.0 mA of shunt against 0.61 to 0.72 uA of ISENSE), and the gate drive is about 25 uA at 12 V, taken from the shunted surplus.
 - Quiescent current at 3 V meets 3 uA only if the 1 uA IBIAS is counted in the reference's share.
 
@@ -235,7 +235,8 @@ User CPU time of one run on one thread, from the run folders of a whole `signoff
 | Bench | Run | CPU time, one thread |
 |---|---|---|
 | chain | tt, 12 V, 8% | 328 s |
-| chain | slow_cold, 12 V, 10% and 8% (make time-chain, demodulator extracted, KLU) | 696 s for the two |
+| chain | slow_cold, 12 V, 10% and 8% (make time-chain on commit 6a0a4b1, demodulator extracted, KLU) | 639 s for the two |
+| model | tt, 3 V: front-end run, AC, .noise, slew step, comparator ramps and 20 mismatch samples, one after the other (signoff sim model -j 1 on commit 6a0a4b1) | 268 s |
 | quiescent | tt, 3 V | 111 s |
 | por | tt, 1 ms ramp | 4.3 s |
 | por_late | tt | 4.7 s |
@@ -251,4 +252,4 @@ User CPU time of one run on one thread, from the run folders of a whole `signoff
 | limiter_loop | tt, 4 V, extracted demodulator, rshunt (wall time of one signoff sim run) | 7 s |
 | demod_edge | tt, extracted, KLU (development copy) | 6 s |
 
-The whole `signoff run` took 1821 s of wall time for its spec rows on 8 cores before the rectifier and limiter_step benches were added. With the demodulator extracted and the benches of the repairs added, `.ci/run` took 1351 s of wall time and 10287 s of user CPU on 8 cores, 1332 s of it in the spec rows of `signoff/rfid_afe.toml` (CI run of commit 92a1e3a on a clean clone).
+The whole `signoff run` took 1821 s of wall time for its spec rows on 8 cores before the rectifier and limiter_step benches were added. With the demodulator extracted and the benches of the repairs added, `.ci/run` took 1351 s of wall time and 10287 s of user CPU on 8 cores, 1332 s of it in the spec rows of `signoff/rfid_afe.toml` (CI run of commit 92a1e3a on a clean clone). With the model bench and the second circuit fault, `.ci/run` of commit 6a0a4b1 took 2856 s of wall time and 13954 s of user CPU, 2309 s of it in the spec rows of `signoff/rfid_afe.toml` and 529 s in its faults, while make targets of this section's sweeps shared the 8 cores; the landing CI of commit f05455d, with the same circuits, took 2081 s. Both are over the 30 minutes that CI aims at.
