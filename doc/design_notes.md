@@ -41,7 +41,7 @@ Each cell lists slow_cold, tt and fast_hot. The drop row judges slow_cold at 3 V
 | attempt 3 | 0.182, 0.177, 0.173 | 2.930, 2.898, 2.935 | 4.7, 6.3, 7.2 |
 | attempt 4 | 0.166, 0.161, 0.158 | 2.999, 2.904, 2.943 | 4.9, 6.5, 7.2 |
 
-With attempt 4 the other rows that run the rectifier were rerun at the three corners (signoff sim, schematic): limiter_loop reads a fast margin of 55.7 deg and a trim margin of 52.3 deg at worst (49.5 and 52.4 deg before), limiter_step a dip of 75.7 mV and a lowest VRECT of 2.594 V, and quiescent 21.26 uA at tt against 20.34 uA. load_mod's lowest rail is 1.147 V (1.146 V before), and the chain meets all of its rows at the three corners, 3 V and 12 V, 10% and 8% (edge delay 1.10 us, lowest rail 1.151 V and coil peak 3.29 V at worst). The quiescent bench counts the rectifier's own current as the channel current of XmpR, so it leaves out the sink's bias branch (0.05 to 0.35 uA).
+With attempt 4 the other rows that run the rectifier were rerun at the three corners (signoff sim, schematic): limiter_loop reads a fast margin of 55.7 deg and a trim margin of 52.3 deg at worst (49.5 and 52.4 deg before), limiter_step a dip of 75.7 mV and a lowest VRECT of 2.594 V, and quiescent 21.26 uA at tt against 20.34 uA. load_mod's lowest rail is 1.147 V (1.146 V before), and the chain meets all of its rows at the three corners, 3 V and 12 V, 10% and 8% (edge delay 1.10 us, lowest rail 1.151 V and coil peak 3.29 V at worst). The per-block quiescent bench first counted the rectifier's own current as the channel current of XmpR alone and left out the sink's bias branch (0.05 to 0.35 uA); it now adds XmnT's channel current, which carries that branch, and reads 1.34 uA for the rectifier at tt, 3 V (make quiescent-blocks on commit 6a0a4b1, schematic with the demodulator extracted).
 
 A capacitive lift of each diode's gate from the opposite pin, with a PMOS that returns the gate to VG while that pin is low, halved the reverse share at slow_cold, 3 V, but raised it at 12 V, where the gate came back below VG as the opposite pin fell and the current at the crossings grew (development decks, not an attempt of its own).
 
