@@ -107,7 +107,7 @@ suitag/model.py is the demodulator's model, run as the command bench `model` at 
 - The first front-end run put the dip at 45 us. At 3 V the front end was still settling there, and the Schmitt input stood at +15.8 mV when the edge came, against the model's 0, so the model crossed the lower threshold 0.25 us before the transistors did (signoff sim model, tt, 3 V). The dip now starts where the chain's pattern does (69.4 us), and the model starts from the measured level.
 - With one lag ahead of the summing node and a linear follower limited only by its slew, the model's rising edges came up to 0.25 us early, since the summing node rises along an S-shaped curve and the follower's pull-up takes over gradually. Two lags and the follower's exponential law brought the delay error to 0.08 us at tt, 3 V, and 0.14 us at 12 V (the same runs' data re-evaluated). At fast_hot and 12 V the model's rising edge stays 0.18 us late: the pull-up's bias lags VRECT's step, so in the front end the peak rises faster than the fixture's step shows.
 - The comparator's delay from ramps on DIF through 1 kOhm is 0.20 to 0.22 us; in the front-end run DOUT follows the Schmitt input's crossing by about 0.24 us, since DIF is then a high-impedance node.
-- The noise at the Schmitt input is 0.105 to 0.146 mV rms, under the plan's 3 mV, and the thresholds' 3-sigma spread is 9.5 to 10.1 mV, under its 20 mV. The pulses at the Schmitt input are 39 to 118 mV against thresholds of +15.6 to +18.0 and -15.8 to -20.3 mV, and the nearest threshold with its 3-sigma offset lies 15.6 to 64 noise sigmas from the pulse's peak or from the resting level, so the error rate underflows to 0 or reads at most 3.4e-51 (slow_cold, 12 V, 8%). The smallest pulses are at fast_hot, 4.4 and 6 V, 39.0 to 42.4 mV, where the ISENSE copy's 1/24 had left 28.4 mV (make model-sweep on commit 6a0a4b1, three corners, 2.7 and 3.6 to 6 V, 8% at 3 and 12 V, demodulator extracted). Across that sweep the model's edge delay differs from the transistors' by 0.05 to 0.21 us, most at fast_hot, 4.4 V; the row model_delay judges tt alone.
+- The noise at the Schmitt input is 0.105 to 0.146 mV rms, under the plan's 3 mV, and the thresholds' 3-sigma spread is 9.5 to 10.1 mV, under its 20 mV. The pulses at the Schmitt input are 39 to 118 mV against thresholds of +15.6 to +18.0 and -15.8 to -20.3 mV, and the nearest threshold with its 3-sigma offset lies 15.6 to 64 noise sigmas from the pulse's peak or from the resting level, so the error rate underflows to 0 or reads at most 3.4e-51 (slow_cold, 12 V, 8%). The smallest pulses are at fast_hot, 4.4 and 6 V, 39.0 to 42.4 mV, where the ISENSE copy's 1/24 had left 28.4 mV (make model-sweep on commit 6a0a4b1, three corners, 2.7 and 3.6 to 6 V, 8% at 3 and 12 V; model, with parameters from the extracted demodulator). Across that sweep the model's edge delay differs from the transistors' by 0.05 to 0.21 us, most at fast_hot, 4.4 V; the row model_delay judges tt alone.
 - The planted fault `isense_copy_resistor` draws the copy's degeneration resistor a decade long. At 12 V the copy-current term of the dip falls from 197 to 23 mV at tt and to 22 mV at fast_hot, the falling pulse to 2.3 and 16.3 mV against thresholds of -17.8 and -20.2 mV, and the error rate to 1; the transistors miss the edges too, so the delay error is not measured (signoff sim model with the patch applied to a copy, tt and fast_hot, 12 V).
 
 ## Bandgap
@@ -133,7 +133,7 @@ The bandgap's departures and failures are listed in its own section below, as fo
 ### Departures and open points
 
 - The core and output branches have no hv cascode. The line figure from 1.3 to 3.6 V was 0.1 to 0.3 mV without one (bandgap_dc), and a cascode would not fix the step response.
-- The start-up uses IBIAS for its detector threshold and for a 0.1 uA floor on the mirror gate. With no IBIAS at all, a 1 ms ramp leaves the core at zero current at tt and slow_cold; with IBIAS late by 10 us it settles 6 to 16 us after IBIAS.
+- The start-up uses IBIAS for its detector threshold and for a 0.1 uA floor on the mirror gate. With no IBIAS at all, a 1 ms ramp leaves the core at zero current at tt and slow_cold: VREF is 2.0 and 0.7 mV 50 us after the ramp reaches 1.3 V (development copy of reference_startup with the reference removed and IBIAS open, cells of commit 15d1eb5, schematic); with IBIAS late by 10 us it settles 6 to 16 us after IBIAS.
 - A 0.55 V VRECT step moves VREF by about 19 mV for about 3 us (bandgap_line), from the mirror gate lagging VRECT. With the wire loads now in the netlist, the 20 fF on the mirror gate to VSS raises this to 26.9 mV at fast_hot, against 19.7 mV without them (development copy of bandgap_line, fast_hot, the other wire loads making no difference). A capacitor from the mirror gate to VRECT would cancel it; it is not tried yet. The demodulator no longer takes VREF (see its section).
 - Five fixed seeds keep VREF within 3% at tt (-2.5% to +2.8%); in the same seeds at slow_cold and fast_hot it reaches -3.1% and +3.4% (dev mismatch decks).
 - The amplifier loop read 46.0 deg at fast_hot and VRECT 1.3 V with the 0.6 pF dominant-pole capacitor (bench bias_loops, which breaks the loop at the second stage's gate by double injection and takes its operating point from 200 us of transient, since the dc solution fails at slow_cold and 1.3 V). With 1 pF it reads 65 deg at fast_hot, 78 deg at tt and 88 deg at slow_cold (signoff sim bias_loops, schematic), and the start-up rows still hold (signoff sim reference_startup, three corners). A development deck had given 43 deg at fast_hot with an inductor break, which dropped the second stage's gate from the amplifier's output node.
@@ -225,6 +225,7 @@ The first version of the step bench started its steps at 60 us, while the rail w
 ## Sign-off and benches
 
 - The chain first used Gear integration with reltol 1e-4; a 145 us run took more than 30 minutes of CPU. With trapezoidal integration and reltol 1e-3 it took 455 to 485 s (chain, tt, 3 V, earlier blocks) and now takes about 330 s (see the table below). That is above the plan's 3.5 minutes; the 2 ns step that the carrier needs sets about 73,000 time points, and device evaluation takes about 1.8 ms a Newton iteration for the whole chip. The 3.5 minute budget is listed as unmet in `signoff/pending`.
+- The datasheet's model table failed on the CI run's folders: the model_delay row, judged at tt alone, runs the model at the corner's own parameters in a folder named by the corner with no field, and the table read a field from every folder name. The table now leaves such a run out where another run of the corner printed the same figures, and names it by its corner otherwise (tests/test_datasheet.py).
 - An ideal 50 uA sink on a rail that the regulator holds off drives the rail far below VSS. The benches' rail load draws its 50 uA only once the rail is up.
 - The measurement printed 999 for a figure that it could not find, which fails a row with a maximum but would pass one with only a minimum (por_hysteresis, por_dip_reassert, the phase margins). It now leaves such a figure out, so every row on it reads as not measured. No run in CI had such a figure.
 
