@@ -15,7 +15,7 @@ setup:
 
 # every netlist parses in ngspice with the kit's models; the demodulator's GDS for sign-off
 build: layout
-	$(PYTHON) -m suitag.netcheck cells top
+	$(PYTHON) -m suitag.netcheck cells top --logic build/logic/answer_cells.spice
 
 # Magic leaves out the resistor implant layers, which the KLayout step adds
 layout: build/gds/ask_demod.gds

@@ -355,10 +355,16 @@ class Runner:
 
     def deck(self, name, params=None, extra="", header=None):
         lines = (self.root / "benches" / f"{name}.sp").read_text().split("\n")
-        top = str(self.root / "top" / "rfid_afe.spice")
-        body = "\n".join(f".include {top}" if line.strip() == ".include ../top/rfid_afe.spice" else line for line in lines[1:])
+        body = "\n".join(self.rooted(line) for line in lines[1:])
         param_lines = "".join(f".param {key}={value:.9g}\n" for key, value in (params or {}).items())
         return f"{lines[0]}\n{header or self.header}\n{self.netlist}\n{param_lines}{extra}\n{body}"
+
+    def rooted(self, line):
+        """A deck's include of a project file, as the benches write it from benches/, made absolute."""
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("../"):
+            return f".include {self.root / words[1][3:]}"
+        return line
 
     def run(self, tag, text, outputs):
         folder = self.folder / tag

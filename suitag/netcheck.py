@@ -16,8 +16,11 @@ PORTS = {
     "por": "VDD VRECT VREF IBIAS RST_N VSS",
     "ask_demod": "VRECT ISENSE VREF VDD IBIAS RST_N DOUT VSS",
     "load_mod": "LA LB VRECT VDD MOD VSS",
-    "rfid_afe": "LA LB VRECT VDD MOD RST_N DOUT VSS",
+    "clock_extract": "LA LB VRECT VDD VSS CLK",
+    "rfid_afe": "LA LB VRECT VDD MOD TX_EN TXD RST_N DOUT CLK ETU VSS",
 }
+TOP_PINS = ("la", "lb", "vrect", "vdd", "mod", "tx_en", "txd", "rst_n", "dout", "clk", "etu")
+STDCELL_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 KIT_MOS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 KIT_OTHER = {"rppd", "rhigh", "rsil", "cap_cmim", "cparasitic", "npn13G2", "npn13G2l", "npn13G2v", "pnpMPA", "ntap1", "ptap1"}
 MOS_AREAS = ("as", "ad", "ps", "pd")
@@ -61,8 +64,9 @@ def subcircuits(text):
     return found
 
 
-def rule_faults(text, own):
-    """Faults against the project's rules, for a file of subcircuits; own names the project's subcircuits."""
+def rule_faults(text, own, kit_cells=frozenset()):
+    """Faults against the project's rules, for a file of subcircuits; own names the project's subcircuits and
+    kit_cells the kit's standard cells, which carry their own junction areas."""
     faults = []
     for name, ports, body in subcircuits(text):
         if name in PORTS and " ".join(ports) != PORTS[name]:
@@ -83,9 +87,16 @@ def rule_faults(text, own):
                 missing = [key for key in MOS_AREAS if key not in params]
                 if missing:
                     faults.append(f"{name}: {words[0]} has no {', '.join(missing)}")
-            elif model not in KIT_OTHER:
+            elif model not in KIT_OTHER and model not in kit_cells:
                 faults.append(f"{name}: {words[0]} uses {model}, neither the kit's nor the project's")
     return faults
+
+
+def kit_cell_names(pdk_root):
+    path = Path(pdk_root, STDCELL_SPICE)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: the kit's standard cells are missing")
+    return frozenset(name for name, _, _ in subcircuits(path.read_text()))
 
 
 def elaborate(files, pdk_root):
@@ -96,8 +107,9 @@ def elaborate(files, pdk_root):
         libs = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
                 ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")]
         deck = ["elaboration of the front end"] + [f".lib {models / lib} {section}" for lib, section in libs]
+        deck += [f".include {Path(pdk_root, STDCELL_SPICE)}"]
         deck += [f".include {Path(path).resolve()}" for path in files]
-        deck += ["Xdut la lb vrect vdd mod rst_n dout 0 rfid_afe"] + [f"R{node} {node} 0 1g" for node in ("la", "lb", "vrect", "vdd", "mod", "rst_n", "dout")]
+        deck += [f"Xdut {' '.join(TOP_PINS)} 0 rfid_afe"] + [f"R{node} {node} 0 1g" for node in TOP_PINS]
         deck += [".control", "op", "echo elaborated", ".endc", ".end"]
         Path(folder, "check.sp").write_text("\n".join(deck) + "\n")
         result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
@@ -110,14 +122,32 @@ def elaborate(files, pdk_root):
 
 
 def main(argv=None):
-    folders = (argv if argv is not None else sys.argv[1:]) or ["cells", "top"]
+    args = list(argv if argv is not None else sys.argv[1:])
+    logic = []
+    while "--logic" in args:
+        index = args.index("--logic")
+        logic += args[index + 1:index + 2]
+        del args[index:index + 2]
+    folders = args or ["cells", "top"]
     files = sorted(path for folder in folders for path in Path(folder).glob("*.spice"))
     if not files:
         print("netcheck: no netlists found", file=sys.stderr)
         return 2
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    try:
+        kit_cells = kit_cell_names(pdk_root)
+        logic_texts = {Path(path): Path(path).read_text() for path in logic}
+    except (OSError, ValueError) as error:
+        print(f"netcheck: {error}", file=sys.stderr)
+        return 2
     texts = {path: path.read_text() for path in files}
     own = set()
     faults = []
+    for path, text in logic_texts.items():
+        try:
+            own.update(name for name, _, _ in subcircuits(text))
+        except ValueError as error:
+            faults.append(f"{path}: {error}")
     for path, text in texts.items():
         try:
             own.update(name for name, _, _ in subcircuits(text))
@@ -125,11 +155,11 @@ def main(argv=None):
             faults.append(f"{path}: {error}")
     for path, text in texts.items():
         if not any(fault.startswith(f"{path}:") for fault in faults):
-            faults += [f"{path}: {fault}" for fault in rule_faults(text, own)]
+            faults += [f"{path}: {fault}" for fault in rule_faults(text, own, kit_cells)]
     absent = sorted(set(PORTS) - own)
     faults += [f"no subcircuit {name}" for name in absent]
     if not faults:
-        faults += elaborate(files, os.environ.get("PDK_ROOT", "/opt/pdk"))
+        faults += elaborate(list(logic_texts) + files, pdk_root)
     for fault in faults:
         print(f"netcheck: {fault}", file=sys.stderr)
     print(f"netcheck: {len(files)} netlists, {len(faults)} faults")

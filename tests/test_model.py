@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -245,3 +246,12 @@ def test_failed_or_silent_simulation_fails(tmp_path, body):
     runner.folder = tmp_path
     with pytest.raises(MeasureError):
         runner.run("case", f"title\n{body}\n", ["out.dat"])
+
+
+def test_project_includes_are_made_absolute_and_others_kept():
+    runner = model.Runner.__new__(model.Runner)
+    runner.root = Path("/project")
+    assert runner.rooted(".include ../top/rfid_afe.spice") == ".include /project/top/rfid_afe.spice"
+    assert runner.rooted(".include ../build/logic/answer_cosim.spice") == ".include /project/build/logic/answer_cosim.spice"
+    assert runner.rooted(".include /kit/cells.spice") == ".include /kit/cells.spice"
+    assert runner.rooted("Xdut a b rfid_afe") == "Xdut a b rfid_afe"

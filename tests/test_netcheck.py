@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import pytest
@@ -5,6 +6,7 @@ import pytest
 from suitag import netcheck
 
 CASES = Path(__file__).parent / "cases" / "netlists"
+LOGIC_VIEW = "build/logic/answer_cells.spice"
 
 
 def faults(name):
@@ -38,8 +40,21 @@ def test_missing_folder_fails(tmp_path):
     assert netcheck.main([str(tmp_path)]) != 0
 
 
+def test_kit_cells_pass_and_a_cell_outside_the_kit_fails():
+    kit = netcheck.kit_cell_names(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    text = (CASES / "kit_cell.spice").read_text()
+    found = netcheck.rule_faults(text, {"driver"}, kit)
+    assert len(found) == 1 and "sg13g2_nokit_buf" in found[0]
+
+
+def test_missing_kit_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        netcheck.kit_cell_names(tmp_path)
+
+
 def test_the_project_netlists_keep_the_rules():
+    kit = netcheck.kit_cell_names(os.environ.get("PDK_ROOT", "/opt/pdk"))
     files = sorted(Path("cells").glob("*.spice")) + sorted(Path("top").glob("*.spice"))
     texts = [path.read_text() for path in files]
-    own = {sub for text in texts for sub, _, _ in netcheck.subcircuits(text)}
-    assert [fault for text in texts for fault in netcheck.rule_faults(text, own)] == []
+    own = {sub for text in texts + [Path(LOGIC_VIEW).read_text()] for sub, _, _ in netcheck.subcircuits(text)}
+    assert [fault for text in texts for fault in netcheck.rule_faults(text, own, kit)] == []
