@@ -1,18 +1,18 @@
 # suitag
 
-suitag is the analog front end of an ISO/IEC 14443 type B contactless tag on IHP SG13G2. It takes power and the reader's data from a 13.56 MHz field through an external coil, and gives the digital core a regulated 1.2 V rail, a power-on reset and the demodulated reader data. Every block is a transistor-level SPICE subcircuit on the kit's devices, and the demodulator is also drawn in Magic from the kit's generated devices and extracted.
+suitag is the analog front end of an ISO/IEC 14443 type B contactless tag on IHP SG13G2. It takes power, the reader's data and the carrier clock from a 13.56 MHz field through an external coil, and gives the digital core a regulated 1.2 V rail, a power-on reset, the demodulated reader data and a rail-level 13.56 MHz clock. Its answer logic keys an 847.5 kHz subcarrier in phase with the data (BPSK, 106 kbps) and drives the load modulator with it. Every analog block is a transistor-level SPICE subcircuit on the kit's devices, the demodulator is also drawn in Magic from the kit's generated devices and extracted, and the answer logic is SystemVerilog taken through the kit's stock OpenROAD flow.
 
 The demodulator reads a copy of the limiter's shunt current summed with a divided VRECT. While the limiter is idle, a reader's dip shows as a fall of VRECT; while the limiter clamps the coil, VRECT hardly moves and the dip shows as a fall of the shunt current. One summing node therefore sees the reader's 10% ASK from a weak 3 V field up to a strong 12 V one.
 
 ```
- LA ──┬─────────────┬───────────────┐
-      │ rectifier   │ load_mod ◄── MOD
- LB ──┴──────┬──────┴───────────────┘
-             │ VRECT (C_S)
-   ┌─────────┼───────────┬───────────┬─────────────────┐
-   limiter   reference   bandgap     regulator         ask_demod
-   │ ISENSE  │ bias      │ VREF      │ VDD (C_L)       │ ◄── ISENSE, VRECT, VREF
-   └─────────┴───────────┴───────────┴─ por ─► RST_N ──┴──► DOUT
+ LA ──┬─────────────┬───────────────┬──────────────────┐
+      │ rectifier   │ load_mod ◄── MODX               clock_extract ──► CLK
+ LB ──┴──────┬──────┴───────────────┴──────────────────┘        │
+             │ VRECT (C_S)                                       ▼
+   ┌─────────┼───────────┬───────────┬─────────────────┐       answer (logic) ──► ETU
+   limiter   reference   bandgap     regulator         ask_demod    ▲   │
+   │ ISENSE  │ bias      │ VREF      │ VDD (C_L)       │            │   └─► MODX (kit buffer)
+   └─────────┴───────────┴───────────┴─ por ─► RST_N ──┴──► DOUT    └── RST_N, TX_EN, TXD, MOD
 ```
 
 | Pin | Direction | Function |
@@ -20,9 +20,13 @@ The demodulator reads a copy of the limiter's shunt current summed with a divide
 | LA, LB | analog | tag coil (1.5 uH, 92 pF, Q of 30, off chip) |
 | VRECT | supply out | rectified node on the 100 pF storage capacitor |
 | VDD | supply out | 1.2 V rail for the digital core, 50 uA |
-| MOD | in | load modulation, rail level |
+| MOD | in | direct load modulation while TX_EN is low, rail level |
+| TX_EN | in | answer enable from the core, launched on CLK |
+| TXD | in | answer data from the core, sampled at ETU |
 | RST_N | out | power-on reset, low while the rail is not usable |
 | DOUT | out | demodulated reader data, high for the unmodulated carrier |
+| CLK | out | carrier clock, 13.56 MHz at rail level |
+| ETU | out | one CLK period high at the end of each bit time of the answer |
 | VSS | ground | |
 
 ## Results
