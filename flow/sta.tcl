@@ -8,8 +8,8 @@ set ::clock_tree_built 1
 read_sdc [file dirname [info script]]/answer.sdc
 read_spef $results/6_final.spef
 
-puts "setup_slack_${corner}_ns = [format %.4f [sta::worst_slack_cmd max]]"
-puts "hold_slack_${corner}_ns = [format %.4f [sta::worst_slack_cmd min]]"
+puts "setup_slack_${corner}_ns = [format %.4f [worst_slack -max]]"
+puts "hold_slack_${corner}_ns = [format %.4f [worst_slack -min]]"
 
 # placed cells less fill, and their area
 set count 0
