@@ -80,8 +80,13 @@ def spice_name(net, used):
     return name
 
 
-def convert(text, library, subckt=None):
+def convert(text, library, subckt=None, order=None):
+    """order: the subcircuit's ports, the netlist's own set in another order (a flow may sort them)."""
     module, ports, instances, aliases = parse(text)
+    if order is not None:
+        if sorted(order) != sorted(ports):
+            raise ValueError(f"ports {' '.join(ports)} are not {' '.join(order)}")
+        ports = list(order)
     for supply in SUPPLIES:
         if supply in ports:
             raise ValueError(f"the netlist already has a port {supply}")
@@ -138,10 +143,12 @@ def main(argv=None):
     parser.add_argument("library")
     parser.add_argument("output")
     parser.add_argument("--title", default="")
+    parser.add_argument("--ports", help="port order of the subcircuit, for example \"CLK RST_N Q\"")
     args = parser.parse_args(argv)
     try:
         library = kit_ports(Path(args.library).read_text())
-        text = convert(Path(args.netlist).read_text(), library)
+        order = args.ports.split() if args.ports else None
+        text = convert(Path(args.netlist).read_text(), library, order=order)
     except (OSError, ValueError) as error:
         print(f"cellnet: {error}", file=sys.stderr)
         return 1

@@ -26,6 +26,7 @@ LIBERTY = {
 RTL = ROOT / "rtl" / "answer.sv"
 BENCHES = {"answer_tb": ROOT / "tests" / "logic" / "answer_tb.sv",
            "answer_reset_tb": ROOT / "tests" / "logic" / "answer_reset_tb.sv"}
+PORTS = ["CLK", "RST_N", "TX_EN", "TXD", "MOD", "MODX", "ETU"]
 FLOW_RESULTS = Path("results") / "ihp-sg13g2" / "answer" / "base"
 FLOW_LOGS = Path("logs") / "ihp-sg13g2" / "answer" / "base"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -161,11 +162,16 @@ def views(out):
     out = out.resolve()
     netlist = synthesise(out / "synth")
     shutil.copyfile(netlist, out / "answer.v")
+
+    # d_cosim takes the ports in the module's own order
+    ports = cellnet.parse((out / "answer.v").read_text())[1]
+    if ports != PORTS:
+        raise LogicError(f"the netlist's ports are {' '.join(ports)}, the views need {' '.join(PORTS)}")
     vvp = out / "answer_cosim.vvp"
     compile_vvp([out / "answer.v"], "answer", vvp, out / "answer_cosim_compile.log")
     (out / "answer_cosim.spice").write_text(COSIM.replace("{vvp}", str(vvp)))
     library = cellnet.kit_ports(CELL_SPICE.read_text())
-    cells = cellnet.convert((out / "answer.v").read_text(), library)
+    cells = cellnet.convert((out / "answer.v").read_text(), library, order=PORTS)
     (out / "answer_cells.spice").write_text(
         "* answer logic as the kit's transistor cells (sg13g2_stdcell.spice), from the flow's synthesised netlist\n" + cells)
 

@@ -58,3 +58,13 @@ def test_clashing_node_names_fail():
 
 def test_missing_files_fail(tmp_path):
     assert cellnet.main([str(tmp_path / "none.v"), str(CASES / "cells.spice"), str(tmp_path / "out.spice")]) != 0
+
+
+def test_ports_in_a_given_order():
+    text = cellnet.convert((CASES / "good.v").read_text(), library(), order=["Q", "EN", "RST_N", "CLK"])
+    assert text.splitlines()[0] == ".subckt toggle Q EN RST_N CLK VDD VSS"
+
+
+def test_other_ports_than_the_order_fail():
+    with pytest.raises(ValueError, match="are not"):
+        cellnet.convert((CASES / "good.v").read_text(), library(), order=["CLK", "RST_N", "EN", "QN"])

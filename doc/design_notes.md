@@ -254,3 +254,65 @@ User CPU time of one run on one thread, from the run folders of a whole `signoff
 | demod_edge | tt, extracted, KLU (development copy) | 6 s |
 
 The whole `signoff run` took 1821 s of wall time for its spec rows on 8 cores before the rectifier and limiter_step benches were added. With the demodulator extracted and the benches of the repairs added, `.ci/run` took 1351 s of wall time and 10287 s of user CPU on 8 cores, 1332 s of it in the spec rows of `signoff/rfid_afe.toml` (CI run of commit 92a1e3a on a clean clone). With the model bench and the second circuit fault, `.ci/run` of commit 6a0a4b1 took 2856 s of wall time and 13954 s of user CPU, 2309 s of it in the spec rows of `signoff/rfid_afe.toml` and 529 s in its faults, while make targets of this section's sweeps shared the 8 cores; the landing CI of commit f05455d, with the same circuits, took 2081 s. Both are over the 30 minutes that CI aims at.
+
+## Answer logic
+
+The answer logic (rtl/answer.sv) keys the 847.5 kHz subcarrier with the data of the tag's answer. It runs on the carrier clock CLK and is synthesised onto the kit's standard cells on the 1.2 V rail.
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | in | carrier clock, 13.56 MHz |
+| RST_N | in | reset, low while the rail is not usable |
+| TX_EN | in | high for the whole answer, from the core on CLK |
+| TXD | in | data of the next bit, from the core on CLK, sampled at the ETU pulse |
+| MOD | in | direct load modulation, passed to MODX while TX_EN is low |
+| MODX | out | load modulation to load_mod and the limiter |
+| ETU | out | high for the last CLK period of each bit time |
+
+| Register | Bits | Clock | Reset | Content |
+|---|---|---|---|---|
+| release_stages | 2 | CLK through sync_gate, open while release_stages[1] is low | RST_N | reset synchroniser, release_stages[1] is the internal reset |
+| running | 1 | CLK through answer_gate, open while TX_EN or running is high | internal | TX_EN one clock late |
+| count | 7 | as running | internal | position in the bit time, bit 3 is the subcarrier (fc/16) |
+| phase | 1 | as running | internal | complement of TXD, loaded at the ETU pulse |
+| modulation | 1 | as running | internal | count[3] xor phase after the edge, so MODX changes with the counter |
+
+Both clock gates are the kit's sg13g2_lgcp_1, instantiated by name. ETU is TX_EN and count = 127, and MODX is modulation while TX_EN is high and MOD otherwise. Every answer therefore begins with a whole bit time of the reference phase, and a 1 is sent in the reference phase. The gated registers do not clock while TX_EN is low, so the clear is made by the gate itself: running keeps answer_gate open for one clock after TX_EN falls, and that clock loads zero into count, phase and modulation. An answer that ends in a 0, or a TX_EN that falls mid-bit, leaves nothing behind for the next answer. Once released, the synchroniser stops its own clock, and an idle tag clocks only the two gates.
+
+TX_EN reaches answer_gate while CLK is high, when the gate's latch is closed, and the latch opens at the falling edge. Its setup is therefore checked against the next rising edge and its hold against the edge that launched it. Both are timed by OpenSTA as the gate's setup and hold checks (57.6 ns and 0.81 ns of slack at the slow library in the run below).
+
+### Verification
+
+tests/logic/answer_tb.sv holds a reference model of the position in the bit time, the phase and the two synchroniser stages, written as integer arithmetic apart from the RTL. It is compared with MODX and ETU at every clock, 60 ns after the edge, with inputs launched 10 ns after the edge as from the core. The stimulus is the chain's pattern 1 0 1 0 0 0 1 0 with TXD changing half a bit time after each ETU pulse, a second answer one clock after it, TX_EN falling mid-bit and one clock into an answer, RST_N asserted between edges mid-answer and released with TX_EN high, a reset while idle, and 24 seeded random answers (seed 20231) with random lengths, data, gaps and stopping clocks, some with TXD changing at every clock. MOD toggles in the idle gaps. The bench also checks that each answer starts at position 0 in the reference phase, that MODX follows the subcarrier through the first bit time, and that ETU pulses lie 128 clocks apart. tests/logic/answer_reset_tb.sv starts with every register unknown and RST_N unknown for 1 ns, and counts unknown or floating outputs at 690 clocks through reset, an answer, a second reset and release.
+
+The `logic` bench runs both on the RTL and on the flow's synthesised netlist with the kit's cell models, and prints the sums. `signoff sim signoff/rfid_afe.toml logic` on commit db1c5fb read 50901 checks on each view, failures = 0 and reset_unknowns = 0, in 4.3 s of user CPU. The planted fault tests/faults/answer_phase_late.patch loads the phase at count 0 instead of at the ETU pulse. On a patched copy the bench read 6663 failures on each view.
+
+An RTL reset test first passed with modulation left out of the reset. The synchroniser's output starts unknown, and an `if (!reset_n)` with an unknown condition takes the else branch, which assigned a known value. The reset test now begins with RST_N unknown, so its first edge resets the RTL, and the same faulty RTL read 5 unknowns.
+
+### Flow
+
+flow/run.sh runs the stock flow of $FLOW_HOME on platform ihp-sg13g2 up to the final report, without GDS, with flow/config.mk and flow/answer.sdc. The clock is 73.7 ns on CLK with 0.5 ns of setup uncertainty and a derate of 0.95 early and 1.05 late. The core's registers launch TX_EN, TXD, MOD and RST_N 0.5 to 15 ns after the rising edge and capture ETU and MODX with 15 ns of output delay. The flow repairs both timing corners (CORNERS = slow fast, hold margin 0.1 ns), repairs timing once the clock tree is built, uses clock-tree clusters of 8, the cells' track grid of 0.48 by 0.42 um, a routing layer adjustment of 0.3, and fill cells without decaps. The `logic_flow` bench then runs OpenSTA on the final database with its SPEF, one corner loaded at a time (flow/sta.tcl).
+
+| Figure | Value |
+|---|---|
+| routing violations after detailed routing | 0 |
+| setup slack, slow library (1.08 V, 125 C) | 42.26 ns |
+| hold slack, slow library | 0.180 ns |
+| setup slack, fast library (1.32 V, -40 C) | 42.81 ns |
+| hold slack, fast library | 0.115 ns |
+| cells, fill excluded | 59 (12 flip-flops, 2 clock gates, 9 clock buffers, 8 port buffers, 28 other cells) |
+| cell area | 1097.7 um2 |
+| die | 104.5 by 104.5 um, cells at 23% of the core |
+
+From `signoff sim signoff/rfid_afe.toml logic_flow` on commit db1c5fb, routed layout with OpenRCX parasitics. The run took 79 s of user CPU and 92 s of wall time on two cores. The worst setup path is MOD to MODX through the multiplexer, between the 15 ns input and output delays.
+
+Two failures were met on the way. At 30% utilisation the platform's power grid stopped with PDN-0185, because its TopMetal straps need a core at least 54 um wide, so the core is sized at 20% utilisation. With the uncertainty applied to hold as well, the flow added 31 delay cells for hold on the inputs (39 repair buffers with the port buffers), so the uncertainty now applies to setup only and no hold cell is needed.
+
+### Views for ngspice
+
+`make logic` (a dependency of `make build`) runs the flow's synthesis (Yosys with the flow's own script onto the kit's typical library) and writes into build/logic/ the netlist answer.v, answer_cosim.vvp compiled by Icarus with the kit's cell models, and two views, each with `.subckt answer CLK RST_N TX_EN TXD MOD MODX ETU VDD VSS`. The synthesised netlist has no clock-tree or hold buffers.
+
+- answer_cosim.spice runs the netlist under d_cosim (`simulation="ivlng"`, sim_args naming the absolute path of answer_cosim.vvp). Its inputs switch at 0.6 V against VSS, its outputs swing from 0 to 1.2 V with 100 ps edges, and the bridges and the co-simulator each add 10 ps (XSPICE's default is 1 ns). It draws no current from VDD.
+- answer_cells.spice calls the kit's transistor cells of sg13g2_stdcell.spice in their own port order, written by suitag/cellnet.py. The deck must include the kit's cell library and MOS models.
+
+`make logic-views` runs each view in its own short deck (benches/logic_cosim.sp and benches/logic_cells.sp: an ideal 13.56 MHz clock with 1 ns edges through 1 kOhm, tt, 27 C, VDD 1.2 V) and records doc/runs/logic_views.txt. Both views gave MODX at 847.5 kHz with TX_EN high, its first rise 8 clocks into the answer, and MODX following MOD with TX_EN low (0.12 ns under d_cosim, 0.23 and 0.26 ns as transistor cells). The transistor cells drew 0.40 uA from VDD over 20 clock periods with TX_EN low after the reset was released. The d_cosim deck took 0.7 s of user CPU and the transistor-cell deck 220 s for 8.1 us of simulated time, with 1 ns print steps at reltol 1e-3. At 0.1 ns print steps, reltol 1e-4 and Gear integration the same deck needed 36 s for its first 0.3 us.
