@@ -155,7 +155,7 @@ module answer_tb;
     etu_last = -1;
     etu_errors = 0;
 
-    // power-up in reset, MOD toggling
+    // power-up in reset, then MOD toggling while idle
     RST_N = 1'b0;
     model_clear();
     repeat (3) step(1'b0, 1'b1, 1'b0);

@@ -315,4 +315,4 @@ Two failures were met on the way. At 30% utilisation the platform's power grid s
 - answer_cosim.spice runs the netlist under d_cosim (`simulation="ivlng"`, sim_args naming the absolute path of answer_cosim.vvp). Its inputs switch at 0.6 V against VSS, its outputs swing from 0 to 1.2 V with 100 ps edges, and the bridges and the co-simulator each add 10 ps (XSPICE's default is 1 ns). It draws no current from VDD.
 - answer_cells.spice calls the kit's transistor cells of sg13g2_stdcell.spice in their own port order, written by suitag/cellnet.py. The deck must include the kit's cell library and MOS models.
 
-`make logic-views` runs each view in its own short deck (benches/logic_cosim.sp and benches/logic_cells.sp: an ideal 13.56 MHz clock with 1 ns edges through 1 kOhm, tt, 27 C, VDD 1.2 V) and records doc/runs/logic_views.txt. Both views gave MODX at 847.5 kHz with TX_EN high, its first rise 8 clocks into the answer, and MODX following MOD with TX_EN low (0.12 ns under d_cosim, 0.23 and 0.26 ns as transistor cells). The transistor cells drew 0.40 uA from VDD over 20 clock periods with TX_EN low after the reset was released. The d_cosim deck took 0.7 s of user CPU and the transistor-cell deck 220 s for 8.1 us of simulated time, with 1 ns print steps at reltol 1e-3. At 0.1 ns print steps, reltol 1e-4 and Gear integration the same deck needed 36 s for its first 0.3 us.
+`make logic-views` runs each view in its own short deck (benches/logic_cosim.sp and benches/logic_cells.sp: an ideal 13.56 MHz clock with 1 ns edges through 1 kOhm, tt, 27 C, VDD 1.2 V) and records doc/runs/logic_views.txt. Both views gave MODX at 847.5 kHz with TX_EN high, its first rise 8 clocks into the answer, and MODX following MOD with TX_EN low (0.12 ns under d_cosim, 0.23 and 0.26 ns as transistor cells). The transistor cells drew 0.40 uA from VDD over 20 clock periods with TX_EN low after the reset was released. The d_cosim deck took 0.7 s of user CPU and the transistor-cell deck 220 s for 8.1 us of simulated time (Gear integration, reltol 1e-4, 1 ns print step, which also bounds the time step). With a 0.1 ns print step and 10 us of simulated time an earlier version of the deck had not finished after about 470 s of CPU and was stopped.
