@@ -285,9 +285,9 @@ TX_EN reaches answer_gate while CLK is high, when the gate's latch is closed, an
 
 tests/logic/answer_tb.sv holds a reference model of the position in the bit time, the phase and the two synchroniser stages, written as integer arithmetic apart from the RTL. It is compared with MODX and ETU at every clock, 60 ns after the edge, with inputs launched 10 ns after the edge as from the core. The stimulus is the chain's pattern 1 0 1 0 0 0 1 0 with TXD changing half a bit time after each ETU pulse, a second answer one clock after it, TX_EN falling mid-bit and one clock into an answer, RST_N asserted between edges mid-answer and released with TX_EN high, a reset while idle, and 24 seeded random answers (seed 20231) with random lengths, data, gaps and stopping clocks, some with TXD changing at every clock. MOD toggles in the idle gaps. The bench also checks that each answer starts at position 0 in the reference phase, that MODX follows the subcarrier through the first bit time, and that ETU pulses lie 128 clocks apart. tests/logic/answer_reset_tb.sv starts with every register unknown and RST_N unknown for 1 ns, and counts unknown or floating outputs at 690 clocks through reset, an answer, a second reset and release.
 
-The `logic` bench runs both on the RTL and on the flow's synthesised netlist with the kit's cell models, and prints the sums. `signoff sim signoff/rfid_afe.toml logic` on commit 8d53d3d read 50901 checks on each view, failures = 0 and reset_unknowns = 0, in 3.5 s of user CPU. The planted fault tests/faults/answer_phase_late.patch loads the phase at count 0 instead of at the ETU pulse. On a patched copy the bench read 6663 failures on each view.
+The `logic` bench runs both on the RTL and on the flow's synthesised netlist with the kit's cell models, and prints the sums. `signoff sim signoff/rfid_afe.toml logic` on commit 8d53d3d read 50901 checks on each view, failures = 0 and reset_unknowns = 0, in 3.5 s of user CPU. The planted fault tests/faults/answer_phase_late.patch loads the phase at count 0 instead of at the ETU pulse. On a patched copy of commit db1c5fb the bench (python3 -m suitag.logic sim) read 6663 failures on each view.
 
-An RTL reset test first passed with modulation left out of the reset. The synchroniser's output starts unknown, and an `if (!reset_n)` with an unknown condition takes the else branch, which assigned a known value. The reset test now begins with RST_N unknown, so its first edge resets the RTL, and the same faulty RTL read 5 unknowns.
+An RTL reset test first passed with modulation left out of the reset. The synchroniser's output starts unknown, and an `if (!reset_n)` with an unknown condition takes the else branch, which assigned a known value. The reset test now begins with RST_N unknown, so its first edge resets the RTL, and the same faulty RTL read 5 unknowns (development copy, RTL only).
 
 ### Flow
 
@@ -306,7 +306,7 @@ flow/run.sh runs the stock flow of $FLOW_HOME on platform ihp-sg13g2 up to the f
 
 From `signoff sim signoff/rfid_afe.toml logic_flow` on commit 8d53d3d, routed layout with OpenRCX parasitics. The run took 42 s of user CPU and 51 s of wall time on two cores, and 79 s of user CPU in an earlier run of the same flow while a transistor-level ngspice run shared the two cores. The worst setup path is MOD to MODX through the multiplexer, between the 15 ns input and output delays.
 
-Two failures were met on the way. At 30% utilisation the platform's power grid stopped with PDN-0185, because its TopMetal straps need a core at least 54 um wide, so the core is sized at 20% utilisation. With the uncertainty applied to hold as well, the flow added 31 delay cells for hold on the inputs (39 repair buffers with the port buffers), so the uncertainty now applies to setup only and no hold cell is needed.
+Two failures were met in development runs of flow/run.sh. At 30% utilisation the platform's power grid stopped with PDN-0185, because its TopMetal straps need a core at least 54 um wide, so the core is sized at 20% utilisation. With the uncertainty applied to hold as well, the flow added 31 delay cells for hold on the inputs (39 repair buffers with the port buffers), so the uncertainty now applies to setup only and no hold cell is needed.
 
 ### Views for ngspice
 
@@ -315,6 +315,6 @@ Two failures were met on the way. At 30% utilisation the platform's power grid s
 - answer_cosim.spice runs the netlist under d_cosim (`simulation="ivlng"`, sim_args naming the absolute path of answer_cosim.vvp). Its inputs switch at 0.6 V against VSS, its outputs swing from 0 to 1.2 V with 100 ps edges, and the bridges and the co-simulator each add 10 ps (XSPICE's default is 1 ns). It draws no current from VDD.
 - answer_cells.spice calls the kit's transistor cells of sg13g2_stdcell.spice in their own port order, written by suitag/cellnet.py. The deck must include the kit's cell library and MOS models.
 
-`make logic-views` runs each view in its own short deck (benches/logic_cosim.sp and benches/logic_cells.sp: an ideal 13.56 MHz clock with 1 ns edges through 1 kOhm, tt, 27 C, VDD 1.2 V) and records doc/runs/logic_views.txt. Both views gave MODX at 847.5 kHz with TX_EN high, its first rise 8 clocks into the answer, and MODX following MOD with TX_EN low (0.12 ns under d_cosim, 0.23 and 0.26 ns as transistor cells). The transistor cells drew 0.40 uA from VDD over 20 clock periods with TX_EN low after the reset was released. The d_cosim deck took 0.7 s of user CPU and the transistor-cell deck 220 s for 8.1 us of simulated time (Gear integration, reltol 1e-4, 1 ns print step, which also bounds the time step). With a 0.1 ns print step and 10 us of simulated time an earlier version of the deck had not finished after about 470 s of CPU and was stopped.
+`make logic-views` runs each view in its own short deck (benches/logic_cosim.sp and benches/logic_cells.sp: an ideal 13.56 MHz clock with 1 ns edges through 1 kOhm, tt, 27 C, VDD 1.2 V) and records doc/runs/logic_views.txt (run on commit db1c5fb). Both views gave MODX at 847.5 kHz with TX_EN high, its first rise 8 clocks into the answer, and MODX following MOD with TX_EN low (0.12 ns under d_cosim, 0.23 and 0.26 ns as transistor cells). The transistor cells drew 0.40 uA from VDD over 20 clock periods with TX_EN low after the reset was released. The d_cosim deck took 0.7 s of user CPU and the transistor-cell deck 220 s for 8.1 us of simulated time (Gear integration, reltol 1e-4, 1 ns print step, which also bounds the time step). With a 0.1 ns print step and 10 us of simulated time an earlier version of the deck had not finished after about 470 s of CPU and was stopped.
 
 The flow's clock tree puts three sg13g2_buf_2 on CLK ahead of the two gates, and these run while the tag is idle. The views are made from the synthesised netlist, which has no clock tree, so the 0.40 uA leaves them out. The flow's final netlist, converted in the same way and run in a development copy of benches/logic_cells.sp, stopped twice with 'timestep too small' at an internal node of the counter's sg13g2_and4_2 (at 2.6 us with Gear and reltol 1e-4, at 3.8 us with the trapezoidal rule and reltol 1e-3), so its idle current has not been measured.
