@@ -1,51 +1,59 @@
-answer_cells: the answer logic as the kit's transistor cells, clocked by clock_extract from the coil at 3 v field
+answer_cells: the answer logic as the kit's transistor cells on the rail, MODX and ETU for the reference model
 .include ../top/rfid_afe.spice
 .include ../build/logic/answer_cells.spice
 .param fc=13.56e6
 .param bit={128/fc}
-.param ton=8u
+.param ton=4u
 
-* reader: emf vt/q behind the tag coil, field on with a 1 us ramp
-Venv env 0 pwl(0 0 1u 1)
-Bemf emf LB v = {vt/30}*v(env)*sin(2*3.141592653589793*fc*time)
-Rcoil emf c1 4.26
-Lcoil c1 LA 1.5u
-Ccoil LA LB 92p
-
-* the coil side: bridge, load switches on MODX and the clock extractor
-Xrect LA LB VRECT 0 rectifier
+* the logic with its buffer, MODX into the load switches
+* with the coil model in the deck, ngspice stops with a time step too small at the cells' first switching
+* (tried at the default trtol, trtol 1 to 3, gear, gmin, rshunt, klu off), so the coil side is the bench's:
+* VRECT at its field level through 1k (the chain reads 1.89 to 1.99 v at 3 v field), the coil pins at VSS
+* through the coil's 4.26 ohm
+Vlogic VDD VDDL 0
+Xdig CLK RST_N TX_EN TXD MOD MODX ETU VDDL 0 afe_digital
 Xmod LA LB VRECT VDD MODX 0 load_mod
-Xclk LA LB VRECT VDD 0 CLK clock_extract
-Xdig CLK RST_N TX_EN TXD MOD MODX ETU VDD 0 afe_digital
+Vrect rectsrc 0 {0.63*vt}
+Rrect rectsrc VRECT 1k
+Crect VRECT 0 100p
+Rla LA 0 4.26
+Rlb LB 0 4.26
 
-* the chip on VRECT: 70 ua, collapsing below 0.5 v as the regulator does
-Bchip VRECT 0 i = 70u*tanh(max(v(vrect), 0)/0.2)
+* the carrier clock as clock_extract gives it: rail level from a kit inverter, 13.56 mhz
+Vclk clksrc 0 pulse(0 {vdd} 0 1n 1n {0.5/fc-1n} {1/fc})
+Rclk clksrc CLKB 1k
+XiC CLK CLKB VDD 0 sg13g2_inv_1
 
-* the rail in its place: the corner's supply behind 100 ohm, the regulator's output capacitor and the core's 20 pf
-* the logic is the only block on it here, so the reset is the bench's, released at 3 us through 1k
+* the rail: the corner's supply behind 100 ohm, the regulator's output capacitor and the core's 20 pf
 Vrail rail 0 {vdd}
 Rrail rail VDD 100
 XcL VDD 0 cap_cmim w=258u l=258u
 Ccore VDD 0 20p
-Vrst rstsrc 0 pwl(0 0 3u 0 3.01u {vdd})
+
+* reset released at 2 us through 1k
+Vrst rstsrc 0 pwl(0 0 2u 0 2.01u {vdd})
 Rrst rstsrc RST_N 1k
 Cetu ETU 0 5f
 Vmod modsrc 0 0
 Rmod modsrc MOD 1k
 
 * the core's own registers launch TX_EN and TXD on CLK
-* TX_EN for two and a half bit times, so it falls mid-bit; TXD low for the first data bit, high half a bit after the next ETU
-Vden den 0 pwl(0 0 {ton} 0 {ton+2n} {vdd} {ton+2.5*bit} {vdd} {ton+2.5*bit+2n} 0)
+* TX_EN for two and a quarter bit times, so it falls within a bit; TXD low for the first data bit, high half a bit after the next ETU
+Vden den 0 pwl(0 0 {ton} 0 {ton+2n} {vdd} {ton+2.25*bit} {vdd} {ton+2.25*bit+2n} 0)
 Vdtxd dtxd 0 pwl(0 0 {ton+1.5*bit} 0 {ton+1.5*bit+2n} {vdd})
 XfE TX_EN CLK den RST_N VDD 0 sg13g2_dfrbpq_1
 XfD TXD CLK dtxd RST_N VDD 0 sg13g2_dfrbpq_1
 
 .control
 set num_threads=1
-option reltol=1e-3 klu
-save v(clk) v(rst_n) v(tx_en) v(txd) v(mod) v(modx) v(etu) v(vdd) v(vrect)
-tran 2n 34u 0 2n
-meas tran vrect_min_v min v(vrect) from=5u to=34u
+option reltol=1e-4 method=gear
+save i(vlogic) v(clk) v(rst_n) v(tx_en) v(txd) v(mod) v(modx) v(etu) v(vdd)
+tran 1n 27u
+
+* idle: 20 clock periods after the reset's release, TX_EN and MOD low
+meas tran ilogic avg i(vlogic) from=2.5u to=3.975u
+let logic_idle_ua = ilogic*1e6
+print logic_idle_ua
 linearize v(clk) v(rst_n) v(tx_en) v(txd) v(mod) v(modx) v(etu) v(vdd)
 set wr_singlescale
 set wr_vecnames

@@ -1,6 +1,6 @@
 chain: reader field through the coil model into the front end, 8-bit pattern
 .include ../top/rfid_afe.spice
-.include ../build/logic/answer_cosim.spice
+.include ../benches/answer_idle.spice
 
 .param lo={(1-mi)/(1+mi)}
 .param fc=13.56e6

@@ -1,6 +1,6 @@
 chain_first_bit: the chain with its pattern from 20 us, before the reset has let go
 .include ../top/rfid_afe.spice
-.include ../build/logic/answer_cosim.spice
+.include ../benches/answer_idle.spice
 
 .param lo={(1-mi)/(1+mi)}
 .param fc=13.56e6

@@ -1,6 +1,6 @@
 load_mod: MOD toggled at 847.5 khz once the front end is up
 .include ../top/rfid_afe.spice
-.include ../build/logic/answer_cosim.spice
+.include ../benches/answer_idle.spice
 .param fc=13.56e6
 .param fs={fc/16}
 

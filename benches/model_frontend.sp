@@ -1,6 +1,6 @@
 model_frontend: the front end through one reader dip of a bit time, for the demodulator model
 .include ../top/rfid_afe.spice
-.include ../build/logic/answer_cosim.spice
+.include ../benches/answer_idle.spice
 
 .param lo={(1-mi)/(1+mi)}
 .param fc=13.56e6

@@ -1,7 +1,7 @@
 quiescent_blocks: each block's current from VRECT and from the rail at 3 v field, unmodulated
 * the runner puts the front end's blocks here at the top level, each VRECT and VDD pin on a probe
-* the logic as the kit's transistor cells
-.include ../build/logic/answer_cells.spice
+* the logic's idle output path, as in the quiescent bench
+.include ../benches/answer_idle.spice
 .param fc=13.56e6
 
 Venv env 0 pwl(0 0 1u 1)
