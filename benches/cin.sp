@@ -24,6 +24,9 @@ Rla LA 0 10meg
 
 .control
 set num_threads=1
+* where the dc solution fails (slow_cold), ngspice's own 10 us fallback left the limiter's trim
+* integrator at 0.91 V instead of near VRECT; 200 us of transient brings it there
+optran 1 1 1 50n 200u 0
 ac lin 1 13.56meg 13.56meg
 let y = -i(vin)
 let cin_pf = imag(y)/(2*3.141592653589793*13.56e6)*1e12
