@@ -29,7 +29,8 @@ Vsum sum 0 0.5
 set num_threads=1
 option reltol=1e-3
 save v(vrect) v(la) v(lb) @n.xrect.xmpa.nsg13_hv_pmos[ids] @n.xrect.xmpb.nsg13_hv_pmos[ids]
-tran 1n 30u 0 1n
+* 60 us: at 12 V the limiter's trim still moves at 30 us, where the reverse share read up to 0.05 points high
+tran 1n 60u 0 1n
 * channel currents of the upper pair; the post script reads their direction from the pins
 let ida = @n.xrect.xmpa.nsg13_hv_pmos[ids]
 let idb = @n.xrect.xmpb.nsg13_hv_pmos[ids]
