@@ -23,7 +23,7 @@ set num_threads=1
 * klu: the extracted demodulator's small couplings between resistor joints slow sparse about eightfold
 option reltol=1e-3 klu
 save v(la) v(lb) v(vrect) v(vdd) v(mod)
-tran 2n 80u 0 2n
+tran 2n 72u 0 2n
 let coil = abs(v(la)-v(lb))
 
 * coil peak over the last carrier period of the ninth on and off halves of the subcarrier
@@ -35,8 +35,9 @@ let off_end = 60e-6 + 9*sub
 let off_start = off_end - carrier
 meas tran coil_on max coil from=$&on_start to=$&on_end
 meas tran coil_off max coil from=$&off_start to=$&off_end
-meas tran vrect_min_v min v(vrect) from=60u to=80u
-meas tran rail_min_v min v(vdd) from=60u to=80u
+* the rail and VRECT reach their lowest within 8 us of the first toggle, so 12 us of toggling covers them
+meas tran vrect_min_v min v(vrect) from=60u to=72u
+meas tran rail_min_v min v(vdd) from=60u to=72u
 let mod_depth_pct = 100*(coil_off - coil_on)/coil_off
 print mod_depth_pct
 .endc
