@@ -6,6 +6,8 @@ chain: reader field through the coil model into the front end, 8-bit pattern
 
 * reader: emf vt/q behind the tag coil, 1 us envelope ramps centred on the bit edges
 * bit time 128/fc = 9.4395 us, bits 1 0 1 0 0 0 1 0 from 60 us
+* no earlier: at slow_cold the demodulator's preset lets go near 54 us, and VRECT and the schmitt
+* input settle only by the first fall at 69 us
 Venv env 0 pwl(0 0 1u 1 68.9395u 1 69.9395u {lo} 78.3791u {lo} 79.3791u 1 87.8186u 1 88.8186u {lo}
 + 116.1372u {lo} 117.1372u 1 125.5767u 1 126.5767u {lo} 135.0162u {lo} 136.0162u 1)
 Bemf emf LB v = {vt/30}*v(env)*sin(2*3.141592653589793*fc*time)

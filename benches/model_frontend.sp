@@ -4,8 +4,9 @@ model_frontend: the front end through one reader dip of a bit time, for the demo
 .param lo={(1-mi)/(1+mi)}
 .param fc=13.56e6
 
-* reader: emf vt/q behind the tag coil, a dip of one bit time where the chain's pattern starts
-* the front end at 3 V is still settling at 45 us, and left 15 mV at the schmitt input there
+* reader: emf vt/q behind the tag coil, a dip of one bit time where the chain's pattern has its first
+* fall; at slow_cold the demodulator's preset lets go near 54 us, and the schmitt input is within 4 mV
+* of its level only from about 68 us, so the dip cannot come earlier
 Venv env 0 pwl(0 0 1u 1 68.9395u 1 69.9395u {lo} 78.3791u {lo} 79.3791u 1)
 Bemf emf LB v = {vt/30}*v(env)*sin(2*3.141592653589793*fc*time)
 Rcoil emf c1 4.26
@@ -26,11 +27,11 @@ Rmod modsrc MOD 1k
 .control
 set num_threads=1
 option reltol=1e-3 klu
-save v(env) v(vrect) v(xdut.xcore.isense) v(xdut.xcore.xlim.y) v(xdut.xcore.xdem.pk) v(xdut.xcore.xdem.lp) v(xdut.xcore.xdem.dif) v(xdut.xcore.xdem.vlf) v(vdd) v(dout) v(rst_n) @n.xdut.xcore.xlim.xmc3c.nsg13_hv_pmos[ids]
+save v(env) v(vrect) v(xdut.xcore.isense) v(xdut.xcore.xlim.y) v(xdut.xcore.xdem.dif) v(xdut.xcore.xdem.vlf) v(vdd) v(dout) @n.xdut.xcore.xlim.xmc3c.nsg13_hv_pmos[ids]
 tran 2n 87u 0 2n
-linearize v(env) v(vrect) v(xdut.xcore.isense) v(xdut.xcore.xlim.y) v(xdut.xcore.xdem.pk) v(xdut.xcore.xdem.lp) v(xdut.xcore.xdem.dif) v(xdut.xcore.xdem.vlf) v(vdd) v(dout) v(rst_n) @n.xdut.xcore.xlim.xmc3c.nsg13_hv_pmos[ids]
+linearize v(env) v(vrect) v(xdut.xcore.isense) v(xdut.xcore.xlim.y) v(xdut.xcore.xdem.dif) v(xdut.xcore.xdem.vlf) v(vdd) v(dout) @n.xdut.xcore.xlim.xmc3c.nsg13_hv_pmos[ids]
 set wr_singlescale
 set wr_vecnames
-wrdata frontend.dat v(env) v(vrect) v(xdut.xcore.isense) v(xdut.xcore.xlim.y) v(xdut.xcore.xdem.pk) v(xdut.xcore.xdem.lp) v(xdut.xcore.xdem.dif) v(xdut.xcore.xdem.vlf) v(vdd) v(dout) v(rst_n) @n.xdut.xcore.xlim.xmc3c.nsg13_hv_pmos[ids]
+wrdata frontend.dat v(env) v(vrect) v(xdut.xcore.isense) v(xdut.xcore.xlim.y) v(xdut.xcore.xdem.dif) v(xdut.xcore.xdem.vlf) v(vdd) v(dout) @n.xdut.xcore.xlim.xmc3c.nsg13_hv_pmos[ids]
 .endc
 .end
