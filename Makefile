@@ -6,6 +6,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/rfid_afe.toml
 CORNER ?= tt
 VT ?= 3.0
+MI ?= 0.1
 JOBS ?= 4
 
 .PHONY: setup build test results datasheet layout layout-png chain signoff lock crossover crossover-corners crossings first-bit time-chain model-sweep quiescent-blocks clean
@@ -49,9 +50,10 @@ datasheet:
 	$(PYTHON) -m suitag.figures $(BUILD)/signoff/rfid_afe/spec $(SWEEPS) --out doc
 
 # the main job: the chain at one corner and field, with a plot of envelope, VRECT, rail and DOUT
+# mi is given because the 8% rows would otherwise add a second chain at the same field
 chain: setup layout
-	signoff sim $(CONFIG) chain --corner $(CORNER) --at vt=$(VT) --samples 0 --out build/chain
-	$(PYTHON) -m suitag.plot build/chain/spec/chain/$(CORNER)_vt_$(VT) doc/chain_$(CORNER).png
+	signoff sim $(CONFIG) chain --corner $(CORNER) --at vt=$(VT) --at mi=$(MI) --samples 0 --out build/chain
+	$(PYTHON) -m suitag.plot build/chain/spec/chain/$(CORNER)_mi_$(MI)_vt_$(VT) doc/chain_$(CORNER).png
 
 signoff: setup build
 	signoff run $(CONFIG)

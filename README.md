@@ -104,7 +104,7 @@ On a fresh machine with ngspice, Magic, Netgen, KLayout's Python module, the IHP
 | Command | What it does |
 |---|---|
 | `make test` | installs the Python packages, draws the demodulator into `build/gds/ask_demod.gds`, checks every netlist against the project's rules and elaborates the chip in ngspice, then runs the tests of the project's own code (the test command) |
-| `make chain` | runs the chain at tt and 3 V field and writes `doc/chain_tt.png` with envelope, VRECT, rail and DOUT (`CORNER=slow_cold VT=12.0` for others) |
+| `make chain` | runs one chain, at tt, 3 V field and 10%, and writes `doc/chain_tt.png` with envelope, VRECT, rail and DOUT (`CORNER=slow_cold VT=12.0 MI=0.08` for others) |
 
 Other targets:
 
