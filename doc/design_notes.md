@@ -254,3 +254,83 @@ User CPU time of one run on one thread, from the run folders of a whole `signoff
 | demod_edge | tt, extracted, KLU (development copy) | 6 s |
 
 The whole `signoff run` took 1821 s of wall time for its spec rows on 8 cores before the rectifier and limiter_step benches were added. With the demodulator extracted and the benches of the repairs added, `.ci/run` took 1351 s of wall time and 10287 s of user CPU on 8 cores, 1332 s of it in the spec rows of `signoff/rfid_afe.toml` (CI run of commit 92a1e3a on a clean clone). With the model bench and the second circuit fault, `.ci/run` of commit 6a0a4b1 took 2856 s of wall time and 13954 s of user CPU, 2309 s of it in the spec rows of `signoff/rfid_afe.toml` and 529 s in its faults, while make targets of this section's sweeps shared the 8 cores; the landing CI of commit f05455d, with the same circuits, took 2081 s. Both are over the 30 minutes that CI aims at.
+
+## CI time and the settled front end
+
+The figures below are from `signoff sim` runs of one bench at one corner, each on one core of its own while other simulations used the remaining cores, on the schematics with the demodulator extracted. Runs named "before" are on commit e0221c7; runs named "after" are on the commits that carry the change. User CPU times were read with /usr/bin/time; runs of the same deck at different moments differed by up to 12%, because the other cores' load varied, so only pairs run back to back on one core are compared as savings.
+
+### Power-up of the chain
+
+The pattern starts at 60 us, and that start is kept. The table gives, for each run of the chain with the 60 us start, the time at which each part of the front end is last outside its settled band before the first reader edge (68.94 us): RST_N rising, the demodulator's preset letting go (its RC node passing half the rail), the rail reaching 1.05 V, VRECT within 10 mV of its level at 68.5 us, the Schmitt input (DIF less VLF) within 4 mV of zero and, at 12 V, the trim integrator within 5 mV of its level at 68.5 us. Each signal is averaged over 8 carrier periods (signoff sim chain on commit e0221c7 with these nodes saved in an uncommitted copy of the deck, 10%).
+
+| Run | RST_N (us) | Preset off (us) | Rail 1.05 V (us) | VRECT (us) | Schmitt input (us) | Trim (us) | Schmitt input at 68.94 us (mV) |
+|---|---|---|---|---|---|---|---|
+| tt, 3 V | 24.3 | 37.0 | 30.9 | 46.7 | 49.5 | | -0.1 |
+| tt, 12 V | 22.1 | 34.8 | 28.7 | 36.4 | 43.9 | 44.6 | -0.5 |
+| fast_hot, 3 V | 17.4 | 24.9 | 21.9 | 36.3 | 36.2 | | -0.1 |
+| fast_hot, 12 V | 15.2 | 22.7 | 19.7 | 32.9 | 31.1 | 33.0 | -0.7 |
+| slow_cold, 2.7 V | 35.2 | 54.9 | 45.1 | 61.0 | 68.5 | | 3.6 |
+| slow_cold, 3 V | 34.7 | 54.3 | 44.5 | 60.5 | 68.1 | | 3.2 |
+| slow_cold, 12 V | 31.1 | 50.7 | 40.7 | 61.7 | 68.5 | 65.1 | 3.6 |
+
+At tt and fast_hot the front end is settled by 50 us, but slow_cold settles only as the first edge arrives, so no earlier start has any margin there. Two causes set it. While the preset holds, XmR3 pulls O1 low against the diode load XmL1, and this draws 22 to 25 uA from the rail (DC operating point of the comparator's loads and XmR3 at ss -25 C, tt and ff 85 C, development deck). At 3 V VRECT therefore sits 0.17 to 0.19 V low until the preset lets go and then steps up over about 5 us (1.85 to 2.02 V from 54 to 62 us at slow_cold), and the Schmitt input follows with up to +28 mV. At 12 V the trim is within 5 mV only from 65 us. A preset that does not fight a diode load would remove the first cause, but not the second.
+
+A start at 50 us was run at slow_cold (pattern, run length and the measurement's start moved by 10 us in uncommitted copies). The rail row reads the power-up ramp instead of the pattern and the 12 V edge delay grows by 0.15 us:
+
+| Figure | slow_cold 3 V, 60 us | slow_cold 3 V, 50 us | slow_cold 12 V, 60 us | slow_cold 12 V, 50 us |
+|---|---|---|---|---|
+| bit_errors | 0 | 0 | 0 | 0 |
+| edge_delay_us | 1.1009 | 1.0738 | 0.4454 | 0.5945 |
+| rail_min_v | 1.1509 | 1.0915 | 1.1622 | 1.1151 |
+| rail_max_v | 1.2047 | 1.2034 | 1.2012 | 1.2006 |
+| vrect_min_v | 1.5153 | 1.5145 | 2.6266 | 2.6071 |
+| coil_peak_v | 2.4563 | 2.4563 | 3.2130 | 3.2136 |
+| reset_release_v | 0.9269 | 0.9269 | 0.9277 | 0.9277 |
+
+The rail minimum at slow_cold, 3 V is the rail at 60 us itself, still on its soft-start ramp, at both starts. Since the pattern does not move, the measurement's start, chain_first_bit, make first-bit, the datasheet, suitag/plot.py and suitag/figures.py are unchanged. The other 60 us runs read: tt 3 V 0.9489 us and 1.1957 V (edge delay and lowest rail), tt 12 V 0.2238 us and 1.1986 V, fast_hot 3 V 0.8929 us and 1.2054 V, fast_hot 12 V 0.2168 us and 1.2083 V, slow_cold 2.7 V 1.0893 us and 1.1492 V, slow_cold 8% 1.1689 us at 3 V and 0.5205 us at 12 V, all with no bit error.
+
+`make chain` ran two chains for its one plot, because the 8% rows give the chain bench a second value of mi at the same field and `signoff sim` runs every row's point that matches `--at`. It now passes `--at mi=$(MI)` (0.1 by default).
+
+### Model bench
+
+Of one model run (before, tt, 3 V, 294 s) the front-end run took about 206 s, the demodulator's AC, noise and slew run 5 s, and the comparator's nominal run and its 20 mismatch runs about 4 s each. The front-end dip stays at 69.4 us for the reason above, and a shorter dip would change the in-dip levels at 12 V, where the trim moves through the bit time. The front-end run now saves only the nine vectors that the model reads (PK, LP and RST_N were written and never read). Every figure that the model prints is identical before and after at tt and fast_hot, 3 and 12 V (ber 0 at all four; delay_error_us 0.052954, 0.14695, 0.12044 and 0.19244 us). With the isense_copy_resistor patch applied to a copy of the branch, the model at tt, 12 V reads ber 1 (copy-current term of the dip 23.6 mV against 196.1 mV without the patch), so the fault is still caught there. The fault's other five points were not run.
+
+### load_mod
+
+The bench settles for 60 us (the same slow_cold power-up as the chain) and toggles MOD from 60 us. Every minimum falls within 8 us of the first toggle (rail at 60.3 to 64.2 us, VRECT at 60.5 to 67.7 us, at slow_cold 3 V, tt 12 V and fast_hot 3 and 12 V), and the depth is read in the ninth halves, which end at 70.6 us. The run now ends at 72 us instead of 80 us, and all five figures are identical at those four points (for example rail_min_v 1.1466 V and mod_depth_pct 11.92 at slow_cold, 3 V).
+
+### Operating points
+
+cin runs an AC analysis at an operating point. At tt and fast_hot gmin stepping finds it; at slow_cold every DC method fails and ngspice's own fallback, a 10 us transient, left the limiter's trim integrator at 0.91 V instead of at its rail near VRECT (1.89 V), with the shunt gate at 0.53 V against 0.43 V. The deck now sets that fallback to 200 us (`optran 1 1 1 50n 200u 0`), so the DC methods are still tried first. The figure hardly depends on that state: 0.16632 pF before and 0.16631 pF after at slow_cold, and tt and fast_hot unchanged (0.16112 and 0.15805 pF).
+
+bias_loops takes its operating point from 200 us of transient by its own `optran 0 0 0 50n 200u 0`, for every corner, because the DC solution fails at slow_cold and 1.3 V and both loops have a zero-current state. The printed VREF (0.600 to 0.607 V) and core node show both started. With 600 us every margin moved by 0.006 deg at most and VREF by 0.1 mV (three corners, 1.3 and 3.3 V), so the figure rests on a settled state.
+
+rectifier and limiter_step start from a fallback operating point at zero field, where the bridge and the limiter hold nothing, and take their figures from the transient after the field comes up. The rectifier read its charges in the last ten periods of a 30 us run. At 3 V that state is settled (reverse share within 0.004 points and drop within 0.2 mV of a 60 us run), but at 12 V the trim was still moving: the reverse share read 0.036 to 0.045 points high at tt and slow_cold and the ripple 3.4 mV high at tt. The run is now 60 us. limiter_step took its dip at 40 us and its load step at 60 us, while the trim was still recovering from what it integrated during the rise: with both 30 us later the dip reads 60.91 mV against 55.13 mV at fast_hot, 71.96 mV against 75.65 mV at slow_cold and 63.14 mV against 63.38 mV at tt, and the lowest VRECT in the step moves by 0.7 mV at most. Both now come 30 us later; a further 30 us moved the dip by 0.03 mV at fast_hot and by 0.7 mV at slow_cold (60.94 and 72.67 mV).
+
+### Time-outs
+
+Each long bench has a `minutes` of at least three times its slowest run under full load. Load raised a run's time by about 1.7 times on the CI machines (22,500 s against 13,300 s of user CPU), and a chain at slow_cold, 3 V took about 11 minutes there.
+
+| Bench | Slowest single run here | Under full load, estimated | minutes |
+|---|---|---|---|
+| chain, chain_first_bit | 400 s (tt, 12 V) | 11 min | 35 |
+| model | 336 s (fast_hot, 12 V, before) | 9.5 min | 30 |
+| limiter_step | 187 s (slow_cold, 12 V, after) | 5.3 min | 20 |
+| load_mod | 209 s (tt, 12 V, after) | 6 min | 20 |
+| quiescent, quiescent_blocks | 111 s (tt, 3 V, earlier table) | 3.1 min | 10 |
+
+### CPU time before and after
+
+One run each, same corner, before and after on the same core one after the other unless marked.
+
+| Bench | Run | Before (s) | After (s) |
+|---|---|---|---|
+| chain | fast_hot, 3 V, 10% (pattern unchanged, not rerun) | 362 | |
+| model | tt, 3 V (not back to back) | 294 | 327 |
+| model | sum of tt and fast_hot at 3 and 12 V (not back to back) | 1272 | 1177 |
+| load_mod | slow_cold, 3 V | 196 | 174 |
+| rectifier | tt, 3 and 12 V | 39 | 72 |
+| limiter_step | tt, 12 V | 110 | 166 |
+| cin | slow_cold | 1.8 | 3.4 |
+
+The model's change is below the spread between runs. In CI, load_mod (six runs) saves about 130 s, while the settled rectifier (six runs) and limiter_step (three runs at 12 V) add about 100 s and 170 s, and cin about 5 s. Scaled to the machine on which commit cae79a8 used 13,300 s, CI is expected at about 13,450 s of user CPU, so these changes leave no room for the answer path's benches. The time would have to come from the front end itself (the preset's current at slow_cold) or from a run that CI repeats: the model_delay row, judged at tt with the corner's own field, makes `signoff run` simulate the model a second time at tt and 3 V, in a folder of its own, with the same parameters as the model_ber point (about 300 s).
