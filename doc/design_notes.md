@@ -287,13 +287,13 @@ A start at 50 us was run at slow_cold (pattern, run length and the measurement's
 | coil_peak_v | 2.4563 | 2.4563 | 3.2130 | 3.2136 |
 | reset_release_v | 0.9269 | 0.9269 | 0.9277 | 0.9277 |
 
-The rail minimum at slow_cold, 3 V is the rail at 60 us itself, still on its soft-start ramp, at both starts. Since the pattern does not move, the measurement's start, chain_first_bit, make first-bit, the datasheet, suitag/plot.py and suitag/figures.py are unchanged. The other 60 us runs read: tt 3 V 0.9489 us and 1.1957 V (edge delay and lowest rail), tt 12 V 0.2238 us and 1.1986 V, fast_hot 3 V 0.8929 us and 1.2054 V, fast_hot 12 V 0.2168 us and 1.2083 V, slow_cold 2.7 V 1.0893 us and 1.1492 V, slow_cold 8% 1.1689 us at 3 V and 0.5205 us at 12 V, all with no bit error.
+The rail minimum at slow_cold, 3 V is the rail at 60 us itself, still on its soft-start ramp, at both starts. Since the pattern does not move, the measurement's start, chain_first_bit, make first-bit, the datasheet, suitag/plot.py and suitag/figures.py are unchanged. The other 60 us runs read tt 3 V 0.9489 us and 1.1957 V (edge delay and lowest rail), tt 12 V 0.2238 us and 1.1986 V, fast_hot 3 V 0.8929 us and 1.2054 V, fast_hot 12 V 0.2168 us and 1.2083 V, slow_cold 2.7 V 1.0893 us and 1.1492 V, slow_cold 8% 1.1689 us at 3 V and 0.5205 us at 12 V, all with no bit error.
 
 `make chain` ran two chains for its one plot, because the 8% rows give the chain bench a second value of mi at the same field and `signoff sim` runs every row's point that matches `--at`. It now passes `--at mi=$(MI)` (0.1 by default).
 
 ### Model bench
 
-Of one model run (before, tt, 3 V, 294 s) the front-end run took about 206 s, the demodulator's AC, noise and slew run 5 s, and the comparator's nominal run and its 20 mismatch runs about 4 s each. The front-end dip stays at 69.4 us for the reason above, and a shorter dip would change the in-dip levels at 12 V, where the trim moves through the bit time. The front-end run now saves only the nine vectors that the model reads (PK, LP and RST_N were written and never read). Every figure that the model prints is identical before and after at tt and fast_hot, 3 and 12 V (ber 0 at all four; delay_error_us 0.052954, 0.14695, 0.12044 and 0.19244 us). With the isense_copy_resistor patch applied to a copy of the branch, the model at tt, 12 V reads ber 1 (copy-current term of the dip 23.6 mV against 196.1 mV without the patch), so the fault is still caught there. The fault's other five points were not run.
+Of one model run (before, tt, 3 V, 294 s) the front-end run took about 206 s, the demodulator's AC, noise and slew run 5 s, and the comparator's nominal run and its 20 mismatch runs about 4 s each. The front-end dip stays at 69.4 us for the reason above, and a shorter dip would change the in-dip levels at 12 V, where the trim moves through the bit time. The front-end run now saves only the nine vectors that the model reads (PK, LP and RST_N were written and never read). Every figure that the model prints is identical before and after at tt and fast_hot, 3 and 12 V (ber 0 at all four, and delay_error_us 0.052954, 0.14695, 0.12044 and 0.19244 us). With the isense_copy_resistor patch applied to a copy of the branch, the model at tt, 12 V reads ber 1 (copy-current term of the dip 23.6 mV against 196.1 mV without the patch), so the fault is still caught there. The fault's other five points were not run.
 
 ### load_mod
 
@@ -301,11 +301,11 @@ The bench settles for 60 us (the same slow_cold power-up as the chain) and toggl
 
 ### Operating points
 
-cin runs an AC analysis at an operating point. At tt and fast_hot gmin stepping finds it; at slow_cold every DC method fails and ngspice's own fallback, a 10 us transient, left the limiter's trim integrator at 0.91 V instead of at its rail near VRECT (1.89 V), with the shunt gate at 0.53 V against 0.43 V. The deck now sets that fallback to 200 us (`optran 1 1 1 50n 200u 0`), so the DC methods are still tried first. The figure hardly depends on that state: 0.16632 pF before and 0.16631 pF after at slow_cold, and tt and fast_hot unchanged (0.16112 and 0.15805 pF).
+cin runs an AC analysis at an operating point. At tt and fast_hot gmin stepping finds it. At slow_cold every DC method fails, and ngspice's own fallback, a 10 us transient, left the limiter's trim integrator at 0.91 V instead of at its rail near VRECT (1.89 V), with the shunt gate at 0.53 V against 0.43 V. The deck now sets that fallback to 200 us (`optran 1 1 1 50n 200u 0`), so the DC methods are still tried first. The figure hardly depends on that state: 0.16632 pF before and 0.16631 pF after at slow_cold, and tt and fast_hot unchanged (0.16112 and 0.15805 pF).
 
 bias_loops takes its operating point from 200 us of transient by its own `optran 0 0 0 50n 200u 0`, for every corner, because the DC solution fails at slow_cold and 1.3 V and both loops have a zero-current state. The printed VREF (0.600 to 0.607 V) and core node show both started. With 600 us every margin moved by 0.006 deg at most and VREF by 0.1 mV (three corners, 1.3 and 3.3 V), so the figure rests on a settled state.
 
-rectifier and limiter_step start from a fallback operating point at zero field, where the bridge and the limiter hold nothing, and take their figures from the transient after the field comes up. The rectifier read its charges in the last ten periods of a 30 us run. At 3 V that state is settled (reverse share within 0.004 points and drop within 0.2 mV of a 60 us run), but at 12 V the trim was still moving: the reverse share read 0.036 to 0.045 points high at tt and slow_cold and the ripple 3.4 mV high at tt. The run is now 60 us. limiter_step took its dip at 40 us and its load step at 60 us, while the trim was still recovering from what it integrated during the rise: with both 30 us later the dip reads 60.91 mV against 55.13 mV at fast_hot, 71.96 mV against 75.65 mV at slow_cold and 63.14 mV against 63.38 mV at tt, and the lowest VRECT in the step moves by 0.7 mV at most. Both now come 30 us later; a further 30 us moved the dip by 0.03 mV at fast_hot and by 0.7 mV at slow_cold (60.94 and 72.67 mV).
+rectifier and limiter_step start from a fallback operating point at zero field, where the bridge and the limiter hold nothing, and take their figures from the transient after the field comes up. The rectifier read its charges in the last ten periods of a 30 us run. At 3 V that state is settled (reverse share within 0.004 points and drop within 0.2 mV of a 60 us run), but at 12 V the trim was still moving, and the reverse share read 0.036 to 0.045 points high at tt and slow_cold and the ripple 3.4 mV high at tt. The run is now 60 us. limiter_step took its dip at 40 us and its load step at 60 us, while the trim was still recovering from what it integrated during the rise. With both 30 us later the dip reads 60.91 mV against 55.13 mV at fast_hot, 71.96 mV against 75.65 mV at slow_cold and 63.14 mV against 63.38 mV at tt, and the lowest VRECT in the step moves by 0.7 mV at most. Both now come 30 us later. A further 30 us moved the dip by 0.03 mV at fast_hot and by 0.7 mV at slow_cold (60.94 and 72.67 mV).
 
 ### Time-outs
 
