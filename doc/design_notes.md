@@ -289,7 +289,7 @@ A start at 50 us was run at slow_cold (pattern, run length and the measurement's
 
 The rail minimum at slow_cold, 3 V is the rail at 60 us itself, still on its soft-start ramp, at both starts. Since the pattern does not move, the measurement's start, chain_first_bit, make first-bit, the datasheet, suitag/plot.py and suitag/figures.py are unchanged. The other 60 us runs read tt 3 V 0.9489 us and 1.1957 V (edge delay and lowest rail), tt 12 V 0.2238 us and 1.1986 V, fast_hot 3 V 0.8929 us and 1.2054 V, fast_hot 12 V 0.2168 us and 1.2083 V, slow_cold 2.7 V 1.0893 us and 1.1492 V, slow_cold 8% 1.1689 us at 3 V and 0.5205 us at 12 V, all with no bit error.
 
-`make chain` ran two chains for its one plot, because the 8% rows give the chain bench a second value of mi at the same field and `signoff sim` runs every row's point that matches `--at`. It now passes `--at mi=$(MI)` (0.1 by default).
+`make chain` ran two chains for its one plot, because the 8% rows give the chain bench a second value of mi at the same field and `signoff sim` runs every row's point that matches `--at`. It now passes `--at mi=$(MI)` (0.1 by default). `make chain` then ran one chain (tt, 3 V, 10%, 364 s of user CPU with the set-up), whose figures equal the 60 us run above.
 
 ### Model bench
 
