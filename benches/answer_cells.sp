@@ -1,17 +1,18 @@
 answer_cells: the answer logic as the kit's transistor cells on the rail, MODX and ETU for the reference model
-.include ../top/rfid_afe.spice
 .include ../build/logic/answer_cells.spice
 .param fc=13.56e6
 .param bit={128/fc}
 .param ton=4u
 
-* the logic with its buffer, MODX into the load switches
-* with the coil model in the deck, ngspice stops with a time step too small at the cells' first switching
-* (tried at the default trtol, trtol 1 to 3, gear, gmin, rshunt, klu off), so the coil side is the bench's:
-* VRECT at its field level through 1k (the chain reads 1.89 to 1.99 v at 3 v field), the coil pins at VSS
-* through the coil's 4.26 ohm
+* the logic and the kit buffer that drives MODX into the load switches
+* with the coil model and the bridge in this deck, ngspice stopped with a time step too small within 5 us
+* at every corner, so the coil side is the bench's: VRECT at its field level through 1k (the chain reads
+* 1.89 to 1.99 v at 3 v field) and the coil pins at VSS through the coil's 4.26 ohm
 Vlogic VDD VDDL 0
-Xdig CLK RST_N TX_EN TXD MOD MODX ETU VDDL 0 afe_digital
+Xlogic CLK RST_N TX_EN TXD MOD MODXL ETU VDDL 0 answer
+XbufM MODX MODXL VDD 0 sg13g2_buf_2
+XwC CLK 0 cparasitic c=20f
+XwM MODX 0 cparasitic c=30f
 Xmod LA LB VRECT VDD MODX 0 load_mod
 Vrect rectsrc 0 {0.63*vt}
 Rrect rectsrc VRECT 1k
@@ -19,7 +20,7 @@ Crect VRECT 0 100p
 Rla LA 0 4.26
 Rlb LB 0 4.26
 
-* the carrier clock as clock_extract gives it: rail level from a kit inverter, 13.56 mhz
+* the carrier clock at rail level from a kit inverter, 13.56 mhz
 Vclk clksrc 0 pulse(0 {vdd} 0 1n 1n {0.5/fc-1n} {1/fc})
 Rclk clksrc CLKB 1k
 XiC CLK CLKB VDD 0 sg13g2_inv_1

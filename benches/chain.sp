@@ -1,6 +1,5 @@
 chain: reader field through the coil model into the front end, 8-bit pattern
 .include ../top/rfid_afe.spice
-.include ../benches/answer_idle.spice
 
 .param lo={(1-mi)/(1+mi)}
 .param fc=13.56e6
@@ -16,7 +15,7 @@ Rcoil emf c1 4.26
 Lcoil c1 LA 1.5u
 Ccoil LA LB 92p
 
-Xdut LA LB VRECT VDD MOD TX_EN TXD RST_N DOUT CLK ETU 0 rfid_afe
+Xdut LA LB VRECT VDD MOD RST_N DOUT 0 rfid_afe
 
 * digital core: 50 ua and 20 pf on the rail, one gate on DOUT
 * the load only draws once the rail is up, so a held-off rail is not pulled below VSS
@@ -27,13 +26,6 @@ Cdout DOUT 0 5f
 * MOD held low through the driver's resistance
 Vmod modsrc 0 0
 Rmod modsrc MOD 1k
-
-* the core holds the answer off: TX_EN and TXD low through their drivers
-Vtx txsrc 0 0
-Rtxen txsrc TX_EN 1k
-Rtxd txsrc TXD 1k
-Cclk CLK 0 5f
-Cetu ETU 0 5f
 
 .control
 set num_threads=1

@@ -1,6 +1,5 @@
 load_mod: MOD toggled at 847.5 khz once the front end is up
 .include ../top/rfid_afe.spice
-.include ../benches/answer_idle.spice
 .param fc=13.56e6
 .param fs={fc/16}
 
@@ -10,17 +9,10 @@ Rcoil emf c1 4.26
 Lcoil c1 LA 1.5u
 Ccoil LA LB 92p
 
-Xdut LA LB VRECT VDD MOD TX_EN TXD RST_N DOUT CLK ETU 0 rfid_afe
+Xdut LA LB VRECT VDD MOD RST_N DOUT 0 rfid_afe
 Bload VDD 0 i = 50u*tanh(max(v(vdd), 0)/0.1)
 Ccore VDD 0 20p
 Cdout DOUT 0 5f
-
-* the core holds the answer off: TX_EN and TXD low through their drivers
-Vtx txsrc 0 0
-Rtxen txsrc TX_EN 1k
-Rtxd txsrc TXD 1k
-Cclk CLK 0 5f
-Cetu ETU 0 5f
 
 * subcarrier from the digital core, 2 ns edges through its driver
 Vmod modsrc 0 pulse(0 1.2 60u 2n 2n {0.5/fs-2n} {1/fs})

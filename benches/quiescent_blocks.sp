@@ -1,7 +1,5 @@
 quiescent_blocks: each block's current from VRECT and from the rail at 3 v field, unmodulated
 * the runner puts the front end's blocks here at the top level, each VRECT and VDD pin on a probe
-* the logic's idle output path, as in the quiescent bench
-.include ../benches/answer_idle.spice
 .param fc=13.56e6
 
 Venv env 0 pwl(0 0 1u 1)
@@ -18,11 +16,6 @@ Ccore VDD 0 20p
 Cdout DOUT 0 5f
 Vmod modsrc 0 0
 Rmod modsrc MOD 1k
-Vtx txsrc 0 0
-Rtxen txsrc TX_EN 1k
-Rtxd txsrc TXD 1k
-Cclk CLK 0 5f
-Cetu ETU 0 5f
 
 .control
 set num_threads=1

@@ -11,17 +11,14 @@ from suitag.model import Runner
 SUPPLIES = ("VRECT", "VDD")
 
 
-def core_blocks(top, groups=("afe_core", "afe_digital")):
-    """The instance lines of the top level's groups of blocks, with the names of the blocks' subcircuits."""
+def core_blocks(top):
+    """The instance lines of afe_core, with the names of the blocks' subcircuits."""
     text = Path(top).read_text()
-    found = []
-    for group in groups:
-        match = re.search(rf"^\.subckt {group} .*?$(.*?)^\.ends {group}", text, re.M | re.S | re.I)
-        if not match:
-            raise MeasureError(f"{top}: no {group}")
-        lines = [line.split("*")[0].strip() for line in match.group(1).split("\n")]
-        found += [" ".join("0" if word == "VSS" else word for word in line.split()) for line in lines if line[:1] in ("X", "x")]
-    return found
+    match = re.search(r"^\.subckt afe_core .*?$(.*?)^\.ends afe_core", text, re.M | re.S | re.I)
+    if not match:
+        raise MeasureError(f"{top}: no afe_core")
+    lines = [line.split("*")[0].strip() for line in match.group(1).split("\n")]
+    return [" ".join("0" if word == "VSS" else word for word in line.split()) for line in lines if line[:1] in ("X", "x")]
 
 
 def probes(lines):

@@ -13,24 +13,18 @@ Xreg VRECT VREF IB VDD VSS regulator
 Xpor VDD VRECT VREF IB RST_N VSS por
 XwD VDD VSS cparasitic c=200f
 .ends afe_core
-.subckt afe_digital CLK VDD VSS
-Xlogic CLK VDD VSS answer
-.ends afe_digital
 """
 
 
 def test_blocks_and_their_supply_pins(tmp_path):
     (tmp_path / "top.spice").write_text(TOP)
     lines = quiescent.core_blocks(tmp_path / "top.spice")
-    assert lines == ["Xreg VRECT VREF IB VDD 0 regulator", "Xpor VDD VRECT VREF IB RST_N 0 por", "XwD VDD 0 cparasitic c=200f",
-                     "Xlogic CLK VDD 0 answer"]
-    assert quiescent.probes(lines) == [("xreg", "VRECT", 1), ("xreg", "VDD", 4), ("xpor", "VRECT", 2), ("xpor", "VDD", 1),
-                                       ("xlogic", "VDD", 2)]
+    assert lines == ["Xreg VRECT VREF IB VDD 0 regulator", "Xpor VDD VRECT VREF IB RST_N 0 por", "XwD VDD 0 cparasitic c=200f"]
+    assert quiescent.probes(lines) == [("xreg", "VRECT", 1), ("xreg", "VDD", 4), ("xpor", "VRECT", 2), ("xpor", "VDD", 1)]
 
 
-@pytest.mark.parametrize("group", ["afe_core", "afe_digital"])
-def test_a_missing_group_fails(tmp_path, group):
-    (tmp_path / "top.spice").write_text(TOP.replace(group, "other"))
+def test_no_core_fails(tmp_path):
+    (tmp_path / "top.spice").write_text(TOP.replace("afe_core", "other"))
     with pytest.raises(MeasureError):
         quiescent.core_blocks(tmp_path / "top.spice")
 
