@@ -15,6 +15,8 @@ Ris ISENSE 0 300k
 Xrect LA LB VRECT 0 rectifier
 Xlim LA LB VRECT VREF IBL ISENSE 0 limiter
 Xmod LA LB VRECT VDD MOD 0 load_mod
+Xclk LA LB VRECT VDD 0 CLK clock_extract
+Cclk CLK 0 20f
 Vmod modsrc 0 0
 Rmod modsrc MOD 1k
 

@@ -16,6 +16,7 @@ PORTS = {
     "por": "VDD VRECT VREF IBIAS RST_N VSS",
     "ask_demod": "VRECT ISENSE VREF VDD IBIAS RST_N DOUT VSS",
     "load_mod": "LA LB VRECT VDD MOD VSS",
+    "clock_extract": "LA LB VRECT VDD VSS CLK",
     "rfid_afe": "LA LB VRECT VDD MOD RST_N DOUT VSS",
 }
 KIT_MOS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
