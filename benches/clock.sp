@@ -7,7 +7,7 @@ clock: carrier clock from field turn-on and through an 8% and a 14% reader dip
 .param lo14={0.86/1.14}
 
 * reader: emf vt/q behind the tag coil, on with a 1 us ramp
-* the reset releases by 35 us at every corner, so the dips start at 41 us: a bit time low each,
+* the reset releases by 35 us at 3 and 12 V field at every corner, so the dips start at 41 us, a bit time low each
 * between 1 us ramps centred on the edges
 Venv env 0 pwl(0 0 1u 1 41.5u 1 42.5u {lo8} 50.9395u {lo8} 51.9395u 1 53.5u 1 54.5u {lo14} 62.9395u {lo14} 63.9395u 1)
 Bemf emf LB v = {vt/30}*v(env)*sin(2*3.141592653589793*fc*time)
@@ -28,11 +28,9 @@ Ccore VDD 0 20p
 Cdout DOUT 0 5f
 
 * clock pins of the logic: the idle clock gate and the reset synchroniser, with their wire
-* the synchroniser's RESET_B is held at the rail: on RST_N, ngspice stopped with a time step too small
-* as the rail passed 0.75 to 0.8 V, and only the clock pins load CLK
 Xgate GCLK CLK 0 VDD 0 sg13g2_lgcp_1
-Xsync1 SYNC1 SYNC1B CLK VDD VDD VDD 0 sg13g2_dfrbp_1
-Xsync2 SYNC2 SYNC2B CLK SYNC1 VDD VDD 0 sg13g2_dfrbp_1
+Xsync1 SYNC1 SYNC1B CLK VDD RST_N VDD 0 sg13g2_dfrbp_1
+Xsync2 SYNC2 SYNC2B CLK SYNC1 RST_N VDD 0 sg13g2_dfrbp_1
 Cwire CLK 0 10f
 
 * MOD held low through the driver's resistance
@@ -45,8 +43,10 @@ option reltol=1e-3 klu
 save v(la) v(lb) v(clk) v(vdd) v(rst_n) i(vclkr) i(vclkd)
 tran 2n 65u 0 2n
 
+let iclkr = i(vclkr)
+let iclkd = i(vclkd)
 set wr_singlescale
 set wr_vecnames
-wrdata clock.dat v(la) v(lb) v(clk) v(vdd) v(rst_n) i(vclkr) i(vclkd)
+wrdata clock.dat v(la) v(lb) v(clk) v(vdd) v(rst_n) iclkr iclkd
 .endc
 .end

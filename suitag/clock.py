@@ -116,7 +116,7 @@ def lead_figures(waves):
     return {"clock_lead_us": (release - valid) * 1e6, "clock_lead_periods": int(np.count_nonzero(upper[whole][first:] <= release))}, []
 
 
-def supply_current(waves, start, stop, names=("i(vclkr)", "i(vclkd)")):
+def supply_current(waves, start, stop, names=("iclkr", "iclkd")):
     """Mean current into the block over start to stop, summed over its supply ammeters, in uA."""
     time = waves["time"]
     absent = [name for name in names if name not in waves]
@@ -135,7 +135,7 @@ def main(argv=None):
     parser.add_argument("--start", type=float, default=0.0, help="judge carrier periods from this time on (s)")
     parser.add_argument("--lead", action="store_true", help="also print the clock's lead over the reset's release")
     parser.add_argument("--current", type=float, nargs=2, metavar=("START", "STOP"),
-                        help="also print the mean supply current through the ammeters i(vclkr) and i(vclkd) over START to STOP")
+                        help="also print the mean supply current of the vectors iclkr and iclkd over START to STOP")
     args = parser.parse_args(argv)
     try:
         waves = read_waves(args.file)

@@ -159,13 +159,13 @@ def test_file_without_clk_fails(tmp_path, capsys):
 def test_supply_current_is_the_mean_of_both_ammeters():
     data = waves()
     time = data["time"]
-    data["i(vclkr)"] = np.full_like(time, 0.2e-6)
-    data["i(vclkd)"] = np.where(np.sin(2 * np.pi * CARRIER * time) > 0, 1.6e-6, 0.0)
+    data["iclkr"] = np.full_like(time, 0.2e-6)
+    data["iclkd"] = np.where(np.sin(2 * np.pi * CARRIER * time) > 0, 1.6e-6, 0.0)
     assert clock.supply_current(data, 10 / CARRIER, 30 / CARRIER) == pytest.approx(1.0, abs=0.02)
 
 
 def test_supply_current_outside_the_run_fails():
     data = waves()
-    data["i(vclkr)"] = data["i(vclkd)"] = np.zeros_like(data["time"])
+    data["iclkr"] = data["iclkd"] = np.zeros_like(data["time"])
     with pytest.raises(clock.MeasureError):
         clock.supply_current(data, 10 / CARRIER, 100 / CARRIER)

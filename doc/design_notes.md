@@ -254,3 +254,44 @@ User CPU time of one run on one thread, from the run folders of a whole `signoff
 | demod_edge | tt, extracted, KLU (development copy) | 6 s |
 
 The whole `signoff run` took 1821 s of wall time for its spec rows on 8 cores before the rectifier and limiter_step benches were added. With the demodulator extracted and the benches of the repairs added, `.ci/run` took 1351 s of wall time and 10287 s of user CPU on 8 cores, 1332 s of it in the spec rows of `signoff/rfid_afe.toml` (CI run of commit 92a1e3a on a clean clone). With the model bench and the second circuit fault, `.ci/run` of commit 6a0a4b1 took 2856 s of wall time and 13954 s of user CPU, 2309 s of it in the spec rows of `signoff/rfid_afe.toml` and 529 s in its faults, while make targets of this section's sweeps shared the 8 cores; the landing CI of commit f05455d, with the same circuits, took 2081 s. Both are over the 30 minutes that CI aims at.
+
+## Clock extractor
+
+Each coil pin drives the gate of a thick-oxide nmos pull-down (1 um by 0.45 um) on one node of a latch of two thin-oxide inverters on the rail. LA pulls the set node low and LB the reset node, and CLK is an inverter on the set node, so CLK rises as LA rises and falls as LB rises. The latch's pmos keepers are 0.3 by 0.5 um, so either pull-down overrides them, and a pin that rings within its own half finds the latch already flipped and adds no edge. A matching inverter loads the reset node. Nothing draws bias and VRECT is not connected. The gates add 0.6 to 0.7 fF across LA and LB (cin below).
+
+| Figure | Run | Value |
+|---|---|---|
+| capacitance across LA and LB with clock_extract on the pins | `signoff sim signoff/rfid_afe.toml cin --corner slow_cold`, tt, fast_hot, schematic | 0.16696, 0.16176, 0.15871 pF (0.16632 and 0.15805 pF without it at slow_cold and fast_hot) |
+| CLK valid before the reset's release | development copy of the clock bench with the cells on CLK replaced by their 10.5 fF of pin capacitance (kit's typical library) and 10 fF of wire, tt, 2.7 and 12 V, stopped at 35.5 and 31.7 us (below) | 7.57 and 7.65 us (102 and 103 carrier periods) |
+| missing or extra CLK edges from 3 us before the release to the stop | same runs | 0 and 0 over 184 and 170 periods |
+| CLK duty, period farthest from half | same runs | 54.0 and 53.8% |
+| current from VRECT and the rail, mean over 1.5 us before the stop | same runs, CLK on about 20 fF | 1.19 uA at 2.7 V, 0.96 uA at 12 V |
+| CLK valid before the release, missing edges, duty | clock bench with the synchroniser's RESET_B on the rail, tt, 3 V, the kit's transistor cells on CLK, stopped at 26.7 us | 7.59 us, 0 over 59 periods, 53.1% |
+
+No dip was reached in any run, so none of the bench's rows has a figure yet, and slow_cold and fast_hot were not run to an end. The current was taken with the logic's clock pins on CLK, about four times the 5 fF of the budget.
+
+### Settled start
+
+The bench starts the field from zero, as the chain does, and places the two dips after the reset's release at every corner (from 41.5 us, 65 us in all). Three cheaper starts were tried at tt (development copies of the deck, 2 to 8 us each) and withdrawn:
+
+- An operating point with VDD at 1.2 V and VRECT at 2.0 V held by `.ic` converges (gmin stepping) with the bias, bandgap, regulator and reset in their dc state and RST_N high. The hold opens the regulator's loop, though, and leaves its pass gate at 0.67 V, so VDD rose to 1.5 to 1.65 V within 50 ns of the release and VRECT fell. Every such run stopped with a time step too small within 1 ns to 1.8 us, named at the bandgap's xq1_1 (once at LB), whether trapezoidal or gear, with KLU or Sparse, at reltol 1e-3 or 1e-4, or with a finer first step.
+- VRECT held alone lands on the off state (VREF and the rail at zero). With `.nodeset` on VREF or the rail, or with VRECT fed through a diode from a source that falls to zero in 1 us, the operating point failed and ngspice fell back to a transient from zero.
+- Conductances to 1.2 V and 2.0 V that fall to zero over 2 us give a smooth hand-over without clock_extract (6 us at 3 V), but with it the trapezoidal runs stopped at the first time point or within 0.4 to 3.3 us. Gear at reltol 1e-4 ran through, but took 232 s for 8 us.
+
+The limiter's trim would in any case start from a held operating point at full raise (FB at 1.94 to 1.99 V), so at 4.4 and 12 V those starts were not settled either.
+
+### Runs that stop
+
+Every run of the bench stopped with a time step too small, always named at the bandgap's xq1_1, once the rail had passed 0.75 V:
+
+| CLK load | Run | Stop |
+|---|---|---|
+| kit transistor cells, synchroniser's RESET_B on RST_N | tt 3 V, slow_cold 2.7 V | 19.4, 29.5 us |
+| kit transistor cells, RESET_B on the rail | tt 2.7, 3, 4.4, 12 V | 19.0, 26.7, 16.0, 17.2 us |
+| 10.5 fF pin capacitance and 10 fF wire | tt 2.7, 12 V | 35.5, 31.7 us |
+
+After each CLK edge, CLK and RST_N ring by up to 15 mV with their sign alternating every time step, which is the trapezoidal rule on a node whose driver's time constant is far below the 2 ns step. Attempts on copies of the tt runs: xmu 0.4 ran through, but damped the tank so that the coil peaked at 1.43 V against 2.42 V and the rail never came up. Gear of order 2 (stopped at 18.4 and 23.5 us), chgtol 1e-16 (25.3 us) and rshunt 1e12 (25.1 and 26.5 us) did not help. With the bandgap's HBTs switched to self-heating in a copy of the 2.7 V run, it stopped at 32.5 us, named at another of them (xqd4). The kit's transistor cells cost about 55% more CPU time a step than a capacitor (6 us of power-up at 3 V, tt: 17.8 s for the front end alone, 20.8 s with clock_extract, 30.8 s with the cells).
+
+### CPU time
+
+The four runs at tt with the kit's cells took 322 s of user CPU together up to their stops (16 to 27 us each, `signoff sim ... clock --corner tt --at vt=2.7,3.0,4.4,12.0 -j 2`), about 4.5 s a microsecond of simulated time against 2.1 s for the chain. At that rate one 65 us run takes about 290 s and the twelve runs of the rows about 3,500 s, over the 1,500 s allowed for the clock's benches.
