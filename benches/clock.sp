@@ -1,6 +1,5 @@
 clock: carrier clock from field turn-on and through an 8% and a 14% reader dip
 .include ../top/rfid_afe.spice
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param fc=13.56e6
 .param lo8={0.92/1.08}
@@ -27,10 +26,11 @@ Bload VDD 0 i = 50u*tanh(max(v(vdd), 0)/0.1)
 Ccore VDD 0 20p
 Cdout DOUT 0 5f
 
-* clock pins of the logic: the idle clock gate and the reset synchroniser, with their wire
-Xgate GCLK CLK 0 VDD 0 sg13g2_lgcp_1
-Xsync1 SYNC1 SYNC1B CLK VDD RST_N VDD 0 sg13g2_dfrbp_1
-Xsync2 SYNC2 SYNC2B CLK SYNC1 RST_N VDD 0 sg13g2_dfrbp_1
+* clock pins of the logic: one clock gate and the reset synchroniser's two flip-flops, 4.94 and 2 x 2.80 ff
+* (CLK pin capacitance of sg13g2_lgcp_1 and sg13g2_dfrbp_1 in the kit's typical library), and their wire
+* with the kit's transistor netlists of these cells every run stopped with a time step too small
+* after the rail passed 0.75 V, so their pin capacitance stands in
+Cpins CLK 0 10.5f
 Cwire CLK 0 10f
 
 * MOD held low through the driver's resistance
@@ -40,8 +40,9 @@ Rmod modsrc MOD 1k
 .control
 set num_threads=1
 option reltol=1e-3 klu
+* 1 ns: at 2 ns the trapezoidal rule rings on CLK after each edge and the runs stopped at 31 to 36 us
 save v(la) v(lb) v(clk) v(vdd) v(rst_n) i(vclkr) i(vclkd)
-tran 2n 65u 0 2n
+tran 1n 65u 0 1n
 
 let iclkr = i(vclkr)
 let iclkd = i(vclkd)
