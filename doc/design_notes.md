@@ -257,22 +257,32 @@ The whole `signoff run` took 1821 s of wall time for its spec rows on 8 cores be
 
 ## Clock extractor
 
-Each coil pin drives the gate of a thick-oxide nmos pull-down (1 um by 0.45 um) on one node of a latch of two thin-oxide inverters on the rail. LA pulls the set node low and LB the reset node, and CLK is an inverter on the set node, so CLK rises as LA rises and falls as LB rises. The latch's pmos keepers are 0.3 by 0.5 um, so either pull-down overrides them, and a pin that rings within its own half finds the latch already flipped and adds no edge. A matching inverter loads the reset node. Nothing draws bias and VRECT is not connected. The gates add 0.6 to 0.7 fF across LA and LB (cin below).
+Each coil pin drives the gate of a thick-oxide nmos pull-down (1 um by 0.45 um) on one node of a latch of two thin-oxide inverters on the rail. LA pulls the set node low and LB the reset node, and CLK is an inverter on the set node, so CLK rises as LA rises and falls as LB rises. The latch's pmos keepers are 0.3 by 0.5 um, so either pull-down overrides them, and a pin that rings within its own half finds the latch already flipped and adds no edge. A matching inverter loads the reset node. Nothing draws bias and VRECT is not connected.
 
-| Figure | Run | Value |
-|---|---|---|
-| capacitance across LA and LB with clock_extract on the pins | `signoff sim signoff/rfid_afe.toml cin --corner slow_cold`, tt, fast_hot, schematic | 0.16696, 0.16176, 0.15871 pF (0.16632 and 0.15805 pF without it at slow_cold and fast_hot) |
-| CLK valid before the reset's release | development copy of the clock bench with the cells on CLK replaced by their 10.5 fF of pin capacitance (kit's typical library) and 10 fF of wire, tt, 2.7 and 12 V, stopped at 35.5 and 31.7 us (below) | 7.57 and 7.65 us (102 and 103 carrier periods) |
-| missing or extra CLK edges from 3 us before the release to the stop | same runs | 0 and 0 over 184 and 170 periods |
-| CLK duty, period farthest from half | same runs | 54.0 and 53.8% |
-| current from VRECT and the rail, mean over 1.5 us before the stop | same runs, CLK on about 20 fF | 1.19 uA at 2.7 V, 0.96 uA at 12 V |
-| CLK valid before the release, missing edges, duty | clock bench with the synchroniser's RESET_B on the rail, tt, 3 V, the kit's transistor cells on CLK, stopped at 26.7 us | 7.59 us, 0 over 59 periods, 53.1% |
+The clock bench (benches/clock.sp) brings the field up from zero as the chain does, reads CLK's lead over the reset's release, and then runs an 8% and a 14% dip of a bit time each from 41.5 us, to 65 us in all. CLK is loaded by the CLK pin capacitance of one sg13g2_lgcp_1 and two sg13g2_dfrbp_1 (10.5 fF in the kit's typical library) and 10 fF of wire. The clock_current bench runs the same front end to 40.6 us with 5 fF on CLK.
 
-No dip was reached in any run, so none of the bench's rows has a figure yet, and slow_cold and fast_hot were not run to an end. The current was taken with the logic's clock pins on CLK, about four times the 5 fF of the budget.
+Figures of `signoff sim signoff/rfid_afe.toml clock --corner tt,slow_cold,fast_hot --at vt=2.7,3.0,4.4,12.0 --samples 0 -j 2` on commit 44c8779, schematic (demodulator extracted). Missing counts missing and extra rising edges from 40 to 65 us, each carrier period taken from the rising zero crossings of LA - LB. The duty is that of the period farthest from half. The current is the mean from VRECT and the rail over 20 carrier periods at 39 us with the clock pins' 20.5 fF on CLK.
+
+| Corner | Field (V) | Missing | Duty (%) | Lead (us, periods) | Current (uA) |
+|---|---|---|---|---|---|
+| tt | 2.7 | 0 of 338 | 52.2 | 7.61 (103) | 1.47 |
+| tt | 3.0 | 0 of 338 | 52.2 | 7.54 (102) | 1.50 |
+| tt | 4.4 | 0 of 338 | 52.0 | 7.47 (101) | 1.52 |
+| tt | 12.0 | stopped at 52.5 us (time step too small) | | | |
+| slow_cold | 2.7 | 0 of 338 | 52.1 | 11.96 (162) | 1.11 |
+| slow_cold | 3.0 | 0 of 338 | 52.0 | 12.00 (162) | 1.11 |
+| slow_cold | 4.4 | 0 of 338 | 51.9 | 11.85 (160) | 1.08 |
+| slow_cold | 12.0 | 0 of 338 | 52.1 | 12.05 (163) | 1.01 |
+| fast_hot | 2.7 | 0 of 338 | 52.0 | 4.64 (62) | 2.17 |
+| fast_hot | 3.0 | 0 of 338 | 51.9 | 4.52 (61) | 2.14 |
+| fast_hot | 4.4 | 0 of 338 | 51.7 | 4.53 (61) | 1.86 |
+| fast_hot | 12.0 | stopped at 38.8 us (time step too small) | | | |
+
+With 5 fF on CLK the block draws 1.20 uA at 3 V, tt (`signoff sim signoff/rfid_afe.toml clock_current --corner tt --at vt=3.0`, 185 s of CPU). The gates add 0.6 to 0.7 fF across LA and LB: cin reads 0.16696, 0.16176 and 0.15871 pF at slow_cold, tt and fast_hot with clock_extract on the pins (`signoff sim signoff/rfid_afe.toml cin --corner C`), against 0.16632 and 0.15805 pF without it at slow_cold and fast_hot.
 
 ### Settled start
 
-The bench starts the field from zero, as the chain does, and places the two dips after the reset's release at every corner (from 41.5 us, 65 us in all). Three cheaper starts were tried at tt (development copies of the deck, 2 to 8 us each) and withdrawn:
+No start cheaper than the power-up was found, so both benches begin at field turn-on. Three were tried at tt (development copies of the deck, 2 to 8 us each) and withdrawn:
 
 - An operating point with VDD at 1.2 V and VRECT at 2.0 V held by `.ic` converges (gmin stepping) with the bias, bandgap, regulator and reset in their dc state and RST_N high. The hold opens the regulator's loop, though, and leaves its pass gate at 0.67 V, so VDD rose to 1.5 to 1.65 V within 50 ns of the release and VRECT fell. Every such run stopped with a time step too small within 1 ns to 1.8 us, named at the bandgap's xq1_1 (once at LB), whether trapezoidal or gear, with KLU or Sparse, at reltol 1e-3 or 1e-4, or with a finer first step.
 - VRECT held alone lands on the off state (VREF and the rail at zero). With `.nodeset` on VREF or the rail, or with VRECT fed through a diode from a source that falls to zero in 1 us, the operating point failed and ngspice fell back to a transient from zero.
@@ -280,9 +290,9 @@ The bench starts the field from zero, as the chain does, and places the two dips
 
 The limiter's trim would in any case start from a held operating point at full raise (FB at 1.94 to 1.99 V), so at 4.4 and 12 V those starts were not settled either.
 
-### Runs that stop
+### Runs that stopped
 
-Every run of the bench stopped with a time step too small, always named at the bandgap's xq1_1, once the rail had passed 0.75 V:
+With a 2 ns step, every run stopped with a time step too small, always named at the bandgap's xq1_1, once the rail had passed 0.75 V:
 
 | CLK load | Run | Stop |
 |---|---|---|
@@ -290,8 +300,10 @@ Every run of the bench stopped with a time step too small, always named at the b
 | kit transistor cells, RESET_B on the rail | tt 2.7, 3, 4.4, 12 V | 19.0, 26.7, 16.0, 17.2 us |
 | 10.5 fF pin capacitance and 10 fF wire | tt 2.7, 12 V | 35.5, 31.7 us |
 
-After each CLK edge, CLK and RST_N ring by up to 15 mV with their sign alternating every time step, which is the trapezoidal rule on a node whose driver's time constant is far below the 2 ns step. Attempts on copies of the tt runs: xmu 0.4 ran through, but damped the tank so that the coil peaked at 1.43 V against 2.42 V and the rail never came up. Gear of order 2 (stopped at 18.4 and 23.5 us), chgtol 1e-16 (25.3 us) and rshunt 1e12 (25.1 and 26.5 us) did not help. With the bandgap's HBTs switched to self-heating in a copy of the 2.7 V run, it stopped at 32.5 us, named at another of them (xqd4). The kit's transistor cells cost about 55% more CPU time a step than a capacitor (6 us of power-up at 3 V, tt: 17.8 s for the front end alone, 20.8 s with clock_extract, 30.8 s with the cells).
+After each CLK edge, CLK and RST_N ring by up to 15 mV with their sign alternating every time step, which is the trapezoidal rule on a node whose driver's time constant is far below the step. Attempts on copies of the tt runs: xmu 0.4 ran through, but damped the tank so that the coil peaked at 1.43 V against 2.42 V and the rail never came up. Gear of order 2 (stopped at 18.4 and 23.5 us), chgtol 1e-16 (25.3 us) and rshunt 1e12 (25.1 and 26.5 us) did not help, and with the bandgap's HBTs switched to self-heating the 2.7 V run stopped at 32.5 us, named at another of them (xqd4). A 1 ns step carried the capacitor-loaded run at 12 V through 40 us, but the kit's transistor cells still stopped at 31.1 us at 3 V. The benches therefore run at 1 ns with the pin capacitance in place of the cells.
 
 ### CPU time
 
-The four runs at tt with the kit's cells took 322 s of user CPU together up to their stops (16 to 27 us each, `signoff sim ... clock --corner tt --at vt=2.7,3.0,4.4,12.0 -j 2`), about 4.5 s a microsecond of simulated time against 2.1 s for the chain. At that rate one 65 us run takes about 290 s and the twelve runs of the rows about 3,500 s, over the 1,500 s allowed for the clock's benches.
+The kit's transistor cells cost about 55% more CPU time a step than a capacitor (6 us of power-up at 3 V, tt, 2 ns: 17.8 s for the front end alone, 20.8 s with clock_extract, 30.8 s with the cells). The twelve runs of the clock bench took 3,743 s of user CPU together (the command above, 2 cores, the two stopped runs included), about 310 s a run at the 1 ns step, and clock_current 185 s, so the clock's benches take about 3,900 s against the 1,500 s allowed for them.
+
+Up to its stop at 52.5 us (tt, 12 V) the run had no missing edge from 40 us through the 8% dip and a duty of 51.9%, with CLK valid 7.65 us before the release. At fast_hot, 12 V it stopped at 38.8 us, before the dips, with CLK valid 4.48 us before the release and no missing edge from 20 us on.
