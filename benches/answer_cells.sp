@@ -2,7 +2,7 @@ answer_cells: the answer logic as the kit's transistor cells on the rail, MODX a
 .include ../build/logic/answer_cells.spice
 .param fc=13.56e6
 .param bit={128/fc}
-.param ton=4u
+.param ton=2.1u
 
 * the logic and the kit buffer that drives MODX into the load switches
 * with the coil model and the bridge in this deck, ngspice stopped with a time step too small within 5 us
@@ -31,8 +31,8 @@ Rrail rail VDD 100
 XcL VDD 0 cap_cmim w=258u l=258u
 Ccore VDD 0 20p
 
-* reset released at 2 us through 1k
-Vrst rstsrc 0 pwl(0 0 2u 0 2.01u {vdd})
+* reset released at 0.3 us through 1k
+Vrst rstsrc 0 pwl(0 0 0.3u 0 0.31u {vdd})
 Rrst rstsrc RST_N 1k
 Cetu ETU 0 5f
 Vmod modsrc 0 0
@@ -49,10 +49,10 @@ XfD TXD CLK dtxd RST_N VDD 0 sg13g2_dfrbpq_1
 set num_threads=1
 option reltol=1e-4 method=gear
 save i(vlogic) v(clk) v(rst_n) v(tx_en) v(txd) v(mod) v(modx) v(etu) v(vdd)
-tran 1n 27u
+tran 2n 24.5u
 
 * idle: 20 clock periods after the reset's release, TX_EN and MOD low
-meas tran ilogic avg i(vlogic) from=2.5u to=3.975u
+meas tran ilogic avg i(vlogic) from=0.55u to=2.025u
 let logic_idle_ua = ilogic*1e6
 print logic_idle_ua
 linearize v(clk) v(rst_n) v(tx_en) v(txd) v(mod) v(modx) v(etu) v(vdd)

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, working from the
-requirements and the plan alone. A second reading of the plan added three cases (R1 to R3), and a review of the first whole circuit, its benches and its waveforms added R4 to R10. Each row
+requirements and the plan alone. A second reading of the plan added three cases (R1 to R3), and a review of the first whole circuit, its benches and its waveforms added R4 to R10. The second phase's plan (the answer logic, the carrier clock and the drawn front end) was reviewed in the same way, and its findings keep their numbers 12 to 16; rows 13 and 15 belong to work not started yet and stand in ``signoff/pending``. Each row
 gives the failing case, its severity, the fix taken and the test or run that covers it. Where the
 covering bench is not built yet, the row says so and the item stands in ``signoff/pending``.
 
@@ -177,3 +177,34 @@ covering bench is not built yet, the row says so and the item stands in ``signof
      - Short comparator-output tracks between quiet nets, XcD's top plate on DIF; KLU in every transient
        deck that simulates the demodulator.
      - Row ``demod_edge_delay``; every chain row runs on the extracted netlist within its limit.
+   * - 12
+     - With the answer logic's enable built as a multiplexer, all its registers clock at 13.56 MHz while the
+       tag only listens, and the idle logic would take the quiescent current past 25 uA. Under d_cosim the
+       logic draws nothing from the rail, so the quiescent row would not see it.
+     - high
+     - The counter, phase and MODX registers sit behind the kit's clock gate enabled by TX_EN, and the
+       reset synchroniser gates its own clock once released, so an idle tag clocks only the two gates.
+     - ``answer_cells`` runs the logic as the kit's transistor cells and prints its idle current (row
+       ``logic_idle_current``, 1 uA at most, tt). The quiescent bench with the logic as transistor cells in
+       the whole circuit stopped with a time step too small, so its row still reads the front end without
+       the logic (``signoff/pending``, ``quiescent_logic``).
+   * - 14
+     - The answer bench and the new rows would add about 18 long runs to the 25 chain runs and take CI past
+       its time on a 2-core machine.
+     - high
+     - Short benches for the logic and the clock, the long ones outside CI where their CPU is not yet paid
+       for, and CI's user CPU measured against that of commit cae79a8 on the same machine.
+     - The CPU of CI and of each bench is recorded in the design notes (CI time and the settled front end,
+       Answer path in the whole circuit); the shortfall stands in ``signoff/pending`` (``ci_cpu``).
+   * - 16
+     - The phase register and the counter keep their state when TX_EN falls, so an answer that ends in a 0
+       leaves the next answer's reference bit inverted, and TX_EN falling mid-bit leaves the next reference
+       bit short.
+     - high
+     - The answer gate stays open for one clock after TX_EN falls (register ``running``), and that clock
+       loads zero into the counter, the phase and MODX.
+     - The self-checking Icarus bench runs two answers back to back with the first ending in 0, and TX_EN
+       falling mid-bit, on the RTL and on the synthesised netlist (row ``logic_failures``); the planted
+       fault ``answer_phase_late`` is caught there. The answer bench through the whole chip is not built
+       yet.
+

@@ -1,18 +1,18 @@
 # suitag
 
-suitag is the analog front end of an ISO/IEC 14443 type B contactless tag on IHP SG13G2. It takes power, the reader's data and the carrier clock from a 13.56 MHz field through an external coil, and gives the digital core a regulated 1.2 V rail, a power-on reset, the demodulated reader data and a rail-level 13.56 MHz clock. Its answer logic keys an 847.5 kHz subcarrier in phase with the data (BPSK, 106 kbps) and drives the load modulator with it. Every analog block is a transistor-level SPICE subcircuit on the kit's devices, the demodulator is also drawn in Magic from the kit's generated devices and extracted, and the answer logic is SystemVerilog taken through the kit's stock OpenROAD flow.
+suitag is the analog front end of an ISO/IEC 14443 type B contactless tag on IHP SG13G2. It takes power and the reader's data from a 13.56 MHz field through an external coil, and gives the digital core a regulated 1.2 V rail, a power-on reset and the demodulated reader data. Every block is a transistor-level SPICE subcircuit on the kit's devices, and the demodulator is also drawn in Magic from the kit's generated devices and extracted.
 
 The demodulator reads a copy of the limiter's shunt current summed with a divided VRECT. While the limiter is idle, a reader's dip shows as a fall of VRECT; while the limiter clamps the coil, VRECT hardly moves and the dip shows as a fall of the shunt current. One summing node therefore sees the reader's 10% ASK from a weak 3 V field up to a strong 12 V one.
 
 ```
- LA ──┬─────────────┬───────────────┬──────────────────┐
-      │ rectifier   │ load_mod ◄── MODX               clock_extract ──► CLK
- LB ──┴──────┬──────┴───────────────┴──────────────────┘        │
-             │ VRECT (C_S)                                       ▼
-   ┌─────────┼───────────┬───────────┬─────────────────┐       answer (logic) ──► ETU
-   limiter   reference   bandgap     regulator         ask_demod    ▲   │
-   │ ISENSE  │ bias      │ VREF      │ VDD (C_L)       │            │   └─► MODX (kit buffer)
-   └─────────┴───────────┴───────────┴─ por ─► RST_N ──┴──► DOUT    └── RST_N, TX_EN, TXD, MOD
+ LA ──┬─────────────┬───────────────┐
+      │ rectifier   │ load_mod ◄── MOD
+ LB ──┴──────┬──────┴───────────────┘
+             │ VRECT (C_S)
+   ┌─────────┼───────────┬───────────┬─────────────────┐
+   limiter   reference   bandgap     regulator         ask_demod
+   │ ISENSE  │ bias      │ VREF      │ VDD (C_L)       │ ◄── ISENSE, VRECT, VREF
+   └─────────┴───────────┴───────────┴─ por ─► RST_N ──┴──► DOUT
 ```
 
 | Pin | Direction | Function |
@@ -20,14 +20,12 @@ The demodulator reads a copy of the limiter's shunt current summed with a divide
 | LA, LB | analog | tag coil (1.5 uH, 92 pF, Q of 30, off chip) |
 | VRECT | supply out | rectified node on the 100 pF storage capacitor |
 | VDD | supply out | 1.2 V rail for the digital core, 50 uA |
-| MOD | in | direct load modulation while TX_EN is low, rail level |
-| TX_EN | in | answer enable from the core, launched on CLK |
-| TXD | in | answer data from the core, sampled at ETU |
+| MOD | in | load modulation, rail level |
 | RST_N | out | power-on reset, low while the rail is not usable |
 | DOUT | out | demodulated reader data, high for the unmodulated carrier |
-| CLK | out | carrier clock, 13.56 MHz at rail level |
-| ETU | out | one CLK period high at the end of each bit time of the answer |
 | VSS | ground | |
+
+The second phase has begun with two parts that are designed and verified on benches of their own but are not yet in the top level: the answer logic (rtl/answer.sv), which keys an 847.5 kHz subcarrier in phase with the tag's data and drives the load modulator, signed off through the kit's stock OpenROAD flow, and the carrier clock extractor (cells/clock_extract.spice), which gives a rail-level 13.56 MHz clock from the coil pins. Why they are not in the chain yet is told in the design notes (Answer path in the whole circuit) and in `signoff/pending`.
 
 ## Results
 
@@ -103,11 +101,11 @@ Runs outside CI are recorded in `doc/runs`: the crossover from 3.6 to 6 V field 
 
 The project needs `signoff`, the sign-off command installed on the design machines. It runs the benches of `signoff/rfid_afe.toml` at every corner and holds each figure to the locked limits. Only its last line SIGNOFF PASS is a sign-off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
-On a fresh machine with ngspice, Magic, Netgen, KLayout's Python module, the IHP kit under `$PDK_ROOT` and `signoff`, two commands do all the set-up:
+On a fresh machine with ngspice (with its Icarus bridge), Magic, Netgen, KLayout's Python module, Icarus Verilog, Yosys, OpenROAD with the stock flow under `$FLOW_HOME`, the IHP kit under `$PDK_ROOT` and `signoff`, two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make test` | installs the Python packages, draws the demodulator into `build/gds/ask_demod.gds`, checks every netlist against the project's rules and elaborates the chip in ngspice, then runs the tests of the project's own code (the test command) |
+| `make test` | installs the Python packages, draws the demodulator into `build/gds/ask_demod.gds`, synthesises the answer logic into `build/logic/` with its views for ngspice, checks every netlist against the project's rules and elaborates the chip in ngspice, then runs the tests of the project's own code (the test command) |
 | `make chain` | runs one chain, at tt, 3 V field and 10%, and writes `doc/chain_tt.png` with envelope, VRECT, rail and DOUT (`CORNER=slow_cold VT=12.0 MI=0.08` for others) |
 
 Other targets:
@@ -124,6 +122,9 @@ Other targets:
 | `make datasheet` | the datasheet's characteristics, model and quiescent tables and its curves, from a whole sign-off run (`BUILD=clone/build RUN="words naming the run"`) and the sweeps |
 | `make time-chain` | CPU time of a 12 V chain at slow_cold |
 | `make lock` | copies the locked limits from the shared folder beside the clone |
+| `make logic`, `make logic-views` | the answer logic's synthesised netlist and its d_cosim and transistor-cell views; each view in a short deck, recorded in `doc/runs` |
+| `make clock` | the clock extractor's benches beside the front end at each corner (`signoff/clock/`), recorded in `doc/runs` |
+| `make answer-cells` | the logic as transistor cells against its reference model at slow_cold and fast_hot, recorded in `doc/runs` |
 
 The configuration `signoff/ask_demod.toml` signs off the drawn demodulator alone (DRC, LVS, extraction, its own edge delay and its area). In `signoff/rfid_afe.toml` the demodulator has its layout, so every bench that includes it simulates the netlist extracted in the same run, and the chain's measurement fails if the demodulator in the run carries no wiring capacitance.
 
@@ -135,9 +136,11 @@ The configuration `signoff/ask_demod.toml` signs off the drawn demodulator alone
 | `top/` | the top level `rfid_afe`, included by the benches |
 | `benches/` | ngspice decks |
 | `layout/` | the demodulator's Magic script, the KLayout layer step and the layout plot |
+| `rtl/` | the answer logic in SystemVerilog |
+| `flow/` | the answer logic's run through the kit's stock OpenROAD flow |
 | `suitag/` | measurements of the chain, reset, rectifier and loop benches, the demodulator's model, the per-block quiescent bench, netlist rules, the datasheet's tables and plots |
-| `signoff/` | sign-off configurations, the locked limits and the open items; `signoff/crossings/` for `make crossings` |
-| `tests/` | tests of the Python code, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | sign-off configurations, the locked limits and the open items; `signoff/crossings/` for `make crossings`, `signoff/clock/` for `make clock` |
+| `tests/` | tests of the Python code, their inputs in `tests/cases/`, planted faults in `tests/faults/`, the logic's Icarus testbenches in `tests/logic/` |
 | `doc/` | datasheet, design notes, the review table and recorded runs |
 
 Design decisions and every failure met on the way are in `doc/design_notes.md`; the plan's review is in `doc/design_review.rst`.
