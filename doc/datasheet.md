@@ -206,7 +206,20 @@ The answer logic (rtl/answer.sv) runs on the carrier clock and drives the load m
 | MODX | out | load modulation to load_mod |
 | ETU | out | last clock period of each bit time |
 
-{LOGIC_TABLE}
+Figures of the logic from the CI run of commit 0a4e914 (stock OpenROAD flow, routed, OpenRCX parasitics, one library corner loaded at a time with a 5% derate, and the Icarus benches on the RTL and on the synthesised netlist; answer_cells with the logic as the kit's transistor cells at tt):
+
+| Figure | Value |
+|---|---|
+| clock | 73.7 ns (13.56 MHz) |
+| cells, fill excluded | 59 |
+| cell area | 1097.7 um2 |
+| routing violations | 0 |
+| setup and hold slack, slow library (1.08 V, 125 C) | 42.26 ns, 0.180 ns |
+| setup and hold slack, fast library (1.32 V, -40 C) | 42.81 ns, 0.115 ns |
+| testbench checks against the reference model | 101,802, no failure |
+| unknown outputs in the reset test | 0 |
+| MODX and ETU of the transistor cells against the reference model, tt | no mismatch over 327 clock periods |
+| idle current, 13.56 MHz, TX_EN low, tt | 0.35 uA |
 
 The carrier clock extractor (cells/clock_extract.spice) sets a latch on the rail from LA and resets it from LB through hv pull-downs, and needs no bias. Beside the front end it gave one CLK edge per carrier period and a duty of 51.7 to 52.2% at 2.7 to 12 V through 8% and 14% dips, except at 12 V at tt and fast_hot, whose runs stopped in the simulator (make clock, `signoff/pending`, clock_extract).
 
