@@ -471,3 +471,18 @@ After each CLK edge, CLK and RST_N ring by up to 15 mV with their sign alternati
 The kit's transistor cells cost about 55% more CPU time a step than a capacitor (6 us of power-up at 3 V, tt, 2 ns: 17.8 s for the front end alone, 20.8 s with clock_extract, 30.8 s with the cells). The twelve runs of the clock bench took 3,743 s of user CPU together (the command above, 2 cores, the two stopped runs included), about 310 s a run at the 1 ns step, and clock_current 185 s, so the clock's benches take about 3,900 s against the 1,500 s allowed for them.
 
 Up to its stop at 52.5 us (tt, 12 V) the run had no missing edge from 40 us through the 8% dip and a duty of 51.9%, with CLK valid 7.65 us before the release. At fast_hot, 12 V it stopped at 38.8 us, before the dips, with CLK valid 4.48 us before the release and no missing edge from 20 us on.
+
+## CI of this release
+
+`.ci/run` on a clean clone of commit 0a4e914 (empty HOME, the shared folder beside it, pinned to six of the eight cores while `make answer-cells` used the other two) exited 0 in 3889 s of wall time and 15,502 s of user CPU. Both configurations ended SIGNOFF PASS: 50 of 50 items of `signoff/rfid_afe.toml` in 3024 s of wall time and its three faults in 841 s. The CI of commit cae79a8 was run first on the same machine under the same arrangement and took 3108 s of wall time and 16,305 s of user CPU (its only failing check was the lock, whose shared copy had gained the logic's rows since).
+
+| Bench | Runs in CI | CPU of one run | Source |
+|---|---|---|---|
+| chain | 25 | 330 to 400 s | CI time and the settled front end, above |
+| model | 7, and 6 more for the isense fault | about 300 s | the same |
+| answer_cells | 1 (tt) | 1002 s | signoff sim at tt on commit 0a4e914 |
+| logic | 1, and 1 more for the logic fault | 3.5 s | signoff sim on commit 8d53d3d (Answer logic) |
+| logic_flow | 1 | 42 s | the same |
+| load_mod | 6 | about 175 s | CI time and the settled front end |
+
+The saving against cae79a8 does not pay for the answer path: the clock benches (3,928 s) and a chain with the logic under d_cosim (about twice a chain) are outside CI, and answer_cells runs at tt alone (`signoff/pending`, clock_extract, top_answer_path and answer_cells_corners).
