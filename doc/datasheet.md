@@ -221,7 +221,7 @@ Figures of the logic from the CI run of commit 0a4e914 (stock OpenROAD flow, rou
 | MODX and ETU of the transistor cells against the reference model, tt | no mismatch over 327 clock periods |
 | idle current, 13.56 MHz, TX_EN low, tt | 0.35 uA |
 
-The carrier clock extractor (cells/clock_extract.spice) sets a latch on the rail from LA and resets it from LB through hv pull-downs, and needs no bias. Beside the front end it gave one CLK edge per carrier period and a duty of 51.7 to 52.2% at 2.7 to 12 V through 8% and 14% dips, except at 12 V at tt and fast_hot, whose runs stopped in the simulator (make clock, `signoff/pending`, clock_extract).
+The carrier clock extractor (cells/clock_extract.spice) sets a latch on the rail from LA and resets it from LB through hv pull-downs, and needs no bias. Beside the front end it gave one CLK edge per carrier period and a duty of 51.7 to 52.2% at 2.7 to 12 V through 8% and 14% dips, except at 12 V at tt and fast_hot, whose runs stopped in the simulator (signoff sim of the clock bench on commit 44c8779, schematic with the demodulator extracted; `signoff/pending`, clock_extract).
 
 ## Known limitations
 

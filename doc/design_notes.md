@@ -408,14 +408,14 @@ The top level keeps its first-phase ports and blocks in this release. clock_extr
 | quiescent, tt, 3 V | transistor cells, CLK from clock_extract | time step too small at 19.24 us, trouble with the bandgap's Q1; the same with Gear (17.5 us), reltol 1e-4, rshunt 1e12 (17.4 us) and itl4 50 |
 | quiescent, tt, 3 V | transistor cells, CLK from a kit inverter driven by an ideal 13.56 MHz source | time step too small at 0.65 us, bandgap's Q1 |
 | chain, tt, 3 V | the logic's idle output path (kit tielo, mux2 and and2 cells), clock_extract | time step too small at 29.6 us, bandgap's Q1; 31.3 us with 50 kOhm rppd in series with clock_extract's gates |
-| chain, tt, 3 V, 8% | d_cosim, clock_extract | ran, at about twice the CPU of the chain |
+| chain, tt, 3 V, 8% | d_cosim, clock_extract | more than 830 s of CPU to its end, against 330 to 400 s for a chain; its figures were not read |
 | chain, tt, 3 V, first 5 us | d_cosim; or only an adc_bridge; or only a dac_bridge | 4456 time points against 2579 without any XSPICE device, and 24 s of CPU against 12 s |
 | answer_cells, coil, bridge and load_mod at 3 V | transistor cells, CLK from clock_extract | time step too small near 1 us, trouble with node emf, at the default trtol, trtol 1, 2 and 3, Gear, gmin 1e-10, xmu 0.4, rshunt, without KLU, with a 1 ns step and with a .nodeset on the latch |
 | the same | transistor cells, CLK from a kit inverter | time step too small at 2.0 to 4.4 us at all three corners |
 | the same | d_cosim, CLK from clock_extract | ran to 4 us |
 | the same | transistor cells, CLK from an ideal source through 1 kOhm, no clock_extract | ran to 5 us |
 
-Two findings follow. First, the kit's transistor cells and clock_extract each leave the whole chip on the edge of ngspice's convergence: the failures move with every change of the deck, but none of the options tried cured them. At the operating point clock_extract's latch sits at its metastable point (SETB and RSTB both at 0.588 V, CLK at 1.08 V at slow_cold), which gmin stepping finds, but a .nodeset on the latch only moved the failure. Second, any XSPICE device makes ngspice take about 1.7 times the time points on the chain, so a chain with the logic under d_cosim costs about twice a chain without it, against the few percent that the plan assumed. With 25 chain runs that would add about 8,000 s to CI.
+Two findings follow. First, the kit's transistor cells and clock_extract each leave the whole chip on the edge of ngspice's convergence: the failures move with every change of the deck, but none of the options tried cured them. At the operating point clock_extract's latch sits at its metastable point (SETB and RSTB both at 0.588 V, CLK at 1.08 V at slow_cold), which gmin stepping finds, but a .nodeset on the latch only moved the failure. Second, any XSPICE device makes ngspice take about 1.7 times the time points on the chain, so a chain with the logic under d_cosim costs about twice a chain without it (24 s against 12 s for the first 5 us), against the few percent that the plan assumed. With 25 chain runs that would add about 8,000 s to CI.
 
 answer_cells therefore holds the logic alone as transistor cells, with the load switches on MODX, VRECT and the coil pins from the bench and the clock from a kit inverter, under Gear and reltol 1e-4 as benches/logic_cells.sp. The quiescent bench keeps its first-phase form, in which no logic draws current, and answer_cells prints the logic's own idle current, so finding 12 is covered by two figures from two benches instead of one. Both gaps stand in signoff/pending.
 
