@@ -15,13 +15,17 @@ Rcoil emf c1 4.26
 Lcoil c1 LA 1.5u
 Ccoil LA LB 92p
 
-Xdut LA LB VRECT VDD MOD RST_N DOUT 0 rfid_afe
+Xdut LA LB VRECT VDD MOD RST_N DOUT CLK 0 rfid_afe
 
 * digital core: 50 ua and 20 pf on the rail, one gate on DOUT
 * the load only draws once the rail is up, so a held-off rail is not pulled below VSS
 Bload VDD 0 i = 50u*tanh(max(v(vdd), 0)/0.1)
 Ccore VDD 0 20p
 Cdout DOUT 0 5f
+* CLK into the logic: the CLK pins of its two clock gates (sg13g2_lgcp_1, 4.94 ff each in the kit's
+* typical library) and their wire
+Cpins CLK 0 9.9f
+Cwire CLK 0 10f
 
 * MOD held low through the driver's resistance
 Vmod modsrc 0 0
@@ -31,13 +35,15 @@ Rmod modsrc MOD 1k
 set num_threads=1
 * klu: the extracted demodulator's small couplings between resistor joints slow sparse about eightfold
 option reltol=1e-3 klu
-save v(env) v(la) v(lb) v(vrect) v(vdd) v(dout) v(rst_n)
+save v(env) v(la) v(lb) v(clk) v(vrect) v(vdd) v(dout) v(rst_n)
 tran 2n 145.5u 0 2n
 let coil = abs(v(la)-v(lb))
 meas tran coil_peak_v max coil
-linearize v(env) v(vrect) v(vdd) v(dout) v(rst_n)
 set wr_singlescale
 set wr_vecnames
+* the clock on ngspice's own time points, judged against the coil's carrier
+wrdata clock.dat v(la) v(lb) v(clk) v(vdd) v(rst_n)
+linearize v(env) v(vrect) v(vdd) v(dout) v(rst_n)
 wrdata chain.dat v(env) v(vrect) v(vdd) v(dout) v(rst_n)
 .endc
 .end

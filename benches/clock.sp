@@ -14,23 +14,16 @@ Rcoil emf c1 4.26
 Lcoil c1 LA 1.5u
 Ccoil LA LB 92p
 
-Xdut LA LB VRECT VDD MOD RST_N DOUT 0 rfid_afe
-
-* clock extractor, its supplies through ammeters
-Vclkr VRECT VRECTC 0
-Vclkd VDD VDDC 0
-Xclk LA LB VRECTC VDDC 0 CLK clock_extract
+Xdut LA LB VRECT VDD MOD RST_N DOUT CLK 0 rfid_afe
 
 * digital core: 50 ua and 20 pf on the rail, one gate on DOUT
 Bload VDD 0 i = 50u*tanh(max(v(vdd), 0)/0.1)
 Ccore VDD 0 20p
 Cdout DOUT 0 5f
 
-* clock pins of the logic: one clock gate and the reset synchroniser's two flip-flops, 4.94 and 2 x 2.80 ff
-* (CLK pin capacitance of sg13g2_lgcp_1 and sg13g2_dfrbp_1 in the kit's typical library), and their wire
-* with the kit's transistor netlists of these cells every run stopped with a time step too small
-* after the rail passed 0.75 V, so their pin capacitance stands in
-Cpins CLK 0 10.5f
+* CLK into the logic: the CLK pins of its two clock gates (sg13g2_lgcp_1, 4.94 ff each in the kit's
+* typical library) and their wire
+Cpins CLK 0 9.9f
 Cwire CLK 0 10f
 
 * MOD held low through the driver's resistance
@@ -40,14 +33,11 @@ Rmod modsrc MOD 1k
 .control
 set num_threads=1
 option reltol=1e-3 klu
-* 1 ns: at 2 ns the trapezoidal rule rings on CLK after each edge and the runs stopped at 31 to 36 us
-save v(la) v(lb) v(clk) v(vdd) v(rst_n) i(vclkr) i(vclkd)
-tran 1n 65u 0 1n
+save v(la) v(lb) v(clk) v(vdd) v(rst_n)
+tran 2n 65u 0 2n
 
-let iclkr = i(vclkr)
-let iclkd = i(vclkd)
 set wr_singlescale
 set wr_vecnames
-wrdata clock.dat v(la) v(lb) v(clk) v(vdd) v(rst_n) iclkr iclkd
+wrdata clock.dat v(la) v(lb) v(clk) v(vdd) v(rst_n)
 .endc
 .end

@@ -10,12 +10,7 @@ Rcoil emf c1 4.26
 Lcoil c1 LA 1.5u
 Ccoil LA LB 92p
 
-Xdut LA LB VRECT VDD MOD RST_N DOUT 0 rfid_afe
-
-* clock extractor, its supplies through ammeters
-Vclkr VRECT VRECTC 0
-Vclkd VDD VDDC 0
-Xclk LA LB VRECTC VDDC 0 CLK clock_extract
+Xdut LA LB VRECT VDD MOD RST_N DOUT CLK 0 rfid_afe
 
 * digital core: 50 ua and 20 pf on the rail, one gate on DOUT
 Bload VDD 0 i = 50u*tanh(max(v(vdd), 0)/0.1)
@@ -32,14 +27,13 @@ Rmod modsrc MOD 1k
 .control
 set num_threads=1
 option reltol=1e-3 klu
-* 1 ns: at 2 ns the trapezoidal rule rings on CLK after each edge and the runs stopped at 31 to 36 us
-save v(la) v(lb) v(clk) v(vdd) v(rst_n) i(vclkr) i(vclkd)
-tran 1n 40.6u 0 1n
-
-let iclkr = i(vclkr)
-let iclkd = i(vclkd)
+* the extractor draws from the rail alone, through the sources of its four pmos (VRECT is not wired
+* inside it), so their drain currents sum to its supply current
+save v(la) v(lb) v(clk) v(vdd) v(rst_n) @n.xdut.xcore.xclk.xmks.nsg13_lv_pmos[ids] @n.xdut.xcore.xclk.xmkr.nsg13_lv_pmos[ids] @n.xdut.xcore.xclk.xmop.nsg13_lv_pmos[ids] @n.xdut.xcore.xclk.xmdp.nsg13_lv_pmos[ids]
+tran 2n 40.6u 0 2n
+let iclkd = abs(@n.xdut.xcore.xclk.xmks.nsg13_lv_pmos[ids]) + abs(@n.xdut.xcore.xclk.xmkr.nsg13_lv_pmos[ids]) + abs(@n.xdut.xcore.xclk.xmop.nsg13_lv_pmos[ids]) + abs(@n.xdut.xcore.xclk.xmdp.nsg13_lv_pmos[ids])
 set wr_singlescale
 set wr_vecnames
-wrdata clock_current.dat v(la) v(lb) v(clk) v(vdd) v(rst_n) iclkr iclkd
+wrdata clock_current.dat v(la) v(lb) v(clk) v(vdd) v(rst_n) iclkd
 .endc
 .end

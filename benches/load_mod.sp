@@ -9,10 +9,14 @@ Rcoil emf c1 4.26
 Lcoil c1 LA 1.5u
 Ccoil LA LB 92p
 
-Xdut LA LB VRECT VDD MOD RST_N DOUT 0 rfid_afe
+Xdut LA LB VRECT VDD MOD RST_N DOUT CLK 0 rfid_afe
 Bload VDD 0 i = 50u*tanh(max(v(vdd), 0)/0.1)
 Ccore VDD 0 20p
 Cdout DOUT 0 5f
+* CLK into the logic: the CLK pins of its two clock gates (sg13g2_lgcp_1, 4.94 ff each in the kit's
+* typical library) and their wire
+Cpins CLK 0 9.9f
+Cwire CLK 0 10f
 
 * subcarrier from the digital core, 2 ns edges through its driver
 Vmod modsrc 0 pulse(0 1.2 60u 2n 2n {0.5/fs-2n} {1/fs})

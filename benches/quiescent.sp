@@ -11,12 +11,16 @@ Ccoil LA LB 92p
 * the rectifier and the rest of the front end, joined through an ammeter
 Xrect LA LB VRECT 0 rectifier
 Vsupply VRECT VRECTC 0
-Xcore LA LB VRECTC VDD MOD RST_N DOUT 0 afe_core
+Xcore LA LB VRECTC VDD MOD RST_N DOUT CLK 0 afe_core
 
 Vload VDD vl 0
 Bload vl 0 i = 50u*tanh(max(v(vl), 0)/0.1)
 Ccore VDD 0 20p
 Cdout DOUT 0 5f
+* CLK into the logic: the CLK pins of its two clock gates (sg13g2_lgcp_1, 4.94 ff each in the kit's
+* typical library) and their wire
+Cpins CLK 0 9.9f
+Cwire CLK 0 10f
 Vmod modsrc 0 0
 Rmod modsrc MOD 1k
 

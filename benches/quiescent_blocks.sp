@@ -14,6 +14,10 @@ Xrect LA LB VRECT 0 rectifier
 Bload VDD 0 i = 50u*tanh(max(v(vdd), 0)/0.1)
 Ccore VDD 0 20p
 Cdout DOUT 0 5f
+* CLK into the logic: the CLK pins of its two clock gates (sg13g2_lgcp_1, 4.94 ff each in the kit's
+* typical library) and their wire
+Cpins CLK 0 9.9f
+Cwire CLK 0 10f
 Vmod modsrc 0 0
 Rmod modsrc MOD 1k
 

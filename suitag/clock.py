@@ -116,6 +116,17 @@ def lead_figures(waves):
     return {"clock_lead_us": (release - valid) * 1e6, "clock_lead_periods": int(np.count_nonzero(upper[whole][first:] <= release))}, []
 
 
+def released_figures(waves):
+    """Missing and extra CLK edges and the worst duty from the reset's release to the end of the run, and the clock's lead."""
+    release = release_time(waves)
+    if release is None:
+        raise MeasureError("RST_N never rises")
+    figures, notes = clock_figures(waves, release)
+    lead, lead_notes = lead_figures(waves)
+    figures.update(lead)
+    return figures, notes + lead_notes
+
+
 def supply_current(waves, start, stop, names=("iclkr", "iclkd")):
     """Mean current into the block over start to stop, summed over its supply ammeters, in uA."""
     time = waves["time"]
@@ -135,7 +146,7 @@ def main(argv=None):
     parser.add_argument("--start", type=float, default=0.0, help="judge carrier periods from this time on (s)")
     parser.add_argument("--lead", action="store_true", help="also print the clock's lead over the reset's release")
     parser.add_argument("--current", type=float, nargs=2, metavar=("START", "STOP"),
-                        help="also print the mean supply current of the vectors iclkr and iclkd over START to STOP")
+                        help="also print the mean of the supply current vector iclkd over START to STOP")
     args = parser.parse_args(argv)
     try:
         waves = read_waves(args.file)
@@ -149,7 +160,7 @@ def main(argv=None):
             figures.update(lead)
             notes += lead_notes
         if args.current:
-            figures["clock_current_ua"] = supply_current(waves, *args.current)
+            figures["clock_current_ua"] = supply_current(waves, *args.current, names=("iclkd",))
     except MeasureError as error:
         print(f"clock: {error}", file=sys.stderr)
         return 2

@@ -253,6 +253,8 @@ def main(argv=None):
     parser.add_argument("--prefix", default="", help="put before each figure's name")
     parser.add_argument("--extracted", nargs=2, metavar=("CELL", "NETLIST"),
                         help="fail unless CELL in NETLIST is an extracted netlist")
+    parser.add_argument("--clock", metavar="FILE",
+                        help="chain: also judge CLK in FILE (la, lb, clk, vdd, rst_n) from the reset's release to the end")
     args = parser.parse_args(argv)
     try:
         waves = read_waves(args.file, "frequency" if args.kind == "loop" else "time")
@@ -267,6 +269,16 @@ def main(argv=None):
             figures["reset_release_v"] = release
             if release is None:
                 notes.append("RST_N never rises")
+            if args.clock:
+                from suitag import clock
+
+                clock_waves = read_waves(args.clock)
+                absent = [name for name in ["la", "lb", "clk", "vdd", "rst_n"] if name not in clock_waves]
+                if absent:
+                    raise MeasureError(f"{args.clock}: no vector {', '.join(absent)}")
+                clock_found, clock_notes = clock.released_figures(clock_waves)
+                figures.update(clock_found)
+                notes += clock_notes
         elif args.kind == "por_fall":
             figures, notes = reset_fall_figures(waves, args.dip[0], args.dip[1], args.fall)
         elif args.kind == "loop":

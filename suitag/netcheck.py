@@ -17,9 +17,9 @@ PORTS = {
     "ask_demod": "VRECT ISENSE VREF VDD IBIAS RST_N DOUT VSS",
     "load_mod": "LA LB VRECT VDD MOD VSS",
     "clock_extract": "LA LB VRECT VDD VSS CLK",
-    "rfid_afe": "LA LB VRECT VDD MOD RST_N DOUT VSS",
+    "rfid_afe": "LA LB VRECT VDD MOD RST_N DOUT CLK VSS",
 }
-TOP_PINS = ("la", "lb", "vrect", "vdd", "mod", "rst_n", "dout")
+TOP_PINS = ("la", "lb", "vrect", "vdd", "mod", "rst_n", "dout", "clk")
 STDCELL_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 KIT_MOS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 KIT_OTHER = {"rppd", "rhigh", "rsil", "cap_cmim", "cparasitic", "npn13G2", "npn13G2l", "npn13G2v", "pnpMPA", "ntap1", "ptap1"}

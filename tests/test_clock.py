@@ -169,3 +169,19 @@ def test_supply_current_outside_the_run_fails():
     data["iclkr"] = data["iclkd"] = np.zeros_like(data["time"])
     with pytest.raises(clock.MeasureError):
         clock.supply_current(data, 10 / CARRIER, 100 / CARRIER)
+
+
+def test_released_figures_judge_from_the_release_on():
+    early = clock.released_figures(waves(drop=10, release=20 / CARRIER))[0]
+    assert early["clock_missing"] == 0
+    assert early["clock_lead_us"] == pytest.approx((20 - 10.5) / CARRIER * 1e6, abs=0.02)
+    late = clock.released_figures(waves(drop=30, release=20 / CARRIER))[0]
+    assert late["clock_missing"] == 1
+    assert late["clock_lead_us"] < 0
+
+
+def test_released_figures_with_no_release_fail():
+    data = waves()
+    data["rst_n"] = np.zeros_like(data["time"])
+    with pytest.raises(clock.MeasureError):
+        clock.released_figures(data)

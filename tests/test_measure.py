@@ -287,3 +287,39 @@ def test_unmeasured_figure_is_left_out(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "hysteresis_mv =" not in out and "reassert_v =" not in out
     assert "release_v =" in out and "could not be measured" in out
+
+
+def chain_with_clock(tmp_path, drop=None, columns=("la", "lb", "clk", "vdd", "rst_n")):
+    from tests.test_clock import CARRIER, waves as clock_waves
+
+    data = waves()
+    names = ["time", "env", "vrect", "vdd", "dout", "rst_n"]
+    path = tmp_path / "chain.dat"
+    np.savetxt(path, np.column_stack([data[name] for name in names])[::4],
+               header=" ".join(["time"] + [f"v({name})" for name in names[1:]]), comments="")
+    clocked = clock_waves(drop=drop, release=20 / CARRIER)
+    clock_path = tmp_path / "clock.dat"
+    np.savetxt(clock_path, np.column_stack([clocked["time"]] + [clocked[name] for name in columns]),
+               header=" ".join(["time"] + [f"v({name})" for name in columns]), comments="")
+    return path, clock_path
+
+
+def test_chain_prints_the_clock_figures(tmp_path, capsys):
+    path, clock_path = chain_with_clock(tmp_path, drop=30)
+    assert measure.main(["chain", str(path), "--clock", str(clock_path)]) == 0
+    out = capsys.readouterr().out
+    assert "bit_errors = 0" in out
+    assert "clock_missing = 1" in out
+    assert "clock_lead_us = " in out
+
+
+def test_chain_with_a_clock_file_without_clk_fails(tmp_path, capsys):
+    path, clock_path = chain_with_clock(tmp_path, columns=("la", "lb", "vdd", "rst_n"))
+    assert measure.main(["chain", str(path), "--clock", str(clock_path)]) != 0
+    assert "bit_errors" not in capsys.readouterr().out
+
+
+def test_chain_with_a_garbled_clock_file_fails(tmp_path, capsys):
+    path, _ = chain_with_clock(tmp_path)
+    assert measure.main(["chain", str(path), "--clock", "tests/cases/garbled.dat"]) != 0
+    assert "clock_missing" not in capsys.readouterr().out

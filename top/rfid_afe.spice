@@ -1,14 +1,17 @@
-.subckt rfid_afe LA LB VRECT VDD MOD RST_N DOUT VSS
+.subckt rfid_afe LA LB VRECT VDD MOD RST_N DOUT CLK VSS
 Xrect LA LB VRECT VSS rectifier
-Xcore LA LB VRECT VDD MOD RST_N DOUT VSS afe_core
+Xcore LA LB VRECT VDD MOD RST_N DOUT CLK VSS afe_core
 .ends rfid_afe
 
 * everything the rectifier feeds, apart so that a bench can read its supply current
-.subckt afe_core LA LB VRECT VDD MOD RST_N DOUT VSS
+.subckt afe_core LA LB VRECT VDD MOD RST_N DOUT CLK VSS
 
 * coil side
 Xlim LA LB VRECT VREF IB_LIM ISENSE VSS limiter
 Xmod LA LB VRECT VDD MOD VSS load_mod
+
+* carrier clock
+Xclk LA LB VRECT VDD VSS CLK clock_extract
 
 * bias and reference
 Xref VRECT IB_REG IB_LIM IB_DEM IB_POR IB_BG VSS reference
