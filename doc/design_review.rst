@@ -185,9 +185,10 @@ covering bench is not built yet, the row says so and the item stands in ``signof
      - The counter, phase and MODX registers sit behind the kit's clock gate enabled by TX_EN, and the
        reset synchroniser gates its own clock once released, so an idle tag clocks only the two gates.
      - ``answer_cells`` runs the logic as the kit's transistor cells and prints its idle current (row
-       ``logic_idle_current``, 1 uA at most, tt). The quiescent bench with the logic as transistor cells in
-       the whole circuit stopped with a time step too small, so its row still reads the front end without
-       the logic (``signoff/pending``, ``quiescent_logic``).
+       ``logic_idle_current``, 1 uA at most, tt). The quiescent row reads the front end with the clock
+       extractor driving the logic's clock pins; the quiescent bench with the logic as transistor cells in
+       the whole circuit stopped with a time step too small, so the row does not hold the logic's own
+       current (``signoff/pending``, ``quiescent_logic``).
    * - 14
      - The answer bench and the new rows would add about 18 long runs to the 25 chain runs and take CI past
        its time on a 2-core machine.
@@ -195,7 +196,7 @@ covering bench is not built yet, the row says so and the item stands in ``signof
      - Short benches for the logic and the clock, the long ones outside CI where their CPU is not yet paid
        for, and CI's user CPU measured against that of commit cae79a8 on the same machine.
      - The CPU of CI and of each bench is recorded in the design notes (CI time and the settled front end,
-       Answer path in the whole circuit); the shortfall stands in ``signoff/pending`` (``ci_cpu``).
+       Answer path in the whole circuit); the shortfall stands in ``signoff/pending`` (``ci_time``).
    * - 16
      - The phase register and the counter keep their state when TX_EN falls, so an answer that ends in a 0
        leaves the next answer's reference bit inverted, and TX_EN falling mid-bit leaves the next reference

@@ -23,9 +23,10 @@ The demodulator reads a copy of the limiter's shunt current summed with a divide
 | MOD | in | load modulation, rail level |
 | RST_N | out | power-on reset, low while the rail is not usable |
 | DOUT | out | demodulated reader data, high for the unmodulated carrier |
+| CLK | out | carrier clock from the coil pins, rail level, one rising edge a carrier period |
 | VSS | ground | |
 
-The second phase has begun with two parts that are designed and verified on benches of their own but are not yet in the top level: the answer logic (rtl/answer.sv), which keys an 847.5 kHz subcarrier in phase with the tag's data and drives the load modulator, signed off through the kit's stock OpenROAD flow, and the carrier clock extractor (cells/clock_extract.spice), which gives a rail-level 13.56 MHz clock from the coil pins. Why they are not in the chain yet is told in the design notes (Answer path in the whole circuit) and in `signoff/pending`.
+The second phase has begun. The carrier clock extractor (cells/clock_extract.spice), which gives a rail-level 13.56 MHz clock from the coil pins, is in the top level, and the chain judges its clock at every corner. The answer logic (rtl/answer.sv), which keys an 847.5 kHz subcarrier in phase with the tag's data and drives the load modulator, is signed off through the kit's stock OpenROAD flow and verified on benches of its own, but is not yet in the top level; why is told in the design notes (Answer path in the whole circuit) and in `signoff/pending`.
 
 ## Results
 
@@ -133,7 +134,7 @@ Other targets:
 | `make time-chain` | CPU time of a 12 V chain at slow_cold |
 | `make lock` | copies the locked limits from the shared folder beside the clone |
 | `make logic`, `make logic-views` | the answer logic's synthesised netlist and its d_cosim and transistor-cell views; each view in a short deck, recorded in `doc/runs` |
-| `make clock` | the clock extractor's benches beside the front end at each corner (`signoff/clock/`), recorded in `doc/runs` |
+| `make clock` | the clock at 4.4 V and through an 8% and a 14% dip from field turn-on at each corner, and the extractor's current on 5 fF (`signoff/clock/`), recorded in `doc/runs` |
 | `make answer-cells` | the logic as transistor cells against its reference model at slow_cold and fast_hot, recorded in `doc/runs` |
 
 The configuration `signoff/ask_demod.toml` signs off the drawn demodulator alone (DRC, LVS, extraction, its own edge delay and its area). In `signoff/rfid_afe.toml` the demodulator has its layout, so every bench that includes it simulates the netlist extracted in the same run, and the chain's measurement fails if the demodulator in the run carries no wiring capacitance.

@@ -1,15 +1,15 @@
 # suitag analog front end
 
-suitag is the analog front end of an ISO/IEC 14443 type B contactless tag on IHP SG13G2. Connected to an external tag coil, it draws its power and the reader's data from the 13.56 MHz field. It gives the tag's digital core a regulated 1.2 V rail, a power-on reset and the reader's 10% ASK demodulated at 106 kbps, and it loads the coil on command for the tag's answer. The field may induce 3 to 12 V peak in the open coil. The digital core is not part of this IP. The answer logic, which keys the 847.5 kHz subcarrier, and the carrier clock extractor are delivered as blocks with figures of their own, but are not yet joined to the front end (Answer logic and carrier clock).
+suitag is the analog front end of an ISO/IEC 14443 type B contactless tag on IHP SG13G2. Connected to an external tag coil, it draws its power and the reader's data from the 13.56 MHz field. It gives the tag's digital core a regulated 1.2 V rail, a power-on reset and the reader's 10% ASK demodulated at 106 kbps, and it loads the coil on command for the tag's answer. The field may induce 3 to 12 V peak in the open coil. It also gives the core the carrier as a rail-level clock, CLK. The digital core is not part of this IP. The answer logic, which keys the 847.5 kHz subcarrier, is delivered as a block with figures of its own, but is not yet joined to the front end (Answer logic and carrier clock).
 
 A reader's dip is sensed in two ways at one summing node. The node takes a divided copy of the rectified voltage VRECT and a copy of the shunt limiter's current. In a weak field the limiter is idle and the dip lowers VRECT. In a strong field the limiter holds VRECT and the dip lowers the shunt current instead. The demodulator therefore sees the dip from 3 V to 12 V without a gain change.
 
 ## Block diagram
 
 ```
- LA ──┬─────────────┬───────────────┐
-      │ rectifier   │ load_mod ◄── MOD
- LB ──┴──────┬──────┴───────────────┘
+ LA ──┬─────────────┬───────────────┬───────────────┐
+      │ rectifier   │ load_mod ◄── MOD  clock_extract ──► CLK
+ LB ──┴──────┬──────┴───────────────┴───────────────┘
              │ VRECT (100 pF on chip)
    ┌─────────┼───────────┬───────────┬─────────────────┐
    limiter   reference   bandgap     regulator         ask_demod
@@ -27,6 +27,7 @@ A reader's dip is sensed in two ways at one summing node. The node takes a divid
 | por | rail divider, RC filter and Schmitt comparator against VREF, held until the bias and VREF are up |
 | ask_demod | summing node, valley detector, low-pass, differentiator and Schmitt trigger with preset, output buffer; drawn and extracted |
 | load_mod | hv NMOS switches with series resistors from LA and LB to VSS, driven from MOD through a level shifter |
+| clock_extract | hv NMOS pull-downs from LA and LB setting and resetting a latch on the rail, CLK from the latch through an inverter; no bias |
 
 ## Pins
 
@@ -38,6 +39,7 @@ A reader's dip is sensed in two ways at one summing node. The node takes a divid
 | MOD | digital in, VDD level | high loads the coil |
 | RST_N | digital out, VDD level | low while the rail is not usable |
 | DOUT | digital out, VDD level | high while the carrier is unmodulated, low in a dip |
+| CLK | digital out, VDD level | carrier clock, rising as LA rises, one edge a carrier period |
 | VSS | ground | |
 
 ## Operating conditions

@@ -401,7 +401,7 @@ The model's change is below the spread between runs. In CI, load_mod (six runs) 
 
 ## Answer path in the whole circuit
 
-The top level keeps its first-phase ports and blocks in this release. clock_extract and the answer logic are designed and verified on benches of their own, but neither runs in the chain yet, because every deck that put them there stopped or grew past the CPU that CI can spend. The runs below are development copies of the chain, quiescent and answer_cells decks with the extended top level (clock_extract in afe_core, the logic and its sg13g2_buf_2 in afe_digital), `signoff sim` at one corner, schematics with the demodulator extracted, on commits 3375a7c to 9526ed6.
+clock_extract is in the top level from commit edd1dd0 on, with latch node capacitors that let the whole chip run (Clock extractor, Latch node capacitors). The answer logic is designed and verified on benches of its own, but does not run in the chain yet, because every deck that put it there stopped or grew past the CPU that CI can spend. The table is of the runs before the latch node capacitors. The runs below are development copies of the chain, quiescent and answer_cells decks with the extended top level (clock_extract in afe_core, the logic and its sg13g2_buf_2 in afe_digital), `signoff sim` at one corner, schematics with the demodulator extracted, on commits 3375a7c to 9526ed6.
 
 | Deck | Logic view and clock | Result |
 |---|---|---|
@@ -417,7 +417,7 @@ The top level keeps its first-phase ports and blocks in this release. clock_extr
 
 Two findings follow. First, the kit's transistor cells and clock_extract each leave the whole chip on the edge of ngspice's convergence: the failures move with every change of the deck, but none of the options tried cured them. At the operating point clock_extract's latch sits at its metastable point (SETB and RSTB both at 0.588 V, CLK at 1.08 V at slow_cold), which gmin stepping finds, but a .nodeset on the latch only moved the failure. Second, any XSPICE device makes ngspice take about 1.7 times the time points on the chain, so a chain with the logic under d_cosim costs about twice a chain without it (24 s against 12 s for the first 5 us), against the few percent that the plan assumed. With 25 chain runs that would add about 8,000 s to CI.
 
-answer_cells therefore holds the logic alone as transistor cells, with the load switches on MODX, VRECT and the coil pins from the bench and the clock from a kit inverter, under Gear and reltol 1e-4 as benches/logic_cells.sp. The quiescent bench keeps its first-phase form, in which no logic draws current, and answer_cells prints the logic's own idle current, so finding 12 is covered by two figures from two benches instead of one. Both gaps stand in signoff/pending.
+answer_cells therefore holds the logic alone as transistor cells, with the load switches on MODX, VRECT and the coil pins from the bench and the clock from a kit inverter, under Gear and reltol 1e-4 as benches/logic_cells.sp. The quiescent bench holds clock_extract with CLK on the logic's clock pins but no logic, and answer_cells prints the logic's own idle current, so finding 12 is covered by two figures from two benches instead of one. Both gaps stand in signoff/pending.
 
 ## Clock extractor
 
@@ -471,6 +471,32 @@ After each CLK edge, CLK and RST_N ring by up to 15 mV with their sign alternati
 The kit's transistor cells cost about 55% more CPU time a step than a capacitor (6 us of power-up at 3 V, tt, 2 ns: 17.8 s for the front end alone, 20.8 s with clock_extract, 30.8 s with the cells). The twelve runs of the clock bench took 3,743 s of user CPU together (the command above, 2 cores, the two stopped runs included), about 310 s a run at the 1 ns step, and clock_current 185 s, so the clock's benches take about 3,900 s against the 1,500 s allowed for them.
 
 Up to its stop at 52.5 us (tt, 12 V) the run had no missing edge from 40 us through the 8% dip and a duty of 51.9%, with CLK valid 7.65 us before the release. At fast_hot, 12 V it stopped at 38.8 us, before the dips, with CLK valid 4.48 us before the release and no missing edge from 20 us on.
+
+### Latch node capacitors
+
+With clock_extract in the top level, the whole chip stopped in ngspice with a time step too small, as the quiescent, chain and answer decks had before (Answer path in the whole circuit). Cause: every stop came at a flip of the extractor's latch, as one coil pin rose through 0.6 to 0.8 V, where the bridge's cross-coupled low-side switch also turns; from that time point no step converged down to ngspice's smallest step, and the device named (the bandgap's xq1_1, or the coil source's node emf with the bandgap taken out) was only the last to fail the convergence test. With 5 fF on each latch node its flips take a few tens of picoseconds. Fix: a 4 by 4 um MIM capacitor (about 25 fF) on each latch node.
+
+The runs behind it were development copies of the quiescent deck with clock_extract and 20 fF on CLK, tt, 3 V, trapezoidal at a 2 ns step unless named, ngspice run by hand on the netlists of `signoff sim` on commit f4a9edb (schematics, demodulator extracted), 60 us each:
+
+| Change | Result |
+|---|---|
+| none | stopped at 34.7 us |
+| 1 ns step | ran |
+| Gear; Gear at 1 ns | stopped at 32.8 and 39.7 us |
+| abstol 1e-11; trtol 50; chgtol 1e-12 | stopped at 28.3, 25.8 and 25.7 us |
+| xmu 0.4 | ran, but damps the coil's tank: in the chain at fast_hot, 3 V VRECT settled at 0.8 V |
+| latch supplied from an ideal 1.2 V source | stopped at 33.3 us |
+| latch gates from ideal copies of LA and LB | stopped at 28.5 us |
+| both of these, the latch coupled to nothing | ran |
+| bandgap taken out, VREF from a source | stopped at 35.3 us, named at node emf |
+| 1 kOhm between CLK and its load; the supply through 2 kOhm and 0.15 pF | stopped at 23.1 and 44.7 us |
+| 20 kOhm in series with each pull-down's drain; 1 um cross-coupled nmos; both; 40 kOhm and 1 um | stopped at 31.8, 33.6, 37.4 and 17.5 us |
+| matching inverter as a gate load only, with and without the 20 kOhm | stopped at 29.8 and 17.9 us |
+| pull-downs 0.3 by 3 um | ran, but the latch flipped only at 1.9 to 2.2 V on the pin and missed most periods |
+| 10 fF on each latch node | stopped at 40.6 us |
+| 15, 20 and 30 fF on each latch node | ran |
+
+The chain with 30 fF on each latch node (wire capacitance in place of the MIM capacitors) then ran through at tt, slow_cold and fast_hot at 3 V and at fast_hot at 12 V (`signoff sim` of a development copy of the chain, no mismatch), with no bit error, no CLK edge missing or extra from the reset's release and a duty of 54.1 to 55.9%, where the same chain with 5 fF stopped at 33.6 us (tt, 3 V), and with xmu 0.4 at 23.0 us (fast_hot, 12 V). The capacitors cost switching current: two nodes of 25 fF more, swinging 1.2 V at 13.56 MHz, add about 0.8 uA.
 
 ## CI of this release
 
