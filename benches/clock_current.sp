@@ -12,13 +12,23 @@ Ccoil LA LB 92p
 
 Xdut LA LB VRECT VDD MOD RST_N DOUT CLK 0 rfid_afe
 
+* CLK into the logic: the CLK pins of its two clock gates (sg13g2_lgcp_1, 4.94 ff each in the kit's
+* typical library) and their wire
+Cpins CLK 0 9.9f
+Cwire CLK 0 10f
+
+* a second clock extractor beside the top level's, its supplies through ammeters
+Vclkr VRECT VRECTC 0
+Vclkd VDD VDDC 0
+Xclk LA LB VRECTC VDDC 0 CLKB clock_extract
+
 * digital core: 50 ua and 20 pf on the rail, one gate on DOUT
 Bload VDD 0 i = 50u*tanh(max(v(vdd), 0)/0.1)
 Ccore VDD 0 20p
 Cdout DOUT 0 5f
 
-* the budget's load on CLK
-Cclk CLK 0 5f
+* the budget's load on its CLK
+Cclk CLKB 0 5f
 
 * MOD held low through the driver's resistance
 Vmod modsrc 0 0
@@ -27,13 +37,14 @@ Rmod modsrc MOD 1k
 .control
 set num_threads=1
 option reltol=1e-3 klu
-* the extractor draws from the rail alone, through the sources of its four pmos (VRECT is not wired
-* inside it), so their drain currents sum to its supply current
-save v(la) v(lb) v(clk) v(vdd) v(rst_n) @n.xdut.xcore.xclk.xmks.nsg13_lv_pmos[ids] @n.xdut.xcore.xclk.xmkr.nsg13_lv_pmos[ids] @n.xdut.xcore.xclk.xmop.nsg13_lv_pmos[ids] @n.xdut.xcore.xclk.xmdp.nsg13_lv_pmos[ids]
+save v(la) v(lb) v(clkb) v(vdd) v(rst_n) i(vclkr) i(vclkd)
 tran 2n 40.6u 0 2n
-let iclkd = abs(@n.xdut.xcore.xclk.xmks.nsg13_lv_pmos[ids]) + abs(@n.xdut.xcore.xclk.xmkr.nsg13_lv_pmos[ids]) + abs(@n.xdut.xcore.xclk.xmop.nsg13_lv_pmos[ids]) + abs(@n.xdut.xcore.xclk.xmdp.nsg13_lv_pmos[ids])
+
+let iclkr = i(vclkr)
+let iclkd = i(vclkd)
 set wr_singlescale
 set wr_vecnames
-wrdata clock_current.dat v(la) v(lb) v(clk) v(vdd) v(rst_n) iclkd
+let clk = v(clkb)
+wrdata clock_current.dat v(la) v(lb) clk v(vdd) v(rst_n) iclkr iclkd
 .endc
 .end

@@ -146,7 +146,7 @@ def main(argv=None):
     parser.add_argument("--start", type=float, default=0.0, help="judge carrier periods from this time on (s)")
     parser.add_argument("--lead", action="store_true", help="also print the clock's lead over the reset's release")
     parser.add_argument("--current", type=float, nargs=2, metavar=("START", "STOP"),
-                        help="also print the mean of the supply current vector iclkd over START to STOP")
+                        help="also print the mean supply current of the vectors iclkr and iclkd over START to STOP")
     args = parser.parse_args(argv)
     try:
         waves = read_waves(args.file)
@@ -160,7 +160,7 @@ def main(argv=None):
             figures.update(lead)
             notes += lead_notes
         if args.current:
-            figures["clock_current_ua"] = supply_current(waves, *args.current, names=("iclkd",))
+            figures["clock_current_ua"] = supply_current(waves, *args.current)
     except MeasureError as error:
         print(f"clock: {error}", file=sys.stderr)
         return 2

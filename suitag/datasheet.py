@@ -105,10 +105,12 @@ def model_table(spec):
     return out
 
 
-# the plan's share of the quiescent budget, uA; divider currents count in each block's share
-PLAN_SHARES = {"reference": 2, "bandgap": 3, "regulator": 4, "limiter": 3, "ask_demod": 5, "por": 1.5, "rectifier": 1.5, "load_mod": 0}
+# the plan's share of the quiescent budget, uA; divider currents count in each block's share; the clock
+# extractor's is the plan's budget for it, set with CLK on 5 fF
+PLAN_SHARES = {"reference": 2, "bandgap": 3, "regulator": 4, "limiter": 3, "ask_demod": 5, "por": 1.5, "rectifier": 1.5, "load_mod": 0,
+               "clock_extract": 1.5}
 INSTANCES = {"ref": "reference", "bg": "bandgap", "reg": "regulator", "lim": "limiter", "dem": "ask_demod", "por": "por",
-             "rect": "rectifier", "mod": "load_mod"}
+             "rect": "rectifier", "mod": "load_mod", "clk": "clock_extract"}
 
 
 def quiescent_table(spec):

@@ -498,6 +498,17 @@ The runs behind it were development copies of the quiescent deck with clock_extr
 
 The chain with 30 fF on each latch node (wire capacitance in place of the MIM capacitors) then ran through at tt, slow_cold and fast_hot at 3 V and at fast_hot at 12 V (`signoff sim` of a development copy of the chain, no mismatch), with no bit error, no CLK edge missing or extra from the reset's release and a duty of 54.1 to 55.9%, where the same chain with 5 fF stopped at 33.6 us (tt, 3 V), and with xmu 0.4 at 23.0 us (fast_hot, 12 V). The capacitors cost switching current: two nodes of 25 fF more, swinging 1.2 V at 13.56 MHz, add about 0.8 uA.
 
+### CPU in the chain
+
+Each CLK edge costs the whole chip about 17 Newton iterations, mostly in a rejected step and its retry, although it adds only one or two accepted time points. ngspice run by hand, two runs side by side on the same machine, netlists of `signoff sim` (schematics, demodulator extracted):
+
+| Deck | Without clock_extract | With it | Change |
+|---|---|---|---|
+| chain, tt, 3 V, commit f4a9edb and a development copy with 30 fF wire capacitance on the latch nodes | 317 s, 75,711 time points | 418 s, 81,483 time points | +32% |
+| quiescent, tt, 3 V, 60 us, cells of commit f4a9edb with the capacitors of commit edd1dd0 | 136 s, 120,128 iterations, 2,512 steps rejected | 173 s, 148,161 iterations, 4,131 steps rejected | +27% |
+
+ngspice's device bypass (`option bypass=1`) took the second run to 161 s with as many iterations; it is not used. A chain run costs about a third more with the clock, and so do the model bench's front-end run, load_mod and the quiescent bench, which all include the top level. CI's user CPU rises by about the same share of those benches (CI of this release).
+
 ## CI of this release
 
 `.ci/run` on a clean clone of commit 0a4e914 (empty HOME, the shared folder beside it, pinned to six of the eight cores while `make answer-cells` used the other two) exited 0 in 3889 s of wall time and 15,502 s of user CPU. Both configurations ended SIGNOFF PASS: 50 of 50 items of `signoff/rfid_afe.toml` in 3024 s of wall time and its three faults in 841 s. The CI of commit cae79a8 was run first on the same machine under the same arrangement and took 3108 s of wall time and 16,305 s of user CPU (its only failing check was the lock, whose shared copy had gained the logic's rows since).
