@@ -25,7 +25,8 @@ XmDN RSTD RSTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd
 
 * latch node capacitors, about 25 ff each: with the latch nodes on their 5 ff of wire alone, every
 * whole-chip run stopped with a time step too small at a latch flip (the bandgap's hbt or the coil
-* source named), 10 ff still did, 15 to 30 ff ran; costs about 0.8 ua of switching current
+* source named), 10 ff still did, 15 to 30 ff ran; costs about 1.2 ua at 3 v, tt (slower edges
+* also let the inverters that they drive conduct across for longer)
 XcS SETB VSS cap_cmim w=4u l=4u
 XcR RSTB VSS cap_cmim w=4u l=4u
 
