@@ -475,7 +475,7 @@ Up to its stop at 52.5 us (tt, 12 V) the run had no missing edge from 40 us thro
 
 ### Latch node capacitors
 
-With clock_extract in the top level, the whole chip stopped in ngspice with a time step too small, as the quiescent, chain and answer decks had before (Answer path in the whole circuit). Cause: every stop came at a flip of the extractor's latch, as one coil pin rose through 0.6 to 0.8 V, where the bridge's cross-coupled low-side switch also turns; from that time point no step converged down to ngspice's smallest step, and the device named (the bandgap's xq1_1, or the coil source's node emf with the bandgap taken out) was only the last to fail the convergence test. With 5 fF on each latch node its flips take a few tens of picoseconds. Fix: a 4 by 4 um MIM capacitor (about 25 fF) on each latch node.
+With clock_extract in the top level, the whole chip stopped in ngspice with a time step too small, as the quiescent, chain and answer decks had before (Answer path in the whole circuit). Cause: each of the four stops looked at came at a flip of the extractor's latch, as one coil pin rose through 0.6 to 0.8 V, where the bridge's cross-coupled low-side switch also turns; from that time point no step converged down to ngspice's smallest step, and the device named (the bandgap's xq1_1, or the coil source's node emf with the bandgap taken out) was only the last to fail the convergence test. Fix: a 4 by 4 um MIM capacitor (about 25 fF) on each latch node.
 
 The runs behind it were development copies of the quiescent deck with clock_extract and 20 fF on CLK, tt, 3 V, trapezoidal at a 2 ns step unless named, ngspice run by hand on the netlists of `signoff sim` on commit f4a9edb (schematics, demodulator extracted), 60 us each:
 
@@ -491,8 +491,8 @@ The runs behind it were development copies of the quiescent deck with clock_extr
 | both of these, the latch coupled to nothing | ran |
 | bandgap taken out, VREF from a source | stopped at 35.3 us, named at node emf |
 | 1 kOhm between CLK and its load; the supply through 2 kOhm and 0.15 pF | stopped at 23.1 and 44.7 us |
-| 20 kOhm in series with each pull-down's drain; 1 um cross-coupled nmos; both; 40 kOhm and 1 um | stopped at 31.8, 33.6, 37.4 and 17.5 us |
-| matching inverter as a gate load only, with and without the 20 kOhm | stopped at 29.8 and 17.9 us |
+| 20 kOhm in series with each pull-down's drain; cross-coupled nmos 0.5 um long; 20 kOhm with 1 um nmos; 40 kOhm with 1 um nmos | stopped at 31.8, 33.6, 37.4 and 17.5 us |
+| matching inverter as a gate load only, without and with the 20 kOhm | stopped at 29.8 and 17.9 us |
 | pull-downs 0.3 by 3 um | ran, but the latch flipped only at 1.9 to 2.2 V on the pin and missed most periods |
 | 10 fF on each latch node | stopped at 40.6 us |
 | 15, 20 and 30 fF on each latch node | ran |
@@ -501,19 +501,19 @@ The chain with 30 fF on each latch node (wire capacitance in place of the MIM ca
 
 ### CPU in the chain
 
-Each CLK edge costs the whole chip about 17 Newton iterations, mostly in a rejected step and its retry, although it adds only one or two accepted time points. ngspice run by hand, two runs side by side on the same machine, netlists of `signoff sim` (schematics, demodulator extracted):
+Each CLK edge costs the whole chip about 17 Newton iterations and one rejected step, although it adds only about one accepted time point (second row below: 28,033 iterations, 1,619 rejected and 1,806 accepted steps more over about 1,630 edges). ngspice run by hand, two runs side by side on the same machine, netlists of `signoff sim` (schematics, demodulator extracted):
 
 | Deck | Without clock_extract | With it | Change |
 |---|---|---|---|
 | chain, tt, 3 V, commit f4a9edb and a development copy with 30 fF wire capacitance on the latch nodes | 317 s, 75,711 time points | 418 s, 81,483 time points | +32% |
 | quiescent, tt, 3 V, 60 us, cells of commit f4a9edb with the capacitors of commit edd1dd0 | 136 s, 120,128 iterations, 2,512 steps rejected | 173 s, 148,161 iterations, 4,131 steps rejected | +27% |
 
-ngspice's device bypass (`option bypass=1`) took the second run to 161 s with as many iterations; it is not used. A chain run costs about a third more with the clock, and so do the model bench's front-end run, load_mod and the quiescent bench, which all include the top level. CI's user CPU rises by about the same share of those benches (CI of this release).
+ngspice's device bypass (`option bypass=1`) took the second run to 161 s with as many iterations; it is not used. A chain run costs about a third more with the clock; the model bench's front-end run and load_mod, which also include the top level, were not timed apart. CI's user CPU rises by about the same share of those benches (CI of this release).
 
 ## CI of this release
 
-`.ci/run` on a clean clone of commit 04685cb (empty HOME, the shared folder beside it, pinned to six of the eight cores while `make clock` and development runs used the other two) exited 0 in 6176 s of wall time and 24,243 s of user CPU. Both configurations ended SIGNOFF PASS: 55 of 55 items of `signoff/rfid_afe.toml`, the clock's five rows in the chain among them, in 4515 s of wall time, and its three faults in 1637 s. The CI of commit cae79a8 took 3108 s of wall time and 16,305 s of user CPU on the same machine under the same arrangement, and that of commit 0a4e914, the last without the clock extractor in the top level, 3889 s and 15,502 s. A first CI of commit f2096e2 was stopped when its model bench failed: that bench's netlist lacked the extractor's subcircuit (fixed in 04685cb).
+`.ci/run` on a clean clone of commit 04685cb (empty HOME, the shared folder beside it, pinned to six of the eight cores while `make clock` and development runs used the other two for most of the run) exited 0 in 6176 s of wall time and 24,243 s of user CPU. Both configurations ended SIGNOFF PASS: 55 of 55 items of `signoff/rfid_afe.toml`, the clock's five rows in the chain among them, in 4515 s of wall time, and its three faults in 1637 s. The CI of commit cae79a8 took 3108 s of wall time and 16,305 s of user CPU on the same machine under the same arrangement, and that of commit 0a4e914, the last without the clock extractor in the top level, 3889 s and 15,502 s. A first CI of commit f2096e2 was stopped when its model bench failed: that bench's netlist lacked the extractor's subcircuit (fixed in 04685cb).
 
-The extractor makes every run that includes the top level dearer: the chain's 25 runs, the model bench's front-end runs (7, and 6 more for the isense fault) and load_mod's 6 (Clock extractor, CPU in the chain, about a third a run), and the faults' stage took 1637 s against 841 s. CI's user CPU is therefore about half as much again as that of cae79a8, against the plan's budget of no more; the plan's levers are still open: faults aimed at short benches instead of the model's reruns, and a shorter power-up before the chain's pattern, which at slow_cold waits for the demodulator's preset (`signoff/pending`, ci_time).
+The extractor makes every run that includes the top level dearer: the chain's 25 runs, the model bench's front-end runs (7, and 6 more for the isense fault) and load_mod's 6 (Clock extractor, CPU in the chain: 32% on a chain run and 27% on the quiescent deck; the others were not measured apart), and the faults' stage took 1637 s against 841 s. CI's user CPU is therefore about half as much again as that of cae79a8, against the plan's budget of no more; the plan's levers are still open: faults aimed at short benches instead of the model's reruns, and a shorter power-up before the chain's pattern, which at slow_cold waits for the demodulator's preset (`signoff/pending`, ci_time).
 
 In this run rail_high_2v7 read 1.3269 V at fast_hot, 2.7 V (limit 1.35 V) and the quiescent row 23.968 uA (limit 25 uA), against 1.2921 V and 21.261 uA in the CI of commit 0a4e914, without the extractor.
