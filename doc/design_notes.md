@@ -401,7 +401,7 @@ The model's change is below the spread between runs. In CI, load_mod (six runs) 
 
 ## Answer path in the whole circuit
 
-clock_extract is in the top level from commit edd1dd0 on, with latch node capacitors that let the whole chip run (Clock extractor, Latch node capacitors). The answer logic is designed and verified on benches of its own, but does not run in the chain yet, because every deck that put it there stopped or grew past the CPU that CI can spend. The table is of the runs before the latch node capacitors, but for its last row. The runs below are development copies of the chain, quiescent and answer_cells decks with the extended top level (clock_extract in afe_core, the logic and its sg13g2_buf_2 in afe_digital), `signoff sim` at one corner, schematics with the demodulator extracted, on commits 3375a7c to 9526ed6.
+clock_extract is in the top level from commit edd1dd0 on, with latch node capacitors that let the whole chip run (Clock extractor, Latch node capacitors). The answer logic is designed and verified on benches of its own, but does not run in the chain yet, because every deck that put it there stopped or grew past the CPU that CI can spend. The runs below are development copies of the chain, quiescent and answer_cells decks with the extended top level (clock_extract in afe_core, the logic and its sg13g2_buf_2 in afe_digital), `signoff sim` at one corner, schematics with the demodulator extracted, on commits 3375a7c to 9526ed6, before the latch node capacitors; only the last row is on commit 04685cb, with them.
 
 | Deck | Logic view and clock | Result |
 |---|---|---|
@@ -416,7 +416,7 @@ clock_extract is in the top level from commit edd1dd0 on, with latch node capaci
 | the same | transistor cells, CLK from an ideal source through 1 kOhm, no clock_extract | ran to 5 us |
 | quiescent, tt, 3 V, on commit 04685cb | transistor cells, idle, CLK from clock_extract with its latch node capacitors | time step too small at 18.1 us (2 ns step) and 23.9 us (1 ns step), bandgap's Q1 |
 
-Two findings follow. First, the kit's transistor cells and clock_extract each leave the whole chip on the edge of ngspice's convergence: the failures move with every change of the deck, but none of the options tried cured them. At the operating point clock_extract's latch sits at its metastable point (SETB and RSTB both at 0.588 V, CLK at 1.08 V at slow_cold), which gmin stepping finds, but a .nodeset on the latch only moved the failure. Second, any XSPICE device makes ngspice take about 1.7 times the time points on the chain, so a chain with the logic under d_cosim costs about twice a chain without it (24 s against 12 s for the first 5 us), against the few percent that the plan assumed. With 25 chain runs that would add about 8,000 s to CI.
+Two findings follow. First (for clock_extract, since mended by its latch node capacitors), the kit's transistor cells and clock_extract each leave the whole chip on the edge of ngspice's convergence: the failures move with every change of the deck, but none of the options tried cured them. At the operating point clock_extract's latch sits at its metastable point (SETB and RSTB both at 0.588 V, CLK at 1.08 V at slow_cold), which gmin stepping finds, but a .nodeset on the latch only moved the failure. Second, any XSPICE device makes ngspice take about 1.7 times the time points on the chain, so a chain with the logic under d_cosim costs about twice a chain without it (24 s against 12 s for the first 5 us), against the few percent that the plan assumed. With 25 chain runs that would add about 8,000 s to CI.
 
 answer_cells therefore holds the logic alone as transistor cells, with the load switches on MODX, VRECT and the coil pins from the bench and the clock from a kit inverter, under Gear and reltol 1e-4 as benches/logic_cells.sp. The quiescent bench holds clock_extract with CLK on the logic's clock pins but no logic, and answer_cells prints the logic's own idle current, so finding 12 is covered by two figures from two benches instead of one. Both gaps stand in signoff/pending.
 
@@ -497,7 +497,7 @@ The runs behind it were development copies of the quiescent deck with clock_extr
 | 10 fF on each latch node | stopped at 40.6 us |
 | 15, 20 and 30 fF on each latch node | ran |
 
-The chain with 30 fF on each latch node (wire capacitance in place of the MIM capacitors) then ran through at tt, slow_cold and fast_hot at 3 V and at fast_hot at 12 V (`signoff sim` of a development copy of the chain, no mismatch), with no bit error, no CLK edge missing or extra from the reset's release and a duty of 54.1 to 55.9%, where the same chain with 5 fF stopped at 33.6 us (tt, 3 V), and with xmu 0.4 at 23.0 us (fast_hot, 12 V). The capacitors cost current: two nodes of 25 fF more, swinging 1.2 V at 13.56 MHz, take about 0.8 uA, and their slower edges let the output inverter and its matching inverter conduct across for longer. With 5 fF on CLK the block draws 2.37 uA at 3 V, tt, against 1.20 uA before (clock_current, `signoff sim signoff/clock/rfid_afe_clock.toml clock_current --corner tt` on commit 04685cb, a second extractor beside the top level's, through ammeters), over the plan's 1.5 uA, and 2.89 uA in the whole chip with CLK on the logic's 19.9 fF (make quiescent-blocks on commit 04685cb). A first version of clock_current summed the drain currents that ngspice reports for the extractor's four pmos and read 6.10 uA, which disagrees with the 2.9 uA that the block adds to the quiescent deck's supply current; that reading was dropped for the ammeters.
+The chain with 30 fF on each latch node (wire capacitance in place of the MIM capacitors) then ran through at tt, slow_cold and fast_hot at 3 V and at fast_hot at 12 V (`signoff sim` of a development copy of the chain, no mismatch), with no bit error, no CLK edge missing or extra from the reset's release and a duty of 54.1 to 55.9%, where the same chain with 5 fF stopped at 33.6 us (tt, 3 V), and with xmu 0.4 at 23.0 us (fast_hot, 12 V). The capacitors cost current: two nodes of 25 fF more, swinging 1.2 V at 13.56 MHz, take about 0.8 uA, and their slower edges let the output inverter and its matching inverter conduct across for longer. With 5 fF on CLK the block draws 2.37 uA at 3 V, tt, against 1.20 uA before (clock_current, `signoff sim signoff/clock/rfid_afe_clock.toml clock_current --corner tt` on commit 04685cb, a second extractor beside the top level's, through ammeters), over the plan's 1.5 uA, and 2.89 uA in the whole chip with CLK on the logic's 19.9 fF (make quiescent-blocks on commit 04685cb). A first version of clock_current summed the drain currents that ngspice reports for the extractor's four pmos and read 6.10 uA, which disagrees with the 2.9 uA that the block adds to the quiescent deck's supply current; that reading was dropped for the ammeters. The clock benches now run at the chain's 2 ns step, not at the 1 ns of the runs above.
 
 ### CPU in the chain
 
@@ -512,7 +512,7 @@ ngspice's device bypass (`option bypass=1`) took the second run to 161 s with as
 
 ## CI of this release
 
-`.ci/run` on a clean clone of commit 04685cb (empty HOME, the shared folder beside it, pinned to six of the eight cores while `make clock` and development runs used the other two for most of the run) exited 0 in 6176 s of wall time and 24,243 s of user CPU. Both configurations ended SIGNOFF PASS: 55 of 55 items of `signoff/rfid_afe.toml`, the clock's five rows in the chain among them, in 4515 s of wall time, and its three faults in 1637 s. The CI of commit cae79a8 took 3108 s of wall time and 16,305 s of user CPU on the same machine under the same arrangement, and that of commit 0a4e914, the last without the clock extractor in the top level, 3889 s and 15,502 s. A first CI of commit f2096e2 was stopped when its model bench failed: that bench's netlist lacked the extractor's subcircuit (fixed in 04685cb).
+`.ci/run` on a clean clone of commit 04685cb (empty HOME, the shared folder beside it, pinned to six of the eight cores while `make clock` and development runs used the other two for most of the run) exited 0 in 6176 s of wall time and 24,243 s of user CPU. Both configurations ended SIGNOFF PASS: 55 of 55 items of `signoff/rfid_afe.toml`, the clock's five rows in the chain among them, in 4515 s of wall time, and its three faults in 1637 s. The CI of commit cae79a8 took 3108 s of wall time and 16,305 s of user CPU on the same machine under the same arrangement, and that of commit 0a4e914, the last without the clock extractor in the top level, 3889 s and 15,502 s. A first CI of commit f2096e2 was stopped when its model bench failed with an unknown subcircuit. Cause: the model and quiescent_blocks benches are commands whose netlist holds only the cells that their `cell` list names, and that list had no clock_extract. Fix: clock_extract added to both lists (commit 04685cb), and the model bench run once at tt, 3 V beside the second CI.
 
 The extractor makes every run that includes the top level dearer: the chain's 25 runs, the model bench's front-end runs (7, and 6 more for the isense fault) and load_mod's 6 (Clock extractor, CPU in the chain: 32% on a chain run and 27% on the quiescent deck; the others were not measured apart), and the faults' stage took 1637 s against 841 s. CI's user CPU is therefore about half as much again as that of cae79a8, against the plan's budget of no more; the plan's levers are still open: faults aimed at short benches instead of the model's reruns, and a shorter power-up before the chain's pattern, which at slow_cold waits for the demodulator's preset (`signoff/pending`, ci_time).
 
