@@ -32,7 +32,8 @@ Rmod modsrc MOD 1k
 
 .control
 set num_threads=1
-option reltol=1e-3 klu
+* trtol 15: the print step bounds the step at 2 ns, and the default trtol threw back a step at most clk edges
+option reltol=1e-3 klu trtol=15
 save v(la) v(lb) v(clk) v(vdd) v(rst_n)
 tran 2n 65u 0 2n
 

@@ -36,7 +36,8 @@ Rmod modsrc MOD 1k
 
 .control
 set num_threads=1
-option reltol=1e-3 klu
+* trtol 15: the print step bounds the step at 2 ns, and the default trtol threw back a step at most clk edges
+option reltol=1e-3 klu trtol=15
 save v(la) v(lb) v(clkb) v(vdd) v(rst_n) i(vclkr) i(vclkd)
 tran 2n 40.6u 0 2n
 

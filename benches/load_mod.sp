@@ -25,7 +25,8 @@ Rmod modsrc MOD 1k
 .control
 set num_threads=1
 * klu: the extracted demodulator's small couplings between resistor joints slow sparse about eightfold
-option reltol=1e-3 klu
+* trtol 15: the print step bounds the step at 2 ns, and the default trtol threw back a step at most clk edges
+option reltol=1e-3 klu trtol=15
 save v(la) v(lb) v(vrect) v(vdd) v(mod)
 tran 2n 72u 0 2n
 let coil = abs(v(la)-v(lb))

@@ -30,7 +30,8 @@ Rmod modsrc MOD 1k
 
 .control
 set num_threads=1
-option reltol=1e-3 klu
+* trtol 15: the print step bounds the step at 2 ns, and the default trtol threw back a step at most clk edges
+option reltol=1e-3 klu trtol=15
 save v(env) v(vrect) v(xdut.xcore.isense) v(xdut.xcore.xlim.y) v(xdut.xcore.xdem.dif) v(xdut.xcore.xdem.vlf) v(vdd) v(dout) @n.xdut.xcore.xlim.xmc3c.nsg13_hv_pmos[ids]
 tran 2n 87u 0 2n
 linearize v(env) v(vrect) v(xdut.xcore.isense) v(xdut.xcore.xlim.y) v(xdut.xcore.xdem.dif) v(xdut.xcore.xdem.vlf) v(vdd) v(dout) @n.xdut.xcore.xlim.xmc3c.nsg13_hv_pmos[ids]

@@ -28,7 +28,8 @@ Rmod modsrc MOD 1k
 .control
 set num_threads=1
 * klu: the extracted demodulator's small couplings between resistor joints slow sparse about eightfold
-option reltol=1e-3 klu
+* trtol 15: the print step bounds the step at 2 ns, and the default trtol threw back a step at most clk edges
+option reltol=1e-3 klu trtol=15
 save i(vsupply) i(vload) v(vrect) @n.xrect.xmpr.nsg13_hv_pmos[ids]
 tran 2n 60u 0 2n
 let tend = 60e-6

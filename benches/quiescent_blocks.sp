@@ -23,7 +23,8 @@ Rmod modsrc MOD 1k
 
 .control
 set num_threads=1
-option reltol=1e-3 klu
+* trtol 15: the print step bounds the step at 2 ns, and the default trtol threw back a step at most clk edges
+option reltol=1e-3 klu trtol=15
 * the probes' vectors are kept whatever the save list
 save v(vdd) @n.xrect.xmpr.nsg13_hv_pmos[ids] @n.xrect.xmnt.nsg13_hv_nmos[ids]
 tran 2n 60u 0 2n

@@ -19,14 +19,12 @@ XmNR RSTB SETB VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1
 * sized for a clock gate, two flip-flops and their wire, about 20 ff
 XmOP CLK SETB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XmON CLK SETB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* matching gate load on the reset side, so both latch nodes switch alike
-XmDP RSTD RSTB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XmDN RSTD RSTB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * latch node capacitors, about 25 ff each: with the latch nodes on their 5 ff of wire alone, every
 * whole-chip run stopped with a time step too small at a latch flip (the bandgap's hbt or the coil
-* source named), 10 ff still did, 15 to 30 ff ran; costs about 1.2 ua at 3 v, tt (slower edges
-* also let the inverters that they drive conduct across for longer)
+* source named), 10 ff still did, 15 to 30 ff ran; costs about 1 ua at 3 v, tt (slower edges
+* also let the output inverter conduct across for longer)
+* no matching inverter on the reset node: its 2 ff of gate beside these only drew current
 XcS SETB VSS cap_cmim w=4u l=4u
 XcR RSTB VSS cap_cmim w=4u l=4u
 

@@ -415,6 +415,7 @@ clock_extract is in the top level from commit edd1dd0 on, with latch node capaci
 | the same | d_cosim, CLK from clock_extract | ran to 4 us |
 | the same | transistor cells, CLK from an ideal source through 1 kOhm, no clock_extract | ran to 5 us |
 | quiescent, tt, 3 V, on commit 04685cb | transistor cells, idle, CLK from clock_extract with its latch node capacitors | time step too small at 18.1 us (2 ns step) and 23.9 us (1 ns step), bandgap's Q1 |
+| the same, 1 fF of wire on each of the logic's 48 nets; the same at trtol 10; trtol 10 without the wire | transistor cells, idle, CLK from clock_extract with its latch node capacitors | time step too small at 19.13 us in all three, bandgap's Q1 |
 
 Two findings follow. First (for clock_extract, since mended by its latch node capacitors), the kit's transistor cells and clock_extract each leave the whole chip on the edge of ngspice's convergence: the failures move with every change of the deck, but none of the options tried cured them. At the operating point clock_extract's latch sits at its metastable point (SETB and RSTB both at 0.588 V, CLK at 1.08 V at slow_cold), which gmin stepping finds, but a .nodeset on the latch only moved the failure. Second, any XSPICE device makes ngspice take about 1.7 times the time points on the chain, so a chain with the logic under d_cosim costs about twice a chain without it (24 s against 12 s for the first 5 us), against the few percent that the plan assumed. With 25 chain runs that would add about 8,000 s to CI.
 
@@ -422,7 +423,7 @@ answer_cells therefore holds the logic alone as transistor cells, with the load 
 
 ## Clock extractor
 
-The block went into the top level with a 25 fF MIM capacitor on each latch node (Latch node capacitors, below); the figures before that subsection are of the block without them, beside the first-phase front end. Each coil pin drives the gate of a thick-oxide nmos pull-down (1 um by 0.45 um) on one node of a latch of two thin-oxide inverters on the rail. LA pulls the set node low and LB the reset node, and CLK is an inverter on the set node, so CLK rises as LA rises and falls as LB rises. The latch's pmos keepers are 0.3 by 0.5 um, so either pull-down overrides them, and a pin that rings within its own half finds the latch already flipped and adds no edge. A matching inverter loads the reset node. Nothing draws bias and VRECT is not connected.
+The block went into the top level with a 25 fF MIM capacitor on each latch node (Latch node capacitors, below); the figures before that subsection are of the block without them, beside the first-phase front end. Each coil pin drives the gate of a thick-oxide nmos pull-down (1 um by 0.45 um) on one node of a latch of two thin-oxide inverters on the rail. LA pulls the set node low and LB the reset node, and CLK is an inverter on the set node, so CLK rises as LA rises and falls as LB rises. The latch's pmos keepers are 0.3 by 0.5 um, so either pull-down overrides them, and a pin that rings within its own half finds the latch already flipped and adds no edge. Up to commit 942f2c9 a matching inverter loaded the reset node; it went with the latch node capacitors' current (below). Nothing draws bias and VRECT is not connected.
 
 The clock bench (benches/clock.sp) brings the field up from zero as the chain does, reads CLK's lead over the reset's release, and then runs an 8% and a 14% dip of a bit time each from 41.5 us, to 65 us in all. CLK is loaded by the CLK pin capacitance of one sg13g2_lgcp_1 and two sg13g2_dfrbp_1 (10.5 fF in the kit's typical library) and 10 fF of wire. The clock_current bench runs the same front end to 40.6 us with 5 fF on CLK.
 
@@ -499,6 +500,16 @@ The runs behind it were development copies of the quiescent deck with clock_extr
 
 The chain with 30 fF on each latch node (wire capacitance in place of the MIM capacitors) then ran through at tt, slow_cold and fast_hot at 3 V and at fast_hot at 12 V (`signoff sim` of a development copy of the chain, no mismatch), with no bit error, no CLK edge missing or extra from the reset's release and a duty of 54.1 to 55.9%, where the same chain with 5 fF stopped at 33.6 us (tt, 3 V), and with xmu 0.4 at 23.0 us (fast_hot, 12 V). The capacitors cost current: two nodes of 25 fF more, swinging 1.2 V at 13.56 MHz, take about 0.8 uA, and their slower edges let the output inverter and its matching inverter conduct across for longer. With 5 fF on CLK the block draws 2.37 uA at 3 V, tt, against 1.20 uA before (clock_current, `signoff sim signoff/clock/rfid_afe_clock.toml clock_current --corner tt` on commit 04685cb, a second extractor beside the top level's, through ammeters), over the plan's 1.5 uA, and 2.89 uA in the whole chip with CLK on the logic's 19.9 fF (make quiescent-blocks on commit 04685cb). A first version of clock_current summed the drain currents that ngspice reports for the extractor's four pmos and read 6.10 uA, which disagrees with the 2.9 uA that the block adds to the quiescent deck's supply current; that reading was dropped for the ammeters. The clock benches now run at the chain's 2 ns step, not at the 1 ns of the runs above.
 
+Three changes aimed at that current were run with clock_current at tt, 3 V, at trtol 15 (`signoff sim signoff/clock/rfid_afe_clock.toml clock_current --corner tt` on development copies of commit 942f2c9 with the decks at trtol 15, schematic with the demodulator extracted), against 2.37 uA for the block as it was:
+
+| Change | Current (uA) |
+|---|---|
+| matching inverter on the reset node removed | 2.22 |
+| that, and CLK driven from the reset node through a minimum inverter (0.3 and 0.15 um), with a minimum inverter on the set node to match | 2.26 |
+| that, with 3 by 3 um latch capacitors (about 14 fF) | stopped at 36.8 us, time step too small |
+
+The matching inverter loaded the reset node with about 2 fF of gate beside 30 fF, so it matched nothing that mattered and only drew current; it was removed. Chains at tt and fast_hot, 12 V and slow_cold, 3 V ran without it with no bit error and no CLK edge missing or extra (duty 54.5 to 56.3%), and the quiescent deck read 23.833 uA at tt against 24.084 uA with it. Most of what is left is the latch nodes' own charge, about 1.1 uA for two nodes of about 33 fF swinging 1.2 V at 13.56 MHz (an estimate, not a run), and the capacitors cannot go below 15 fF without the whole chip stopping, so the plan's 1.5 uA is not reached.
+
 ### CPU in the chain
 
 Each CLK edge costs the whole chip about 17 Newton iterations and one rejected step, although it adds only about one accepted time point (second row below: 28,033 iterations, 1,619 rejected and 1,806 accepted steps more over about 1,630 edges). ngspice run by hand, two runs side by side on the same machine, netlists of `signoff sim` (schematics, demodulator extracted):
@@ -509,6 +520,26 @@ Each CLK edge costs the whole chip about 17 Newton iterations and one rejected s
 | quiescent, tt, 3 V, 60 us, cells of commit f4a9edb with the capacitors of commit edd1dd0 | 136 s, 120,128 iterations, 2,512 steps rejected | 173 s, 148,161 iterations, 4,131 steps rejected | +27% |
 
 ngspice's device bypass (`option bypass=1`) took the second run to 161 s with as many iterations; it is not used. A chain run costs about a third more with the clock; the model bench's front-end run and load_mod, which also include the top level, were not timed apart. CI's user CPU rises by about the same share of those benches (CI of this release).
+
+### Truncation tolerance
+
+Most of what the clock adds to a run is rejected steps. At ngspice's default trtol of 7 the truncation test throws back a step at most CLK edges, although the step is already bounded at 2 ns by the decks' print step. The decks that hold the whole chip (chain, chain_first_bit, load_mod, model_frontend, quiescent, quiescent_blocks, clock and clock_current) therefore run at trtol 15. A longer step bound was tried as well and dropped, because it moves VRECT's minimum by 70 mV.
+
+Chain at tt, 3 V, 145.5 us, ngspice run by hand on the netlists of the CI run of commit 04685cb, four runs side by side:
+
+| trtol | Step bound | User CPU (s) | Time points | Rejected | edge_delay_us | vrect_min_v | clock_duty_pct | coil_peak_v |
+|---|---|---|---|---|---|---|---|---|
+| 7 | 2 ns | 499 | 96,057 | 13,095 | 0.9509 | 1.4638 | 55.35 | 2.4196 |
+| 10 | 2 ns | 403 | 79,307 | 4,199 | 0.9449 | 1.4598 | 55.19 | 2.4193 |
+| 15 | 2 ns | 380 | 74,398 | 1,012 | 0.9469 | 1.4588 | 54.65 | 2.4187 |
+| 10 | 3 ns | 342 | 62,638 | 8,483 | 0.9369 | 1.3939 | 57.09 | 2.3733 |
+| 7 | 4 ns | stopped at 60.2 us (time step too small, the bandgap's xq1_1) | | | | | | |
+
+Without clock_extract the same run took 365 s and 83,110 time points at trtol 7. On the first 50 us of it, device bypass and vntol 1e-5 (each 131.6 s against 131.2 s at trtol 10), an output inverter and matching inverter of 0.4 and 0.2 um (147 s against 154 s at trtol 7) and 3 by 3 um latch capacitors (146 s) saved 5% at most.
+
+At trtol 15, `signoff sim` at eight points of the chain (tt 12 V, fast_hot 2.7 and 12 V and slow_cold 2.7, 3 and 12 V at 10%, slow_cold 12 V and fast_hot 3 V at 8%, no mismatch) gave no bit error and no CLK edge missing or extra. Against the CI run of commit 04685cb at the same points, the edge delay moved by 8 ns at most, the rail by 2.3 mV, VRECT's minimum by 6 mV, the coil's peak by 2.6 mV, the clock's lead by 0.02 us and its duty by 1.2 points (54.7 to 55.9% at tt, 12 V). load_mod at fast_hot, 12 V read a depth of 2.48 against 2.35% and its rail minimum 1.2053 against 1.2056 V, quiescent at tt 24.084 against 23.968 uA, and the model at slow_cold, 12 V a BER of 1.8e-55 against 4.4e-47, with every threshold, noise and stage figure within 0.1% and the same delay error (0.0927 us). Those chains took 336 to 359 s of user CPU each, six runs side by side.
+
+answer_cells was also tried at reltol 1e-3 instead of 1e-4 (Gear, transistor cells). It stopped at 0.30 us with a time step too small at node vdd, so it stays at 1e-4.
 
 ## CI of this release
 
