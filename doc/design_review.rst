@@ -196,7 +196,9 @@ covering bench is not built yet, the row says so and the item stands in ``signof
      - Short benches for the logic and the clock, the long ones outside CI where their CPU is not yet paid
        for, and CI's user CPU measured against that of commit cae79a8 on the same machine.
      - The CPU of CI and of each bench is recorded in the design notes (CI time and the settled front end,
-       Answer path in the whole circuit); the shortfall stands in ``signoff/pending`` (``ci_time``).
+       Answer path in the whole circuit, Clock extractor); the decks that hold the whole chip run at trtol
+       15, which drops most of the steps that the clock's edges had thrown back; the shortfall stands in
+       ``signoff/pending`` (``ci_time``).
    * - 16
      - The phase register and the counter keep their state when TX_EN falls, so an answer that ends in a 0
        leaves the next answer's reference bit inverted, and TX_EN falling mid-bit leaves the next reference

@@ -416,8 +416,9 @@ clock_extract is in the top level from commit edd1dd0 on, with latch node capaci
 | the same | transistor cells, CLK from an ideal source through 1 kOhm, no clock_extract | ran to 5 us |
 | quiescent, tt, 3 V, on commit 04685cb | transistor cells, idle, CLK from clock_extract with its latch node capacitors | time step too small at 18.1 us (2 ns step) and 23.9 us (1 ns step), bandgap's Q1 |
 | the same, 1 fF of wire on each of the logic's 48 nets; the same at trtol 10; trtol 10 without the wire | transistor cells, idle, CLK from clock_extract with its latch node capacitors | time step too small at 19.13 us in all three, bandgap's Q1 |
+| chain, tt, 3 V, first 5 us, trtol 15, cells of commit 04685cb, by hand | no XSPICE device; one adc_bridge on VSS; one adc_bridge on CLK | 2,512 time points and none rejected; 6,133 and 1,682; 6,119 and 1,673 |
 
-Two findings follow. First (for clock_extract, since mended by its latch node capacitors), the kit's transistor cells and clock_extract each leave the whole chip on the edge of ngspice's convergence: the failures move with every change of the deck, but none of the options tried cured them. At the operating point clock_extract's latch sits at its metastable point (SETB and RSTB both at 0.588 V, CLK at 1.08 V at slow_cold), which gmin stepping finds, but a .nodeset on the latch only moved the failure. Second, any XSPICE device makes ngspice take about 1.7 times the time points on the chain, so a chain with the logic under d_cosim costs about twice a chain without it (24 s against 12 s for the first 5 us), against the few percent that the plan assumed. With 25 chain runs that would add about 8,000 s to CI.
+Two findings follow. First (for clock_extract, since mended by its latch node capacitors), the kit's transistor cells and clock_extract each leave the whole chip on the edge of ngspice's convergence: the failures move with every change of the deck, but none of the options tried cured them. At the operating point clock_extract's latch sits at its metastable point (SETB and RSTB both at 0.588 V, CLK at 1.08 V at slow_cold), which gmin stepping finds, but a .nodeset on the latch only moved the failure. Second, any XSPICE device makes ngspice take about 1.7 times the time points on the chain, so a chain with the logic under d_cosim costs about twice a chain without it (24 s against 12 s for the first 5 us), against the few percent that the plan assumed. With 25 chain runs that would add about 8,000 s to CI. A later probe at trtol 15 counted 2.4 times the time points with one adc_bridge whose input is VSS, most of the extra steps thrown back, so the cost comes from an event-driven instance being present at all, not from its input's edges.
 
 answer_cells therefore holds the logic alone as transistor cells, with the load switches on MODX, VRECT and the coil pins from the bench and the clock from a kit inverter, under Gear and reltol 1e-4 as benches/logic_cells.sp. The quiescent bench holds clock_extract with CLK on the logic's clock pins but no logic, and answer_cells prints the logic's own idle current, so finding 12 is covered by two figures from two benches instead of one. Both gaps stand in signoff/pending.
 
@@ -543,8 +544,23 @@ answer_cells was also tried at reltol 1e-3 instead of 1e-4 (Gear, transistor cel
 
 ## CI of this release
 
-`.ci/run` on a clean clone of commit 04685cb (empty HOME, the shared folder beside it, pinned to six of the eight cores while `make clock` and development runs used the other two for most of the run) exited 0 in 6176 s of wall time and 24,243 s of user CPU. Both configurations ended SIGNOFF PASS: 55 of 55 items of `signoff/rfid_afe.toml`, the clock's five rows in the chain among them, in 4515 s of wall time, and its three faults in 1637 s. The CI of commit cae79a8 took 3108 s of wall time and 16,305 s of user CPU on the same machine under the same arrangement, and that of commit 0a4e914, the last without the clock extractor in the top level, 3889 s and 15,502 s. A first CI of commit f2096e2 was stopped when its model bench failed with an unknown subcircuit. Cause: the model and quiescent_blocks benches are commands whose netlist holds only the cells that their `cell` list names, and that list had no clock_extract. Fix: clock_extract added to both lists (commit 04685cb), and the model bench run once at tt, 3 V beside the second CI.
+`.ci/run` on a clean clone of commit e11135c (empty HOME, the shared folder beside it, pinned to six of the eight cores) exited 0 in 3843 s of wall time and 15,388 s of user CPU. For about its first 20 minutes `make quiescent-blocks` and `make clock` used the other two cores, and three 5 us probes of the chain ran there later; the CI of commit cae79a8 (3108 s and 16,305 s) also had recorded runs on those two cores. Both configurations ended SIGNOFF PASS: 55 of 55 items of `signoff/rfid_afe.toml` in 2966 s of wall time, and its three faults in 853 s.
 
-The extractor makes every run that includes the top level dearer: the chain's 25 runs, the model bench's front-end runs (7, and 6 more for the isense fault) and load_mod's 6 (Clock extractor, CPU in the chain: 32% on a chain run and 27% on the quiescent deck; the others were not measured apart), and the faults' stage took 1637 s against 841 s. CI's user CPU is therefore about half as much again as that of cae79a8, against the plan's budget of no more; the plan's levers are still open: faults aimed at short benches instead of the model's reruns, and a shorter power-up before the chain's pattern, which at slow_cold waits for the demodulator's preset (`signoff/pending`, ci_time).
+The table gives each bench's time in this run and in the CIs of commit 04685cb (clock extractor in the top level at trtol 7, with `make clock` and development runs on the other two cores for most of the run) and commit 0a4e914 (no extractor in the top level). Each figure is the sum, over the bench's run folders, of the time from the first file written to the last. Every run has one thread on a core of its own, so this is close to its CPU time.
 
-In this run rail_high_2v7 read 1.3269 V at fast_hot, 2.7 V (limit 1.35 V) and the quiescent row 23.968 uA (limit 25 uA), against 1.2921 V and 21.261 uA in the CI of commit 0a4e914, without the extractor.
+| Bench | Runs | 0a4e914 (s) | 04685cb (s) | e11135c (s) |
+|---|---|---|---|---|
+| chain | 25 | 8,546 | 13,547 | 8,430 |
+| model | 7 | 1,936 | 2,859 | 1,981 |
+| load_mod | 6 | 975 | 1,689 | 976 |
+| answer_cells | 1 | 852 | 1,211 | 818 |
+| limiter_step | 3 | 429 | 438 | 422 |
+| por | 26 | 334 | 399 | 316 |
+| the other 14 benches | 74 | 808 | 1,017 | 780 |
+| isense fault, the model's reruns | 6 | 1,634 | 3,132 | 1,678 |
+| CI, user CPU | | 15,502 | 24,243 | 15,388 |
+| CI, wall time | | 3,889 | 6,176 | 3,843 |
+
+answer_cells holds neither the extractor nor a changed deck, yet it took 852, 1,211 and 818 s. Every run in the CI of 04685cb was therefore about 40% slower from the load on the other two cores alone, and much of that CI's rise came from the load rather than from the extractor. At trtol 15 the benches that hold the whole chip cost what they did before the extractor, and CI's user CPU is under that of cae79a8. It does not yet hold the answer path, which under d_cosim would about double each chain run (Answer path in the whole circuit), and at 15,388 s a 2-core machine would need about 128 minutes (`signoff/pending`, ci_time).
+
+In this run rail_high_2v7 read 1.3240 V at fast_hot, 2.7 V (limit 1.35 V) and the quiescent row 23.833 uA (limit 25 uA), against 1.3269 V and 23.968 uA in the CI of commit 04685cb.
