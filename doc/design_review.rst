@@ -187,8 +187,8 @@ covering bench is not built yet, the row says so and the item stands in ``signof
      - ``answer_cells`` runs the logic as the kit's transistor cells and prints its idle current (row
        ``logic_idle_current``, 1 uA at most, tt). The quiescent row reads the front end with the clock
        extractor driving the logic's clock pins; the quiescent bench with the logic as transistor cells in
-       the whole circuit stopped with a time step too small, so the row does not hold the logic's own
-       current (``signoff/pending``, ``quiescent_logic``).
+       the whole circuit (``make quiescent-logic``, outside CI) stopped with a time step too small, so the
+       row does not hold the logic's own current (``signoff/pending``, ``quiescent_logic``).
    * - 14
      - The answer bench and the new rows would add about 18 long runs to the 25 chain runs and take CI past
        its time on a 2-core machine.

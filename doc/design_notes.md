@@ -416,6 +416,8 @@ clock_extract is in the top level from commit edd1dd0 on, with latch node capaci
 | the same | transistor cells, CLK from an ideal source through 1 kOhm, no clock_extract | ran to 5 us |
 | quiescent, tt, 3 V, on commit 04685cb | transistor cells, idle, CLK from clock_extract with its latch node capacitors | time step too small at 18.1 us (2 ns step) and 23.9 us (1 ns step), bandgap's Q1 |
 | the same, 1 fF of wire on each of the logic's 48 nets; the same at trtol 10; trtol 10 without the wire | transistor cells, idle, CLK from clock_extract with its latch node capacitors | time step too small at 19.13 us in all three, bandgap's Q1 |
+| quiescent, tt, 3 V, cells of commit 04685cb, by hand | transistor cells, idle, CLK from clock_extract; 1 and 0.5 ns steps, trtol 7 or 15, Gear at 1 ns | stopped at 23.3 us (1 ns, trtol 15), 17.9 us (Gear, 1 ns) and 44.0 us (0.5 ns, trtol 7); at 0.5 ns and trtol 15 it ran through and read 24.61 uA, in 1,937 s of CPU |
+| quiescent_logic, tt, 3 V, `make quiescent-logic` on commit f63a529 | that deck (0.5 ns, trtol 15) with the logic's tie cells and MODX buffer, extractor without its matching inverter | time step too small at 19.6 us, bandgap's Q1 (doc/runs/quiescent_logic_tt.txt) |
 | chain, tt, 3 V, first 5 us, trtol 15, cells of commit 04685cb, by hand | no XSPICE device; one adc_bridge on VSS; one adc_bridge on CLK | 2,512 time points and none rejected; 6,133 and 1,682; 6,119 and 1,673 |
 
 Two findings follow. First (for clock_extract, since mended by its latch node capacitors), the kit's transistor cells and clock_extract each leave the whole chip on the edge of ngspice's convergence: the failures move with every change of the deck, but none of the options tried cured them. At the operating point clock_extract's latch sits at its metastable point (SETB and RSTB both at 0.588 V, CLK at 1.08 V at slow_cold), which gmin stepping finds, but a .nodeset on the latch only moved the failure. Second, any XSPICE device makes ngspice take about 1.7 times the time points on the chain, so a chain with the logic under d_cosim costs about twice a chain without it (24 s against 12 s for the first 5 us), against the few percent that the plan assumed. With 25 chain runs that would add about 8,000 s to CI. A later probe at trtol 15 counted 2.4 times the time points with one adc_bridge whose input is VSS, most of the extra steps thrown back, so the cost comes from an event-driven instance being present at all, not from its input's edges.
