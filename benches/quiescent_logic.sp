@@ -38,8 +38,8 @@ Rmod modsrc MOD 1k
 set num_threads=1
 * klu: the extracted demodulator's small couplings between resistor joints slow sparse about eightfold
 * 0.5 ns and trtol 15: with the kit's cells on the rail, runs at 2 and 1 ns, and at 0.5 ns with the default
-* trtol, stopped with a time step too small between 18 and 44 us; this one ran through once, on an earlier
-* extractor, and stops at 19.6 us on the present one
+* trtol, stopped with a time step too small between 18 and 44 us; a copy without the tie cells' ammeter and the
+* modx buffer ran through once on an earlier extractor, and this deck stops at 19.6 us on the present one
 option reltol=1e-3 klu trtol=15
 save i(vsupply) i(vload) i(vlogic) v(vrect) @n.xrect.xmpr.nsg13_hv_pmos[ids]
 tran 0.5n 60u 0 0.5n

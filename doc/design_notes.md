@@ -401,7 +401,7 @@ The model's change is below the spread between runs. In CI, load_mod (six runs) 
 
 ## Answer path in the whole circuit
 
-clock_extract is in the top level from commit edd1dd0 on, with latch node capacitors that let the whole chip run (Clock extractor, Latch node capacitors). The answer logic is designed and verified on benches of its own, but does not run in the chain yet, because every deck that put it there stopped or grew past the CPU that CI can spend. The runs below are development copies of the chain, quiescent and answer_cells decks with the extended top level (clock_extract in afe_core, the logic and its sg13g2_buf_2 in afe_digital), `signoff sim` at one corner, schematics with the demodulator extracted, on commits 3375a7c to 9526ed6, before the latch node capacitors; only the last row is on commit 04685cb, with them.
+clock_extract is in the top level from commit edd1dd0 on, with latch node capacitors that let the whole chip run (Clock extractor, Latch node capacitors). The answer logic is designed and verified on benches of its own, but does not run in the chain yet, because every deck that put it there stopped or grew past the CPU that CI can spend. The runs below are development copies of the chain, quiescent and answer_cells decks with the extended top level (clock_extract in afe_core, the logic and its sg13g2_buf_2 in afe_digital), `signoff sim` at one corner, schematics with the demodulator extracted, on commits 3375a7c to 9526ed6, before the latch node capacitors, except the last five rows, which name their commit.
 
 | Deck | Logic view and clock | Result |
 |---|---|---|
