@@ -544,6 +544,44 @@ At trtol 15, `signoff sim` at eight points of the chain (tt 12 V, fast_hot 2.7 a
 
 answer_cells was also tried at reltol 1e-3 instead of 1e-4 (Gear, transistor cells). It stopped at 0.30 us with a time step too small at node vdd, so it stays at 1e-4.
 
+## CPU budget of CI
+
+CI's user CPU is budgeted before a bench is added, because a machine may have only 2 cores and CI must end there within 120 minutes. The plan's budget is 12,000 s on an 8-core machine with the answer bench in it, and 11,000 s before it. The table lists every bench of every configuration that CI runs. The column "e11135c" is the sum of the run folders' times in the CI of that commit (CI of this release); that CI gave the 14 short benches as one sum, so each of them is given instead by `signoff sim` of the bench at every corner and point on one core of its own on commit b88386e, while three other simulations shared the machine. The planned column is an estimate, and it is checked against the measured CI, not the other way round.
+
+| Bench | Runs | e11135c (s) | b88386e, signoff sim (s) | Planned (s) | Change that pays for it |
+|---|---|---|---|---|---|
+| chain | 25 | 8,430 | | 6,300 | front end settled by 40 us, so the pattern starts 20 us earlier and the run is 20 us shorter; the run ends half a bit time after the pattern; the bandgap with fewer devices |
+| model | 7 | 1,981 | | 700 | front-end figures from a short block bench instead of 87 us of power-up |
+| isense fault, the model's reruns | 6 | 1,678 | | 600 | the same |
+| load_mod | 6 | 976 | | 650 | toggling from the earlier start |
+| answer_cells | 1 | 818 | | 818 | none |
+| limiter_step | 3 | 422 | | 400 | the bandgap with fewer devices |
+| por | 26 | 316 | | 316 | none |
+| rectifier | 6 | | 246 | 230 | the bandgap with fewer devices |
+| bias_loops | 6 | | 182 | 120 | the same, in its 200 us transient operating point |
+| quiescent | 1 | | 157 | 140 | the same |
+| regulator_step | 6 | | 85 | 85 | none |
+| limiter_loop | 12 | | 72 | 72 | none |
+| por_fall | 3 | | 44 | 44 | none |
+| logic_flow | 1 | | 42 | 42 | none |
+| limiter_attack | 3 | | 40 | 40 | none |
+| regulator_line | 6 | | 39 | 39 | none |
+| por_late | 3 | | 13 | 13 | none |
+| reference_startup | 6 | | 9 | 9 | none |
+| cin | 3 | | 6 | 6 | none |
+| regulator_loop | 12 | | 5 | 5 | none |
+| logic | 1 | | 4 | 4 | none |
+| the 14 short benches above | 69 | 780 | 944 | 849 | |
+| reference_startup_gate and logic_phase_late faults | 7 | | | 15 | none |
+| signoff/ask_demod.toml whole (DRC, LVS, extraction, demod_edge, its fault) | | | 40 | 40 | none |
+| make test (layout, logic views, netlist checks, 190 tests) | | | | 150 | none |
+| CI before the answer bench | | 15,388 | | 10,838 | |
+| answer bench, 3 and 12 V at every corner, at 12 V to 100 us after the answer | 6 | | | 2,900 | about 210 us at 3 V and 225 us at 12 V of whole chip with the logic under d_cosim, at the chain's cost a simulated microsecond after this change |
+| load_mod, its rows taken over by the answer bench | -6 | | | -650 | |
+| CI with the answer bench | | | | 13,088 | over the plan's 12,000 s by about 1,100 s |
+
+The plan leaves about 160 s under 11,000 s before the answer bench and is about 1,100 s over 12,000 s with it, so the answer bench needs a saving of its own (a shorter start before the answer, or fewer of its runs at a corner where the rows are not binding), which is not part of this change.
+
 ## CI of this release
 
 `.ci/run` on a clean clone of commit e11135c (empty HOME, the shared folder beside it, pinned to six of the eight cores) exited 0 in 3843 s of wall time and 15,388 s of user CPU. For about its first 20 minutes `make quiescent-blocks` and `make clock` used the other two cores, and three 5 us probes of the chain ran there later; the CI of commit cae79a8 (3108 s and 16,305 s) also had recorded runs on those two cores. Both configurations ended SIGNOFF PASS: 55 of 55 items of `signoff/rfid_afe.toml` in 2966 s of wall time, and its three faults in 853 s.
