@@ -112,7 +112,7 @@ suitag/model.py is the demodulator's model, run as the command bench `model` at 
 
 ## Bandgap
 
-The bandgap's departures and failures are listed in its own section below, as found while designing it. Its repeated unit devices were first written out by a short script during design; the netlist is maintained by hand since.
+The bandgap's departures and failures are listed in its own section below, as found while designing it. The netlist holds one kit device for each row of identical units in the layout. A row of 1/100 rhigh units is one instance, 0.108 um longer for each inner pair of contacts (160 Ohm at tt), so that it equals the chain; the kit's contact resistance does not follow the sheet-resistance corners, which leaves the merged instance within 3e-4 of the chain at bcs and wcs. Parallel MOS units are fingers of one device of the summed width, with summed junction areas and perimeters. Q1 and Q2 stay rows of separate devices, because the kit draws an HBT's 10% area spread once per instance whatever its Nx. The start-up detector, whose spread only moves its threshold, is one device of four emitters.
 
 ### Design failures
 
@@ -130,12 +130,28 @@ The bandgap's departures and failures are listed in its own section below, as fo
 | 2 um rhigh destabilised the loop | four times the parasitic capacitance on the dividers | 1 um units |
 | Slow settling at slow_cold | tail node and input-pair wells charging at start-up, VREF time constant of 2.5 us | smaller input pair (2 x 10/10 per side), output current doubled with R3 halved |
 
+### Merged unit devices
+
+Merging cut the bandgap from 131 model instances to 60 (rhigh 66 to 12, MOS 36 to 22, HBTs 28 to 25), and the whole chip from 425 to 354. The kit draws the mismatch of rhigh in sheet resistance and width scaled with the device's length and area, and the mismatch of MOS in threshold and mobility scaled with its total area, so the merged devices keep the spread of their rows. Note that the kit's resistor mismatch draws are centred on one sigma, not on zero (`gauss(1,1,1)`), so in a mismatch run every resistor sits about 5%/sqrt(l w) high in sheet resistance. Merged resistors of unequal length therefore shift differently, by an estimated -0.25 mV on VREF's mismatch mean (estimated from the model's equations, not simulated).
+
+| Figure | Corner | Before (commit 0e9ac17) | After (commit ae28e3d) |
+|---|---|---|---|
+| bandgap_phase_margin, 1.3 / 3.3 V (deg) | tt | 77.51 / 77.76 | 77.16 / 77.18 |
+| | slow_cold | 88.37 / 88.78 | 88.13 / 88.33 |
+| | fast_hot | 65.00 / 64.99 | 65.60 / 64.73 |
+| bandgap_startup vref_ratio, 1 ms | tt, slow_cold, fast_hot | 1.0044, 1.0013, 1.0115 | 1.0044, 1.0013, 1.0114 |
+| VREF alone, 1.3 V (V) | tt, slow_cold, fast_hot | 0.60259, 0.60072, 0.60689 | 0.60260, 0.60074, 0.60685 |
+| VREF ripple at 13.56 MHz (mV) | tt, slow_cold, fast_hot | 1.174, 1.503, 0.990 | 1.041, 1.139, 0.968 |
+| VREF over 20 seeds, mean and sigma | tt | 0.6107 V, 16.5 mV | 0.6011 V, 16.6 mV |
+
+These come from `signoff sim` of reference_startup and bias_loops and of the bandgap's own configuration (signoff/bandgap/rfid_afe_bandgap.toml, outside CI), schematic. The reference's rows and the bias loop's reference margins are identical. The ripple is lower after the merge because a merged rhigh carries its capacitance at its two ends. The reference and bandgap at a 2 ns step for 15 us (benches/bandgap_cpu.sp) took 11.7 to 12.0 s of CPU before and 8.1 to 8.2 s after, with the same 7,554 time points. A chain at tt, 3 V took 441.6 and 442.1 s before and 392.7 and 395.4 s after (two pairs, each back to back on one core, the pairs on two cores at once). Every figure of that chain is within 2 mV or 2 ns of its value before, except clock_lead_us, which is 7.456 us before and 7.420 us after (one carrier period fewer). The mismatch draws of every instance change with the netlist, so the chain's and the reset's mismatch rows draw new samples.
+
 ### Departures and open points
 
 - The core and output branches have no hv cascode. The line figure from 1.3 to 3.6 V was 0.1 to 0.3 mV without one (bandgap_dc), and a cascode would not fix the step response.
 - The start-up uses IBIAS for its detector threshold and for a 0.1 uA floor on the mirror gate. With no IBIAS at all, a 1 ms ramp leaves the core at zero current at tt and slow_cold: VREF is 2.0 and 0.7 mV 50 us after the ramp reaches 1.3 V (development copy of reference_startup with the reference removed and IBIAS open, cells of commit 15d1eb5, schematic); with IBIAS late by 10 us it settles 6 to 16 us after IBIAS.
 - A 0.55 V VRECT step moves VREF by about 19 mV for about 3 us (bandgap_line), from the mirror gate lagging VRECT. With the wire loads now in the netlist, the 20 fF on the mirror gate to VSS raises this to 26.9 mV at fast_hot, against 19.7 mV without them (development copy of bandgap_line, fast_hot, the other wire loads making no difference). A capacitor from the mirror gate to VRECT would cancel it; it is not tried yet. The demodulator no longer takes VREF (see its section).
-- Five fixed seeds keep VREF within 3% at tt (-2.5% to +2.8%); in the same seeds at slow_cold and fast_hot it reaches -3.1% and +3.4% (dev mismatch decks).
+- Five fixed seeds kept VREF within 3% at tt (-2.5% to +2.8%), and in the same seeds at slow_cold and fast_hot it reached -3.1% and +3.4% (dev mismatch decks). Over 20 fixed seeds at tt the bandgap alone gives a VREF sigma of 16.5 mV (2.7%), and 5 to 7 of the 20 samples lie outside the plan's 3% (bandgap_dc at 1.3 V, before and after the merge of its unit devices), so the plan's VREF budget over mismatch is not met (`signoff/pending`).
 - The amplifier loop read 46.0 deg at fast_hot and VRECT 1.3 V with the 0.6 pF dominant-pole capacitor (bench bias_loops, which breaks the loop at the second stage's gate by double injection and takes its operating point from 200 us of transient, since the dc solution fails at slow_cold and 1.3 V). With 1 pF it reads 65 deg at fast_hot, 78 deg at tt and 88 deg at slow_cold (signoff sim bias_loops, schematic), and the start-up rows still hold (signoff sim reference_startup, three corners). A development deck had given 43 deg at fast_hot with an inductor break, which dropped the second stage's gate from the amplifier's output node.
 - VREF overshoots to about 1.0 V on a 1.3 V ramp before it settles. The reset waits for the bias and compares VREF against a level from the bias current.
 
