@@ -1,42 +1,68 @@
-model_frontend: the front end through one reader dip of a bit time, for the demodulator model
-.include ../top/rfid_afe.spice
+model_frontend: the front end on the carrier from a settled state, through one reader dip of a bit time
+* the model's runner puts in the starting state as .ic lines and these .param lines:
+* coil0 and icoil0 (coil voltage LA - LB and coil current), phase0 (carrier phase), dip (start of the
+* reader's fall, beyond the run for none), stop, and record (from when every node is written for the next run)
 
 .param lo={(1-mi)/(1+mi)}
 .param fc=13.56e6
+.csparam run_stop={stop}
+.csparam record_from={record}
 
-* reader: emf vt/q behind the tag coil, a dip of one bit time where the chain's pattern has its first
-* fall; at slow_cold the demodulator's preset lets go near 54 us, and the schmitt input is within 4 mV
-* of its level only from about 68 us, so the dip cannot come earlier
-Venv env 0 pwl(0 0 1u 1 68.9395u 1 69.9395u {lo} 78.3791u {lo} 79.3791u 1)
-Bemf emf LB v = {vt/30}*v(env)*sin(2*3.141592653589793*fc*time)
+* reader: emf vt/q behind the tag coil, 1 us envelope ramps
+* at the operating point the emf holds the coil's starting voltage plus its resistor's drop,
+* so the coil starts with the current it had; from the first step on it is the reader's carrier
+Venv env 0 pwl(0 1 {dip} 1 {dip+1u} {lo} {dip+128/fc} {lo} {dip+128/fc+1u} 1)
+Bemf emf LB v = time > 0 ? {vt/30}*v(env)*sin(2*3.141592653589793*fc*time + phase0) : {coil0 + 4.26*icoil0}
 Rcoil emf c1 4.26
 Lcoil c1 LA 1.5u
 Ccoil LA LB 92p
 
-Xdut LA LB VRECT VDD MOD RST_N DOUT CLK 0 rfid_afe
+* coil side
+Xrect LA LB VRECT 0 rectifier
+Xlim LA LB VRECT VREF IB_LIM ISENSE 0 limiter
+
+* bias and reference
+Xref VRECT IB_REG IB_LIM IB_DEM IB_POR IB_BG 0 reference
+Xbg VRECT IB_BG VREF 0 bandgap
+
+* rail and reset: the regulator is VRECT's load, and it and the reset make VDD and RST_N
+Xreg VRECT VREF IB_REG VDD 0 regulator
+Xpor VDD VRECT VREF IB_POR RST_N 0 por
+
+Xdem VRECT ISENSE VREF VDD IB_DEM RST_N DOUT 0 ask_demod
+
+* wire loads between blocks, as in the top level
+XwV VREF 0 cparasitic c=60f
+XwI ISENSE 0 cparasitic c=30f
+XwB1 IB_REG 0 cparasitic c=20f
+XwB2 IB_LIM 0 cparasitic c=20f
+XwB3 IB_DEM 0 cparasitic c=20f
+XwB4 IB_POR 0 cparasitic c=20f
+XwB5 IB_BG 0 cparasitic c=20f
+XwD VDD 0 cparasitic c=200f
 
 * digital core: 50 ua and 20 pf on the rail, one gate on DOUT
 Bload VDD 0 i = 50u*tanh(max(v(vdd), 0)/0.1)
 Ccore VDD 0 20p
 Cdout DOUT 0 5f
-* CLK into the logic: the CLK pins of its two clock gates (sg13g2_lgcp_1, 4.94 ff each in the kit's
-* typical library) and their wire
-Cpins CLK 0 9.9f
-Cwire CLK 0 10f
-
-* MOD held low through the driver's resistance
-Vmod modsrc 0 0
-Rmod modsrc MOD 1k
 
 .control
 set num_threads=1
-* trtol 15: the print step bounds the step at 2 ns, and the default trtol threw back a step at most clk edges
-option reltol=1e-3 klu trtol=15
-save v(env) v(vrect) v(xdut.xcore.isense) v(xdut.xcore.xlim.y) v(xdut.xcore.xdem.dif) v(xdut.xcore.xdem.vlf) v(vdd) v(dout) @n.xdut.xcore.xlim.xmc3c.nsg13_hv_pmos[ids]
-tran 2n 87u 0 2n
-linearize v(env) v(vrect) v(xdut.xcore.isense) v(xdut.xcore.xlim.y) v(xdut.xcore.xdem.dif) v(xdut.xcore.xdem.vlf) v(vdd) v(dout) @n.xdut.xcore.xlim.xmc3c.nsg13_hv_pmos[ids]
-set wr_singlescale
-set wr_vecnames
-wrdata frontend.dat v(env) v(vrect) v(xdut.xcore.isense) v(xdut.xcore.xlim.y) v(xdut.xcore.xdem.dif) v(xdut.xcore.xdem.vlf) v(vdd) v(dout) @n.xdut.xcore.xlim.xmc3c.nsg13_hv_pmos[ids]
+* klu: the extracted demodulator's small couplings between resistor joints slow sparse about eightfold
+* trtol 15: the print step bounds the step at 2 ns, and the default trtol threw back a step at most edges
+* rshunt: the demodulator's nodes left free at the operating point include floating resistor bodies
+option reltol=1e-3 klu trtol=15 rshunt=1e12
+if record_from > 0
+  tran 2n $&run_stop $&record_from 2n
+  set filetype=ascii
+  write carrier.raw all
+else
+  save v(env) v(vrect) v(isense) v(xlim.y) v(xlim.fb) v(xdem.dif) v(xdem.vlf) v(vdd) v(dout) @n.xlim.xmc3c.nsg13_hv_pmos[ids]
+  tran 2n $&run_stop 0 2n
+  linearize v(env) v(vrect) v(isense) v(xlim.y) v(xlim.fb) v(xdem.dif) v(xdem.vlf) v(vdd) v(dout) @n.xlim.xmc3c.nsg13_hv_pmos[ids]
+  set wr_singlescale
+  set wr_vecnames
+  wrdata frontend.dat v(env) v(vrect) v(isense) v(xlim.y) v(xlim.fb) v(xdem.dif) v(xdem.vlf) v(vdd) v(dout) @n.xlim.xmc3c.nsg13_hv_pmos[ids]
+end
 .endc
 .end

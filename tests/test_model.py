@@ -183,45 +183,135 @@ def test_mismatch_sigma_and_too_few_samples():
         model.mismatch_sigmas(samples[:19])
 
 
-def frontend(delays=(0.8e-6, 0.9e-6), extra=None, drop=None):
-    time = np.arange(40e-6, 87e-6, 5e-9)
-    env = 1 - (1 - 0.818) * (model.reader_ramp(time, FALL) - model.reader_ramp(time, RISE))
-    carrier = model.reader_ramp(time, FALL) - model.reader_ramp(time, RISE)
-    dout = np.where((time > FALL + delays[0]) & (time < RISE + delays[1]), 0.0, 1.2)
+DIP_FALL = model.DIP + model.RAMP / 2
+DIP_RISE = DIP_FALL + model.BIT_TIME
+
+
+def frontend(delays=(0.8e-6, 0.9e-6), extra=None, drop=None, drift=None):
+    time = np.arange(0, model.STOP, 5e-9)
+    env = 1 - (1 - 0.818) * (model.reader_ramp(time, DIP_FALL) - model.reader_ramp(time, DIP_RISE))
+    carrier = model.reader_ramp(time, DIP_FALL) - model.reader_ramp(time, DIP_RISE)
+    dout = np.where((time > DIP_FALL + delays[0]) & (time < DIP_RISE + delays[1]), 0.0, 1.2)
     if extra is not None:
         dout[(time > extra) & (time < extra + 0.3e-6)] = 1.2 - dout[np.searchsorted(time, extra)]
     if drop == "rise":
-        dout[time >= RISE] = 0.0
+        dout[time >= DIP_RISE] = 0.0
     vrect = 1.85 - 0.45 * carrier
+    trim = np.full_like(time, 0.64)
+    if drift is not None:
+        trim = trim + drift * time / 5e-6
     return {
         "time": time, "env": env, "vrect": vrect, "vdd": np.full_like(time, 1.2), "dout": dout,
-        model.SUMMING: 0.4 * vrect, "xdut.xcore.xlim.y": vrect, "xdut.xcore.xdem.dif": np.full_like(time, 0.6),
-        "xdut.xcore.xdem.vlf": np.full_like(time, 0.6), model.COPY_CURRENT.lower(): 1e-6 - 0.3e-6 * carrier,
+        model.SUMMING: 0.4 * vrect, model.DRIVE: vrect, model.TRIM: trim, model.SCHMITT[0]: np.full_like(time, 0.6),
+        model.SCHMITT[1]: np.full_like(time, 0.6), model.COPY_CURRENT: 1e-6 - 0.3e-6 * carrier,
     }
 
 
 def test_frontend_delays_and_steps():
-    levels, edges, delays, steps, baseline, notes = model.frontend_figures(frontend())
+    levels, edges, delays, steps, baseline, drifts, notes = model.frontend_figures(frontend())
     assert delays == pytest.approx([0.8e-6, 0.9e-6], abs=10e-9)
     assert [edge.sense for edge in edges] == [-1, 1]
     assert edges[0].vrect_step == pytest.approx(-0.45, rel=0.01)
     assert edges[1].copy_step == pytest.approx(0.3e-6, rel=0.01)
     assert steps[0] == pytest.approx(-0.18, rel=0.01)
     assert levels["vrect_fe"] == pytest.approx(1.85) and baseline == pytest.approx(0.0)
-    assert not notes
+    assert drifts["trim"] == pytest.approx(0.0, abs=1e-9) and not notes
 
 
-@pytest.mark.parametrize("change", [{"extra": 74e-6}, {"drop": "rise"}])
+@pytest.mark.parametrize("change", [{"extra": 10e-6}, {"drop": "rise"}])
 def test_frontend_extra_or_missing_edge_leaves_no_delay(change):
-    _, _, delays, _, _, notes = model.frontend_figures(frontend(**change))
+    _, _, delays, _, _, _, notes = model.frontend_figures(frontend(**change))
     assert delays == [None, None] and notes
 
 
 def test_frontend_missing_vector_fails():
     waves = frontend()
-    del waves[model.COPY_CURRENT.lower()]
+    del waves[model.COPY_CURRENT]
     with pytest.raises(MeasureError):
         model.frontend_figures(waves)
+
+
+def test_settling_reads_a_ramp_with_its_sign():
+    # 1 mV/us on the trim moves it by 3 mV between the two windows, inside its 5 mV band
+    _, _, _, _, _, drifts, _ = model.frontend_figures(frontend(drift=5e-3))
+    assert drifts["trim"] == pytest.approx(3e-3, rel=0.01)
+    assert drifts["vrect"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("drift", [10e-3, -10e-3])
+def test_unsettled_front_end_fails(drift):
+    with pytest.raises(MeasureError):
+        model.frontend_figures(frontend(drift=drift))
+
+
+def test_run_started_too_close_to_the_dip_fails():
+    waves = frontend()
+    late = waves["time"] >= 1.5e-6
+    with pytest.raises(MeasureError):
+        model.frontend_figures({name: values[late] for name, values in waves.items()})
+
+
+# the starting state
+
+CASES = Path(__file__).parent / "cases" / "model"
+
+
+def test_raw_file_read():
+    vectors = model.read_raw(CASES / "carrier.raw")
+    assert list(vectors) == ["time", "v(vrect)", "v(isense)", "v(xlim.fb)", "i(lcoil)"]
+    assert vectors["time"][-1] == pytest.approx(6e-6)
+    assert vectors["v(isense)"][1] == pytest.approx(0.81) and vectors["i(lcoil)"][-1] == pytest.approx(0.016)
+
+
+@pytest.mark.parametrize("name", ["garbled.raw", "short.raw", "absent.raw"])
+def test_raw_file_garbled_short_or_missing_fails(name):
+    with pytest.raises(MeasureError):
+        model.read_raw(CASES / name)
+
+
+def test_held_nodes_leave_out_nets_on_resistors_only():
+    deck = "title\nXa la lb 0 outer\nXw la 0 cparasitic c=1f\nRcoil emf la 4\n.control\nXz zz 0 outer\n.endc\n"
+    held = model.held_nodes(deck, (CASES / "blocks.spice").read_text())
+    assert held == {"la", "lb"}
+    assert "xa.xi.mid" not in held and "xa.tap" not in held and "emf" not in held
+
+
+def test_held_nodes_on_a_bad_netlist_fail():
+    with pytest.raises(MeasureError):
+        model.held_nodes("title\nXa a 0 outer\n", ".subckt outer A VSS\nXr A VSS VSS rppd\n")
+
+
+def state(**values):
+    return {f"v({node})": np.array([value]) for node, value in values.items()}
+
+
+def test_dip_start_rests_the_demodulator_and_keeps_the_coil():
+    held = {"la", "lb", "vrect", "isense", "dout", "xdem.pk", "xdem.lp", "xdem.dif"} | {f"xdem.{name}" for name in model.LATCH}
+    settle = state(la=0.0, lb=2.4, vrect=2.2, isense=0.90, dout=1.2, **{"xdem.pk": 1.48, "xdem.lp": 1.48, "xdem.dif": 0.6},
+                   **{f"xdem.{name}": 0.1 * index for index, name in enumerate(model.LATCH)})
+    time = np.linspace(6e-6 - 1 / model.CARRIER, 6e-6, 41)
+    carrier = {"time": time, "v(isense)": 0.79 + 0.002 * np.sin(2 * np.pi * model.CARRIER * time), "i(lcoil)": np.full_like(time, 0.016)}
+    for node in held - {"isense"}:
+        carrier[f"v({node})"] = np.full_like(time, {"la": -0.02, "lb": 2.33, "dout": 0.0}.get(node, 1.0))
+    values, params = model.dip_start(settle, carrier, held)
+    assert values["xdem.pk"] == pytest.approx(0.79 + 1.48 - 0.90, abs=1e-4) and values["xdem.lp"] == values["xdem.pk"]
+    assert values["dout"] == 1.2 and values["xdem.o2"] == pytest.approx(0.1)
+    assert "xdem.dif" not in values and values["vrect"] == 1.0
+    assert params["coil0"] == pytest.approx(-2.35) and params["icoil0"] == pytest.approx(0.016)
+    assert params["phase0"] == pytest.approx(math.fmod(2 * math.pi * model.CARRIER * 6e-6, 2 * math.pi))
+    assert params["dip"] == model.DIP and params["record"] == 0
+
+
+def test_settled_start_needs_every_held_net():
+    with pytest.raises(MeasureError):
+        model.settled_start(state(la=0.0, lb=2.4), {"la", "lb", "vrect"})
+    values, params = model.settled_start(state(la=0.0, lb=2.4, vrect=2.2), {"la", "lb", "vrect"})
+    assert params["coil0"] == pytest.approx(-2.4) and params["icoil0"] == 0.0 and params["dip"] > model.CARRIER_TIME
+
+
+def test_initial_conditions_eight_to_a_line():
+    lines = model.initial_conditions({f"n{index}": index / 10 for index in range(10)}).split("\n")
+    assert len(lines) == 2 and lines[0].startswith(".ic v(n0)=0 v(n1)=0.1") and lines[1] == ".ic v(n8)=0.8 v(n9)=0.9"
 
 
 @pytest.mark.parametrize("text", ["", "onoise_total = nan", "onoise_total = 1.2.3", "onoise_tot = 1e-4"])
