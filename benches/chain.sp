@@ -5,11 +5,10 @@ chain: reader field through the coil model into the front end, 8-bit pattern
 .param fc=13.56e6
 
 * reader: emf vt/q behind the tag coil, 1 us envelope ramps centred on the bit edges
-* bit time 128/fc = 9.4395 us, bits 1 0 1 0 0 0 1 0 from 60 us
-* no earlier: at slow_cold the demodulator's preset lets go near 54 us, and VRECT and the schmitt
-* input settle only by the first fall at 69 us
-Venv env 0 pwl(0 0 1u 1 68.9395u 1 69.9395u {lo} 78.3791u {lo} 79.3791u 1 87.8186u 1 88.8186u {lo}
-+ 116.1372u {lo} 117.1372u 1 125.5767u 1 126.5767u {lo} 135.0162u {lo} 136.0162u 1)
+* bit time 128/fc = 9.4395 us, bits 1 0 1 0 0 0 1 0 from 40 us
+* no earlier: at slow_cold, 12 v the trim and with it VRECT settle only near 40 us
+Venv env 0 pwl(0 0 1u 1 48.9395u 1 49.9395u {lo} 58.3791u {lo} 59.3791u 1 67.8186u 1 68.8186u {lo}
++ 96.1372u {lo} 97.1372u 1 105.5767u 1 106.5767u {lo} 115.0162u {lo} 116.0162u 1)
 Bemf emf LB v = {vt/30}*v(env)*sin(2*3.141592653589793*fc*time)
 Rcoil emf c1 4.26
 Lcoil c1 LA 1.5u
@@ -37,7 +36,7 @@ set num_threads=1
 * trtol 15: the print step bounds the step at 2 ns, and the default trtol threw back a step at most clk edges
 option reltol=1e-3 klu trtol=15
 save v(env) v(la) v(lb) v(clk) v(vrect) v(vdd) v(dout) v(rst_n)
-tran 2n 145.5u 0 2n
+tran 2n 125.5u 0 2n
 let coil = abs(v(la)-v(lb))
 meas tran coil_peak_v max coil
 set wr_singlescale

@@ -19,7 +19,7 @@ Cpins CLK 0 9.9f
 Cwire CLK 0 10f
 
 * subcarrier from the digital core, 2 ns edges through its driver
-Vmod modsrc 0 pulse(0 1.2 60u 2n 2n {0.5/fs-2n} {1/fs})
+Vmod modsrc 0 pulse(0 1.2 40u 2n 2n {0.5/fs-2n} {1/fs})
 Rmod modsrc MOD 1k
 
 .control
@@ -28,21 +28,21 @@ set num_threads=1
 * trtol 15: the print step bounds the step at 2 ns, and the default trtol threw back a step at most clk edges
 option reltol=1e-3 klu trtol=15
 save v(la) v(lb) v(vrect) v(vdd) v(mod)
-tran 2n 72u 0 2n
+tran 2n 52u 0 2n
 let coil = abs(v(la)-v(lb))
 
 * coil peak over the last carrier period of the ninth on and off halves of the subcarrier
 let sub = 16/13.56e6
 let carrier = 1/13.56e6
-let on_end = 60e-6 + 8.5*sub
+let on_end = 40e-6 + 8.5*sub
 let on_start = on_end - carrier
-let off_end = 60e-6 + 9*sub
+let off_end = 40e-6 + 9*sub
 let off_start = off_end - carrier
 meas tran coil_on max coil from=$&on_start to=$&on_end
 meas tran coil_off max coil from=$&off_start to=$&off_end
 * the rail and VRECT reach their lowest within 8 us of the first toggle, so 12 us of toggling covers them
-meas tran vrect_min_v min v(vrect) from=60u to=72u
-meas tran rail_min_v min v(vdd) from=60u to=72u
+meas tran vrect_min_v min v(vrect) from=40u to=52u
+meas tran rail_min_v min v(vdd) from=40u to=52u
 let mod_depth_pct = 100*(coil_off - coil_on)/coil_off
 print mod_depth_pct
 .endc

@@ -53,16 +53,15 @@ XmL2 O2 O2 VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XmX1 O1 O2 VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XmX2 O2 O1 VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* preset: while RST_N is low and for about 10 us after, o1 is pulled down, which is the carrier-on state
-* the delay covers the dip that charging the rail leaves on VRECT just before the release
+* preset: while RST_N is low and for a few us after, o2 and q are held at VDD, the carrier-on state
+* o2 is taken to where it rests in that state, so nothing fights its diode load: pulling o1 down against
+* xml1 drew 22 to 25 ua from the rail and held VRECT 0.18 V low at 3 v field until the release
+* q is held as well, because o1 alone drives it while the tail current leans to o2
 XrR RST_N RD VSS rhigh w=0.5u l=1000u b=0
 XcR1 RD VSS cap_cmim w=29u l=29u
 XcR2 RD VSS cap_cmim w=29u l=29u
-XcR3 RD VSS cap_cmim w=29u l=29u
-XcR4 RD VSS cap_cmim w=29u l=29u
-XmR1 RB RD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XmR2 RB RD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XmR3 O1 RB VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XmR1 O2 RD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XmR2 Q RD VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output: o1 low (DIF above VLF) gives DOUT high
 XmO1 Q O1 VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u

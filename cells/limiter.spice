@@ -75,6 +75,15 @@ XmT X FB TS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XrT TS TL VSS rhigh w=0.5u l=617u
 XmTL TL IBIAS VSS VSS sg13_hv_nmos w=3.5u l=20u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u
 
+* lower clamp on the integrator near the trim sink's threshold, about 5 na through a replica of xmt
+* without it the integrator wound up from VSS through the sink's dead zone on a 27 mv error, and the
+* trim at 12 v settled 60 us after VREF at slow_cold
+* xmk2 and xmk4 are short, so the 5 na sets kg up within a few us of the bias
+XmK1 KG PB VRECT VRECT sg13_hv_pmos w=0.5u l=50u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 5 na from the 0.25 ua bias diode
+XmK2 KG KG KS VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XmK3 KS KS VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ the w/l of xmt
+XmK4 VRECT KG FB VSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xmk2, so FB stops at KS
+
 * wire loads
 XwG G VSS cparasitic c=30f
 XwX X VSS cparasitic c=10f

@@ -13,6 +13,10 @@ Xmp3 lfb pbias VRECT VRECT sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68
 * about 0.3 V in lv pmos followers; their wells sit on their sources and never see VRECT
 Xmf1 VSS refs lref lref sg13_lv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ large area for matching
 Xmf2 VSS fbg lfb lfb sg13_lv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ large area for matching
+* soft-start follower beside xmf1: lref follows the lower of refs and ramp
+* hv, so ramp can rise to VRECT, and its 0.27 to 0.34 V more vsg puts the rail near 0.6 V as the hold lets go,
+* where the ota wakes up, instead of after a third of the ramp
+Xmf3 VSS ramp lref lref sg13_hv_pmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * ota
 Xmi1 mirror lfb tail VSS sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u $ weak inversion, low vgs and offset
@@ -35,9 +39,15 @@ Xrd2 fb VSS VSS rhigh w=0.5u l=185u
 Xrlink fb fbg VSS rppd w=1u l=4u $ about 1 kOhm
 
 * soft start
-Xrss VREF refs VSS rhigh w=0.5u l=2000u $ about 6 MOhm, 8 us with css; VREF's 0.65 MOhm source sees a light load
-Xcss refs VSS cap_cmim w=31u l=31u $ 1.4 pF
-Xmss refs hold VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties css during hold
+* a ramp from a copy of the bias into a mim, which xmf3 hands over to the filtered VREF near its end
+* the soft start was an rc on VREF: its rhigh spread 2.2:1 over the corners, and at slow_cold it loaded VREF
+* for tens of us, which held the limiter's set point and the rail low
+* refs is not emptied during the hold, so it has followed VREF by the time the ramp reaches it
+Xrss VREF refs VSS rhigh w=0.5u l=2000u $ about 6.5 MOhm
+Xcss refs VSS cap_cmim w=14u l=14u $ 0.3 pF
+Xmr1 ramp pbias VRECT VRECT sg13_hv_pmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 15 nA
+Xcr ramp VSS cap_cmim w=28.2u l=28.2u $ 1.2 pF, 11.6 to 11.8 mV/us at every corner
+Xmr2 ramp hold VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties cr during hold
 
 * hold while IBIAS is below about half
 * xmd1 against xmd2 is a delta-vgs over r comparison, tripping near 0.5 uA of IBIAS
@@ -60,4 +70,5 @@ XwG gate VSS cparasitic c=20f
 XwM mirror VSS cparasitic c=10f
 XwF fb VSS cparasitic c=10f
 XwR refs VSS cparasitic c=10f
+XwS ramp VSS cparasitic c=10f
 .ends regulator

@@ -213,14 +213,12 @@ set capy $rowy
 set x 2.0
 set x [expr {[mim preset1 $x $capy 29 RD VSS b] + 0.6}]
 set x [expr {[mim preset2 $x $capy 29 RD VSS b] + 0.6}]
+set twinx $x
 foreach {name top bottom} {twinf1 VLF VSS twind1 DIF LP twind2 DIF LP twinf2 VLF VSS} {
     set x [expr {[mim $name $x $capy 18 $top $bottom b] + 0.6}]
 }
-set capy [expr {$rowy + 30.8}]
-set x 2.0
-set x [expr {[mim preset3 $x $capy 29 RD VSS r] + 0.6}]
-set x [expr {[mim preset4 $x $capy 29 RD VSS r] + 0.6}]
 set capy [expr {$rowy + 30.8 + 30.2 - 19.2}]
+set x $twinx
 foreach {name top bottom} {twind3 DIF LP twinf3 VLF VSS twinf4 VLF VSS twind4 DIF LP} {
     set x [expr {[mim $name $x $capy 18 $top $bottom r] + 0.6}]
 }
@@ -261,15 +259,14 @@ set x [group [expr {$x + 2.5}] $rowy VDD p {
 
 # preset and output
 set x [group [expr {$x + 2.5}] $rowy VDD p {
-    {presetp sg13_lv_pmos 1 0.13 {RB VDD} RD}
+    {preseto sg13_lv_pmos 1 0.13 {O2 VDD} RD}
+    {presetq sg13_lv_pmos 1 0.13 {Q VDD} RD}
     {outp sg13_lv_pmos 1 0.5 {Q VDD} O1}
     {mirrorp sg13_lv_pmos 1 0.5 {M VDD} O2}
     {invp1 sg13_lv_pmos 1 0.13 {QB VDD} Q}
     {invp2 sg13_lv_pmos 2 0.13 {DOUT VDD} QB}
 }]
 set x [group [expr {$x + 2.5}] $rowy VSS n {
-    {presetn sg13_lv_nmos 0.5 0.13 {RB VSS} RD}
-    {presetpull sg13_lv_nmos 0.5 0.5 {O1 VSS} RB}
     {mirrorn sg13_lv_nmos 0.5 0.5 {M VSS} M}
     {outn sg13_lv_nmos 0.5 0.5 {Q VSS} M}
     {invn1 sg13_lv_nmos 0.5 0.13 {QB VSS} Q}
@@ -278,7 +275,7 @@ set x [group [expr {$x + 2.5}] $rowy VSS n {
 set rowright $x
 set rowtop 0
 set rowbottom 1e9
-foreach name {bias bias1 tail bias2 pullup follower pair loads dummyl1 presetp outp mirrorp invp1 invp2 presetn presetpull mirrorn outn invn1 invn2} {
+foreach name {bias bias1 tail bias2 pullup follower pair loads dummyl1 preseto presetq outp mirrorp invp1 invp2 mirrorn outn invn1 invn2} {
     set b [bbox $name]
     set rowtop [expr {max($rowtop, [lindex $b 3])}]
     set rowbottom [expr {min($rowbottom, [lindex $b 1])}]
@@ -295,8 +292,8 @@ set x [expr {[mim lowpasscap $x $capy 18 LP VSS t2] + 0.6}]
 
 # tracks: one per net and channel, the comparator's outputs next to the devices with quiet nets beside them,
 # the rest in order of first use
-set order(t1) {IBIAS PB VRECT PK DOUT QB M RB Q TAIL O2 VDD O1 VSS}
-set order(t2) {O1 VSS O2 VDD Q RB M QB RD DIF VLF}
+set order(t1) {IBIAS PB VRECT PK DOUT QB M Q TAIL O2 VDD O1 VSS}
+set order(t2) {O1 VSS O2 VDD Q M QB RD DIF VLF}
 foreach chan {t1 t2} {
     set used($chan) 0
     foreach net $order($chan) {

@@ -246,7 +246,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m suitag.measure")
     parser.add_argument("kind", choices=["chain", "por", "por_fall", "rectifier", "loop"])
     parser.add_argument("file")
-    parser.add_argument("--start", type=float, default=60e-6)
+    parser.add_argument("--start", type=float, default=40e-6)
     parser.add_argument("--bits", type=int, default=8)
     parser.add_argument("--dip", type=float, nargs=2, default=[70e-6, 76e-6], metavar=("START", "STOP"))
     parser.add_argument("--fall", type=float, default=120e-6)

@@ -4,7 +4,7 @@ import pytest
 from suitag import measure
 
 T = measure.BIT_TIME
-START = 60e-6
+START = 40e-6
 BITS = [1, 0, 1, 0, 0, 0, 1, 0]
 LOW = 0.9 / 1.1
 
@@ -22,7 +22,7 @@ def envelope(time):
 
 
 def waves(delay_fall=0.4e-6, delay_rise=0.4e-6, glitch=None, drop=None, rail=1.2):
-    time = np.arange(0, 146e-6, 5e-9)
+    time = np.arange(0, 126e-6, 5e-9)
     env = envelope(time)
     dout = np.full_like(time, rail)
     for when, sense in measure.crossings(time, env, (1 + LOW) / 2):
@@ -92,9 +92,9 @@ def test_misplaced_edge_shows_in_the_delay():
 def test_rail_and_vrect_extremes_in_the_pattern():
     data = waves()
     time = data["time"]
-    data["vdd"] = np.where((time > 80e-6) & (time < 81e-6), 1.1, 1.2)
-    data["vdd"] = np.where((time > 100e-6) & (time < 101e-6), 1.3, data["vdd"])
-    data["vdd"] = np.where(time < 50e-6, 0.2, data["vdd"])
+    data["vdd"] = np.where((time > 60e-6) & (time < 61e-6), 1.1, 1.2)
+    data["vdd"] = np.where((time > 80e-6) & (time < 81e-6), 1.3, data["vdd"])
+    data["vdd"] = np.where(time < 30e-6, 0.2, data["vdd"])
     result, _ = figures(data)
     assert result["rail_min_v"] == pytest.approx(1.1)
     assert result["rail_max_v"] == pytest.approx(1.3)
@@ -104,8 +104,8 @@ def test_rail_and_vrect_extremes_in_the_pattern():
 def test_rail_extremes_in_either_order():
     data = waves()
     time = data["time"]
-    data["vdd"] = np.where((time > 80e-6) & (time < 81e-6), 1.3, 1.2)
-    data["vdd"] = np.where((time > 100e-6) & (time < 101e-6), 1.1, data["vdd"])
+    data["vdd"] = np.where((time > 60e-6) & (time < 61e-6), 1.3, 1.2)
+    data["vdd"] = np.where((time > 80e-6) & (time < 81e-6), 1.1, data["vdd"])
     result, _ = figures(data)
     assert (result["rail_min_v"], result["rail_max_v"]) == (pytest.approx(1.1), pytest.approx(1.3))
 
