@@ -35,15 +35,18 @@ set num_threads=1
 * klu: the extracted demodulator's small couplings between resistor joints slow sparse about eightfold
 * trtol 15: the print step bounds the step at 2 ns, and the default trtol threw back a step at most clk edges
 option reltol=1e-3 klu trtol=15
+* the measurement reads DOUT to half a bit time after the pattern's last edge (120.24 us)
+* dif, vlf, the trim's integrator and the preset's node show when the front end has settled
 save v(env) v(la) v(lb) v(clk) v(vrect) v(vdd) v(dout) v(rst_n)
-tran 2n 125.5u 0 2n
++ v(xdut.xcore.xdem.dif) v(xdut.xcore.xdem.vlf) v(xdut.xcore.xdem.rd) v(xdut.xcore.xlim.fb)
+tran 2n 120.5u 0 2n
 let coil = abs(v(la)-v(lb))
 meas tran coil_peak_v max coil
 set wr_singlescale
 set wr_vecnames
 * the clock on ngspice's own time points, judged against the coil's carrier
 wrdata clock.dat v(la) v(lb) v(clk) v(vdd) v(rst_n)
-linearize v(env) v(vrect) v(vdd) v(dout) v(rst_n)
-wrdata chain.dat v(env) v(vrect) v(vdd) v(dout) v(rst_n)
+linearize v(env) v(vrect) v(vdd) v(dout) v(rst_n) v(xdut.xcore.xdem.dif) v(xdut.xcore.xdem.vlf) v(xdut.xcore.xdem.rd) v(xdut.xcore.xlim.fb)
+wrdata chain.dat v(env) v(vrect) v(vdd) v(dout) v(rst_n) v(xdut.xcore.xdem.dif) v(xdut.xcore.xdem.vlf) v(xdut.xcore.xdem.rd) v(xdut.xcore.xlim.fb)
 .endc
 .end
