@@ -43,9 +43,11 @@ Cdout DOUT 0 5f
 
 .control
 set num_threads=1
-* gear: the field's step at dc stopped the trapezoidal rule in the bandgap's hbt at 2.7 us (tt)
-option method=gear reltol=1e-4 klu rshunt=1e12
-tran 10u 200u 150u 100n
+* a 10 ns step bound: with a bound of 100 ns, under gear or the trapezoidal rule, runs at some corners
+* and fields stopped with a time step too small at the bandgap's q1
+* the front end settles in about 45 us from the field's step, as in the chain's power-up
+option reltol=1e-4 klu rshunt=1e12
+tran 10n 60u 55u 10n
 set filetype=ascii
 write settle.raw all
 .endc

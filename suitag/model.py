@@ -35,7 +35,7 @@ SETTLED = {"vrect": 10e-3, "summing": 4e-3, "schmitt": 4e-3, "trim": 5e-3}
 
 RESISTORS = {"rppd", "rhigh", "rsil"}
 DEMODULATOR = "xdem."
-LATCH = ("o1", "o2", "q", "qb", "m", "rd", "rb")
+LATCH = ("o1", "o2", "q", "qb", "m", "rd")
 
 
 @dataclass
