@@ -1,13 +1,14 @@
-chain_first_bit: the chain with its pattern from 20 us, before the reset has let go
+chain_first_bit: the chain with its pattern from 10 us, before the reset has let go
 .include ../top/rfid_afe.spice
 
 .param lo={(1-mi)/(1+mi)}
 .param fc=13.56e6
 
 * reader: emf vt/q behind the tag coil, 1 us envelope ramps centred on the bit edges
-* bit time 128/fc = 9.4395 us, bits 1 0 1 0 0 0 1 0 from 20 us
-Venv env 0 pwl(0 0 1u 1 28.9395u 1 29.9395u {lo} 38.3791u {lo} 39.3791u 1 47.8186u 1 48.8186u {lo}
-+ 76.1372u {lo} 77.1372u 1 85.5767u 1 86.5767u {lo} 95.0162u {lo} 96.0162u 1)
+* bit time 128/fc = 9.4395 us, bits 1 0 1 0 0 0 1 0 from 10 us
+* the reset lets go at 17 to 25 us over the corners and fields, within the first two bits
+Venv env 0 pwl(0 0 1u 1 18.9395u 1 19.9395u {lo} 28.3791u {lo} 29.3791u 1 37.8186u 1 38.8186u {lo}
++ 66.1372u {lo} 67.1372u 1 75.5767u 1 76.5767u {lo} 85.0162u {lo} 86.0162u 1)
 Bemf emf LB v = {vt/30}*v(env)*sin(2*3.141592653589793*fc*time)
 Rcoil emf c1 4.26
 Lcoil c1 LA 1.5u
@@ -35,7 +36,8 @@ set num_threads=1
 * trtol 15: the print step bounds the step at 2 ns, and the default trtol threw back a step at most clk edges
 option reltol=1e-3 klu trtol=15
 save v(env) v(la) v(lb) v(vrect) v(vdd) v(dout) v(rst_n)
-tran 2n 105.5u 0 2n
+* the measurement reads DOUT to half a bit time after the pattern's last edge (90.24 us)
+tran 2n 90.5u 0 2n
 let coil = abs(v(la)-v(lb))
 meas tran coil_peak_v max coil
 linearize v(env) v(vrect) v(vdd) v(dout) v(rst_n)

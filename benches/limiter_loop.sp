@@ -28,7 +28,9 @@ rref ref_src vref 650k
 cref vref 0 60f
 rbg ib_bg 0 100k
 rrst vdd rst_n 100k
-.nodeset v(xdem.o1)=0.1 v(xdem.o2)=1.1
+* and the trim integrator's lower clamp is started near its level: without it the operating point
+* failed at slow_cold, 4 V, gmin and source stepping and the transient fallback alike
+.nodeset v(xdem.o1)=0.1 v(xdem.o2)=1.1 v(xlim.kg)=1.3 v(xlim.ks)=0.6
 
 * digital core and MOD as in the chain
 bload vdd 0 i = 50u*tanh(max(v(vdd), 0)/0.1)

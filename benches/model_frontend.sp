@@ -1,18 +1,14 @@
-model_frontend: the front end on the carrier from a settled state, through one reader dip of a bit time
-* the model's runner puts in the starting state as .ic lines and these .param lines:
-* coil0 and icoil0 (coil voltage LA - LB and coil current), phase0 (carrier phase), dip (start of the
-* reader's fall, beyond the run for none), stop, and record (from when every node is written for the next run)
+model_frontend: the front end's blocks from field turn-on through one reader dip of a bit time
+* the model's runner puts in these .param lines: dip (start of the reader's fall) and stop
+* the blocks that make and read the summing node, without the clock extractor and the load switches
 
 .param lo={(1-mi)/(1+mi)}
 .param fc=13.56e6
 .csparam run_stop={stop}
-.csparam record_from={record}
 
-* reader: emf vt/q behind the tag coil, 1 us envelope ramps
-* at the operating point the emf holds the coil's starting voltage plus its resistor's drop,
-* so the coil starts with the current it had; from the first step on it is the reader's carrier
-Venv env 0 pwl(0 1 {dip} 1 {dip+1u} {lo} {dip+128/fc} {lo} {dip+128/fc+1u} 1)
-Bemf emf LB v = time > 0 ? {vt/30}*v(env)*sin(2*3.141592653589793*fc*time + phase0) : {coil0 + 4.26*icoil0}
+* reader: emf vt/q behind the tag coil, 1 us envelope ramps, the dip where the chain's first fall is
+Venv env 0 pwl(0 0 1u 1 {dip} 1 {dip+1u} {lo} {dip+128/fc} {lo} {dip+128/fc+1u} 1)
+Bemf emf LB v = {vt/30}*v(env)*sin(2*3.141592653589793*fc*time)
 Rcoil emf c1 4.26
 Lcoil c1 LA 1.5u
 Ccoil LA LB 92p
@@ -50,19 +46,12 @@ Cdout DOUT 0 5f
 set num_threads=1
 * klu: the extracted demodulator's small couplings between resistor joints slow sparse about eightfold
 * trtol 15: the print step bounds the step at 2 ns, and the default trtol threw back a step at most edges
-* rshunt: the demodulator's nodes left free at the operating point include floating resistor bodies
-option reltol=1e-3 klu trtol=15 rshunt=1e12
-if record_from > 0
-  tran 2n $&run_stop $&record_from 2n
-  set filetype=ascii
-  write carrier.raw all
-else
-  save v(env) v(vrect) v(isense) v(xlim.y) v(xlim.fb) v(xdem.dif) v(xdem.vlf) v(vdd) v(dout) @n.xlim.xmc3c.nsg13_hv_pmos[ids]
-  tran 2n $&run_stop 0 2n
-  linearize v(env) v(vrect) v(isense) v(xlim.y) v(xlim.fb) v(xdem.dif) v(xdem.vlf) v(vdd) v(dout) @n.xlim.xmc3c.nsg13_hv_pmos[ids]
-  set wr_singlescale
-  set wr_vecnames
-  wrdata frontend.dat v(env) v(vrect) v(isense) v(xlim.y) v(xlim.fb) v(xdem.dif) v(xdem.vlf) v(vdd) v(dout) @n.xlim.xmc3c.nsg13_hv_pmos[ids]
-end
+option reltol=1e-3 klu trtol=15
+save v(env) v(vrect) v(isense) v(xlim.y) v(xlim.fb) v(xdem.dif) v(xdem.vlf) v(vdd) v(dout) @n.xlim.xmc3c.nsg13_hv_pmos[ids]
+tran 2n $&run_stop 0 2n
+linearize v(env) v(vrect) v(isense) v(xlim.y) v(xlim.fb) v(xdem.dif) v(xdem.vlf) v(vdd) v(dout) @n.xlim.xmc3c.nsg13_hv_pmos[ids]
+set wr_singlescale
+set wr_vecnames
+wrdata frontend.dat v(env) v(vrect) v(isense) v(xlim.y) v(xlim.fb) v(xdem.dif) v(xdem.vlf) v(vdd) v(dout) @n.xlim.xmc3c.nsg13_hv_pmos[ids]
 .endc
 .end

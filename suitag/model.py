@@ -10,8 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from suitag.measure import BIT_TIME, CARRIER, MeasureError, crossings, envelope_edges, logic_edges, read_waves
-from suitag.netcheck import logical_lines, subcircuits
+from suitag.measure import BIT_TIME, MeasureError, crossings, envelope_edges, logic_edges, read_waves
 
 RAMP = 1e-6
 STEP = 2e-9
@@ -25,17 +24,13 @@ DRIVE = "xlim.y"
 TRIM = "xlim.fb"
 SCHMITT = ("xdem.dif", "xdem.vlf")
 
-# the front-end runs: the carrier from the dc equivalent's state, then from the carrier's state through the dip
-CARRIER_TIME = 6e-6
-DIP = 5e-6
+# the front-end run: the block bench from field turn-on, the reader's fall where the chain's first one is
+DIP = 48.9395e-6
 STOP = DIP + RAMP / 2 + BIT_TIME + 8.12e-6
 
 # settled bands before the dip, those of the chain's settling table
 SETTLED = {"vrect": 10e-3, "summing": 4e-3, "schmitt": 4e-3, "trim": 5e-3}
 
-RESISTORS = {"rppd", "rhigh", "rsil"}
-DEMODULATOR = "xdem."
-LATCH = ("o1", "o2", "q", "qb", "m", "rd")
 
 
 @dataclass
@@ -375,108 +370,6 @@ def read_printed(text, name):
     return value
 
 
-# the front end's starting state
-
-def read_raw(path):
-    """Every vector of an ngspice ascii raw file, over its points."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no raw file")
-    text = path.read_text()
-    if "\nValues:\n" not in text or "\nVariables:\n" not in text:
-        raise MeasureError(f"{path}: not an ascii raw file")
-    head, values = text.split("\nValues:\n", 1)
-    declared = re.search(r"^No\. Variables:\s*(\d+)", head, re.M)
-    names = [line.split()[1].lower() for line in head.split("\nVariables:\n", 1)[1].strip().split("\n") if line.strip()]
-    if not declared or int(declared.group(1)) != len(names) or not names or names[0] != "time":
-        raise MeasureError(f"{path}: the list of vectors does not match its count")
-    words = values.split()
-    width = len(names) + 1
-    if not words or len(words) % width:
-        raise MeasureError(f"{path}: {len(words)} values do not make whole points of {len(names)} vectors")
-    try:
-        data = np.array(words, dtype=float).reshape(-1, width)[:, 1:]
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable number ({error})") from None
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time is not rising or a value is not finite")
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
-def held_nodes(deck, library):
-    """The blocks' nets that an .ic can hold: those with a device on them other than the kit's resistors.
-    The kit's resistors reach their pins through branch rows only, and under klu ngspice cannot add the
-    diagonal entry that an .ic needs, so it stops."""
-    try:
-        cells = {name.lower(): (ports, body) for name, ports, body in subcircuits(library)}
-    except ValueError as error:
-        raise MeasureError(f"the netlist does not parse: {error}") from None
-    held = set()
-
-    def walk(lines, ports, prefix):
-        for line in lines:
-            words = line.split()
-            if words[0].startswith(".") or words[0][0].lower() != "x":
-                continue
-            nodes = [word.lower() for word in words[1:] if "=" not in word]
-            model, pins = nodes[-1], [ports.get(node, prefix + node) for node in nodes[:-1]]
-            if model in cells:
-                inner_ports, body = cells[model]
-                walk(body, dict(zip((port.lower() for port in inner_ports), pins)), f"{prefix}{words[0].lower()}.")
-            elif model not in RESISTORS:
-                held.update(pin for pin in pins if pin not in ("0", "gnd"))
-
-    circuit = deck.split("\n", 1)[1].lower().split(".control")[0]
-    walk(logical_lines(circuit), {}, "")
-    return held
-
-
-def node_values(vectors, held, index=-1):
-    """Each held net's voltage at one point of a run."""
-    missing = sorted(node for node in held if f"v({node})" not in vectors)
-    if missing:
-        raise MeasureError(f"the run has no voltage of {', '.join(missing[:5])}")
-    return {node: float(vectors[f"v({node})"][index]) for node in held}
-
-
-def initial_conditions(values):
-    items = sorted(values.items())
-    return "\n".join(".ic " + " ".join(f"v({node})={value:.9g}" for node, value in items[start:start + 8])
-                     for start in range(0, len(items), 8))
-
-
-def settled_start(settle, held):
-    """The carrier's start from the dc equivalent, at the peak of LB, where the coil carries no current."""
-    values = node_values(settle, held)
-    params = {"coil0": values["la"] - values["lb"], "icoil0": 0.0, "phase0": 0.0,
-              "dip": 1.0, "stop": CARRIER_TIME, "record": CARRIER_TIME - 1 / CARRIER}
-    return values, params
-
-
-def dip_start(settle, carrier, held):
-    """The dip's run from the carrier's last point, with the demodulator's filters at rest.
-    The first carrier run starts from the dc equivalent's VRECT, which at 3 V lies about 0.27 V above
-    the carrier's, and the demodulator reads that fall as a reader edge; so its comparator takes the
-    dc equivalent's state, the peak detector sits at the follower's dc drop over the summing node's
-    mean, and the operating point solves the low-pass and the differentiator."""
-    values = {node: value for node, value in node_values(carrier, held).items() if not node.startswith(DEMODULATOR)}
-    rested = node_values(settle, held)
-    for node in [DEMODULATOR + name for name in LATCH] + ["dout"]:
-        if node not in rested:
-            raise MeasureError(f"the demodulator has no net {node}")
-        values[node] = rested[node]
-    time = carrier["time"]
-    if time[-1] - time[0] < 0.9 / CARRIER:
-        raise MeasureError("the carrier run wrote less than one carrier period")
-    summing = float(np.trapezoid(carrier[f"v({SUMMING})"], time) / (time[-1] - time[0]))
-    values[DEMODULATOR + "pk"] = values[DEMODULATOR + "lp"] = summing + rested[DEMODULATOR + "pk"] - rested[SUMMING]
-    if "i(lcoil)" not in carrier:
-        raise MeasureError("the carrier run has no coil current")
-    params = {"coil0": values["la"] - values["lb"], "icoil0": float(carrier["i(lcoil)"][-1]),
-              "phase0": math.fmod(2 * math.pi * CARRIER * time[-1], 2 * math.pi), "dip": DIP, "stop": STOP, "record": 0.0}
-    return values, params
-
-
 # the runs
 
 class Runner:
@@ -544,13 +437,7 @@ def copy_devices(root):
 def simulate(runner, root):
     figures, notes = {}, []
 
-    held = held_nodes((runner.root / "benches" / "model_frontend.sp").read_text(), runner.netlist)
-    folder, _ = runner.run("settle", runner.deck("model_settle"), ["settle.raw"])
-    settle = read_raw(folder / "settle.raw")
-    values, params = settled_start(settle, held)
-    folder, _ = runner.run("carrier", runner.deck("model_frontend", params, initial_conditions(values)), ["carrier.raw"])
-    values, params = dip_start(settle, read_raw(folder / "carrier.raw"), held)
-    folder, _ = runner.run("frontend", runner.deck("model_frontend", params, initial_conditions(values)), ["frontend.dat"])
+    folder, _ = runner.run("frontend", runner.deck("model_frontend", {"dip": DIP, "stop": STOP}), ["frontend.dat"])
     levels, edges, delays, steps, baseline, drifts, front_notes = frontend_figures(read_waves(folder / "frontend.dat"))
     notes += front_notes
 

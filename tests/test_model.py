@@ -218,7 +218,7 @@ def test_frontend_delays_and_steps():
     assert drifts["trim"] == pytest.approx(0.0, abs=1e-9) and not notes
 
 
-@pytest.mark.parametrize("change", [{"extra": 10e-6}, {"drop": "rise"}])
+@pytest.mark.parametrize("change", [{"extra": DIP_FALL + 5e-6}, {"drop": "rise"}])
 def test_frontend_extra_or_missing_edge_leaves_no_delay(change):
     _, _, delays, _, _, _, notes = model.frontend_figures(frontend(**change))
     assert delays == [None, None] and notes
@@ -246,72 +246,9 @@ def test_unsettled_front_end_fails(drift):
 
 def test_run_started_too_close_to_the_dip_fails():
     waves = frontend()
-    late = waves["time"] >= 1.5e-6
+    late = waves["time"] >= model.DIP - 3e-6
     with pytest.raises(MeasureError):
         model.frontend_figures({name: values[late] for name, values in waves.items()})
-
-
-# the starting state
-
-CASES = Path(__file__).parent / "cases" / "model"
-
-
-def test_raw_file_read():
-    vectors = model.read_raw(CASES / "carrier.raw")
-    assert list(vectors) == ["time", "v(vrect)", "v(isense)", "v(xlim.fb)", "i(lcoil)"]
-    assert vectors["time"][-1] == pytest.approx(6e-6)
-    assert vectors["v(isense)"][1] == pytest.approx(0.81) and vectors["i(lcoil)"][-1] == pytest.approx(0.016)
-
-
-@pytest.mark.parametrize("name", ["garbled.raw", "short.raw", "absent.raw"])
-def test_raw_file_garbled_short_or_missing_fails(name):
-    with pytest.raises(MeasureError):
-        model.read_raw(CASES / name)
-
-
-def test_held_nodes_leave_out_nets_on_resistors_only():
-    deck = "title\nXa la lb 0 outer\nXw la 0 cparasitic c=1f\nRcoil emf la 4\n.control\nXz zz 0 outer\n.endc\n"
-    held = model.held_nodes(deck, (CASES / "blocks.spice").read_text())
-    assert held == {"la", "lb"}
-    assert "xa.xi.mid" not in held and "xa.tap" not in held and "emf" not in held
-
-
-def test_held_nodes_on_a_bad_netlist_fail():
-    with pytest.raises(MeasureError):
-        model.held_nodes("title\nXa a 0 outer\n", ".subckt outer A VSS\nXr A VSS VSS rppd\n")
-
-
-def state(**values):
-    return {f"v({node})": np.array([value]) for node, value in values.items()}
-
-
-def test_dip_start_rests_the_demodulator_and_keeps_the_coil():
-    held = {"la", "lb", "vrect", "isense", "dout", "xdem.pk", "xdem.lp", "xdem.dif"} | {f"xdem.{name}" for name in model.LATCH}
-    settle = state(la=0.0, lb=2.4, vrect=2.2, isense=0.90, dout=1.2, **{"xdem.pk": 1.48, "xdem.lp": 1.48, "xdem.dif": 0.6},
-                   **{f"xdem.{name}": 0.1 * index for index, name in enumerate(model.LATCH)})
-    time = np.linspace(6e-6 - 1 / model.CARRIER, 6e-6, 41)
-    carrier = {"time": time, "v(isense)": 0.79 + 0.002 * np.sin(2 * np.pi * model.CARRIER * time), "i(lcoil)": np.full_like(time, 0.016)}
-    for node in held - {"isense"}:
-        carrier[f"v({node})"] = np.full_like(time, {"la": -0.02, "lb": 2.33, "dout": 0.0}.get(node, 1.0))
-    values, params = model.dip_start(settle, carrier, held)
-    assert values["xdem.pk"] == pytest.approx(0.79 + 1.48 - 0.90, abs=1e-4) and values["xdem.lp"] == values["xdem.pk"]
-    assert values["dout"] == 1.2 and values["xdem.o2"] == pytest.approx(0.1)
-    assert "xdem.dif" not in values and values["vrect"] == 1.0
-    assert params["coil0"] == pytest.approx(-2.35) and params["icoil0"] == pytest.approx(0.016)
-    assert params["phase0"] == pytest.approx(math.fmod(2 * math.pi * model.CARRIER * 6e-6, 2 * math.pi))
-    assert params["dip"] == model.DIP and params["record"] == 0
-
-
-def test_settled_start_needs_every_held_net():
-    with pytest.raises(MeasureError):
-        model.settled_start(state(la=0.0, lb=2.4), {"la", "lb", "vrect"})
-    values, params = model.settled_start(state(la=0.0, lb=2.4, vrect=2.2), {"la", "lb", "vrect"})
-    assert params["coil0"] == pytest.approx(-2.4) and params["icoil0"] == 0.0 and params["dip"] > model.CARRIER_TIME
-
-
-def test_initial_conditions_eight_to_a_line():
-    lines = model.initial_conditions({f"n{index}": index / 10 for index in range(10)}).split("\n")
-    assert len(lines) == 2 and lines[0].startswith(".ic v(n0)=0 v(n1)=0.1") and lines[1] == ".ic v(n8)=0.8 v(n9)=0.9"
 
 
 @pytest.mark.parametrize("text", ["", "onoise_total = nan", "onoise_total = 1.2.3", "onoise_tot = 1e-4"])
