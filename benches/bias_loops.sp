@@ -28,9 +28,9 @@ set num_threads=1
 option method=gear reltol=1e-4
 alter @n.xref.xrl.nr1[l] = 1e3
 alter @n.xbg.xrlink.nr1[l] = 1e3
-* operating point from 200 us of transient after power-up: the dc solution fails at slow_cold and 1.3 v,
+* operating point from 100 us of transient after power-up: the dc solution fails at slow_cold and 1.3 v,
 * and the core and the reference both have a state at zero current
-optran 0 0 0 50n 200u 0
+optran 0 0 0 50n 100u 0
 op
 let vref_v = v(vref)
 let core_x_v = v(xref.x)

@@ -86,9 +86,10 @@ covering bench is not built yet, the row says so and the item stands in ``signof
      - medium
      - The demodulator's comparator is preset to the carrier-on state while RST_N is low.
      - Rows ``bit_errors`` at 3 and 12 V: the first bit is read at its middle, so a DOUT level left wrong
-       before the pattern is an error. ``make first-bit`` runs the chain with its pattern from 20 us at tt,
-       3 and 12 V (``doc/runs/first_bit_tt.txt``). DOUT stays at the carrier-on level until the first edge
-       that it reads, 10 us after RST_N rises, and misses the one zero that falls before.
+       before the pattern is an error. ``make first-bit`` runs the chain with its pattern from 10 us at tt,
+       3 and 12 V, before the reset lets go (``doc/runs/first_bit_tt.txt``). DOUT stays at the carrier-on
+       level until the first edge that it reads, 17 to 19 us after RST_N rises, and misses the zero that
+       falls before.
    * - 11
      - The CI time rests on no measurement.
      - medium
@@ -100,7 +101,8 @@ covering bench is not built yet, the row says so and the item stands in ``signof
        ramps the rail with VRECT only 50 mV above it.
      - high
      - The regulator holds the rail off until its bias is half up and soft-starts over more than 10 us
-       from a filtered VREF. The por bench brings VRECT and VREF up before the rail ramps.
+       on a ramp from a copy of the bias, handed over to a filtered VREF. The por bench brings VRECT and
+       VREF up before the rail ramps.
      - Rows ``por_release``; ``benches/regulator_start.sp``.
    * - R2
      - The limiter's stability bench omits the tank, so a poorly damped loop passes.

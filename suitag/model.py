@@ -225,7 +225,7 @@ def frontend_figures(waves):
         if name not in waves:
             raise MeasureError(f"the front-end run has no vector {name}")
     time = waves["time"]
-    found, _ = envelope_edges(time, waves["env"], time[0], time[-1])
+    found, _ = envelope_edges(time, waves["env"], DIP - 5e-6, time[-1])
     if [sense for _, sense in found] != [-1, 1]:
         raise MeasureError(f"the reader has {len(found)} edges, not one dip")
     fall, rise = found[0][0], found[1][0]

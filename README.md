@@ -111,7 +111,7 @@ In that run `signoff/ask_demod.toml` ended SIGNOFF PASS (its layout fault caught
 
 ![ask_demod layout, 157 x 143 um (make layout-png)](doc/ask_demod_layout.png)
 
-Runs outside CI are recorded in `doc/runs`: the crossover from 3.6 to 6 V field at tt, slow_cold and fast_hot (`make crossover`, `make crossover-corners`), the short benches at the crossings of process and passives (`make crossings`), the chain with its pattern from 20 us (`make first-bit`), the CPU time of a chain (`make time-chain`), the demodulator's model at 2.7 and 3.6 to 6 V and at 8% at each corner (`make model-sweep`) each block's share of the quiescent current (`make quiescent-blocks`) and the quiescent current with the answer logic in it as the kit's transistor cells (`make quiescent-logic`). The datasheet, doc/datasheet.md, gathers the figures for an integrator. The design notes record each departure from the plan and the figures that forced it.
+Runs outside CI are recorded in `doc/runs`: the crossover from 3.6 to 6 V field at tt, slow_cold and fast_hot (`make crossover`, `make crossover-corners`), the short benches at the crossings of process and passives (`make crossings`), the chain with its pattern from 10 us, before the reset lets go (`make first-bit`), the CPU time of a chain (`make time-chain`), the demodulator's model at 2.7 and 3.6 to 6 V and at 8% at each corner (`make model-sweep`) each block's share of the quiescent current (`make quiescent-blocks`) and the quiescent current with the answer logic in it as the kit's transistor cells (`make quiescent-logic`). The datasheet, doc/datasheet.md, gathers the figures for an integrator. The design notes record each departure from the plan and the figures that forced it.
 
 ## Use
 
@@ -132,7 +132,7 @@ Other targets:
 | `make layout`, `make layout-png` | the demodulator's GDS (Magic, then KLayout for the resistor layers that Magic leaves out), and `doc/ask_demod_layout.png` from it |
 | `make crossover`, `make crossover-corners` | the chain from 3.6 to 6 V field at tt, and at slow_cold and fast_hot, recorded in `doc/runs` |
 | `make crossings` | each block's short benches at ss, -25 C and ff, 85 C with bcs and with wcs passives (`signoff/crossings/`), recorded in `doc/runs/crossings.txt` |
-| `make first-bit` | the chain with its pattern from 20 us |
+| `make first-bit` | the chain with its pattern from 10 us, before the reset lets go |
 | `make model-sweep` | the demodulator's model at 2.7 V, from 3.6 to 6 V and at 8%, at each corner, recorded in `doc/runs` |
 | `make quiescent-blocks` | each block's share of the quiescent current at tt and 3 V, recorded in `doc/runs` |
 | `make quiescent-logic` | the quiescent current at tt with the answer logic idle as the kit's transistor cells, clocked by the extractor, recorded in `doc/runs` |

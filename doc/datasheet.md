@@ -59,7 +59,7 @@ V_T follows the coupling to the reader as V_T = k Q_T sqrt(L_T / L_R) V_R.
 
 ### Power-up
 
-As the field rises, the rectifier charges the storage capacitor on VRECT. The reference and the bandgap start on their own once VRECT passes about 1.3 V, and the regulator brings VDD up with a soft start. RST_N stays low until the rail has passed 0.8 V, the bias current has reached half its nominal value and VREF has settled, and it is released before the rail reaches 1.05 V. The demodulator holds DOUT high while RST_N is low and for about 10 us after, so the first reader edge that it reads is a fall.
+As the field rises, the rectifier charges the storage capacitor on VRECT. The reference and the bandgap start on their own once VRECT passes about 1.3 V, and the regulator brings VDD up with a soft start. RST_N stays low until the rail has passed 0.8 V, the bias current has reached half its nominal value and VREF has settled, and it is released before the rail reaches 1.05 V. The demodulator holds DOUT high while RST_N is low and for 4 to 10 us after, so the first reader edge that it reads is a fall.
 
 ### Data
 

@@ -74,6 +74,7 @@ They can, at these sizes, but only with the gate held, the replica current indep
 - Departure: the demodulator does not use VREF. Its comparator first took a filtered VREF, and 25 nA came out of that filter's return into VREF at 12 V field (probe at the pin, chain, tt); through the bandgap's 0.65 MOhm source this lifted VREF to 0.62 V, and with it the limiter's set point and the coil peak. The comparator's level is now half the rail, shared by both of its inputs, so its exact value does not matter.
 - From 4 to 6 V field at tt, DOUT fell at 42 us with the carrier unmodulated, and the first reader edge found it already low (make crossover, before the fix: one error at 4.0, 4.4 and 6.0 V). After the reset the rail still creeps up to 1.2 V for some 30 us. The differentiator returns to VL, half the rail, so DIF lagged VL by 2 us times VL's slope, 15 to 20 mV, when the preset let go, and the comparator's window of about +-25 mV was crossed. The comparator's reference input now takes VL through the differentiator's own R and C (VLF), so the difference of its inputs is the high-pass of LP alone. DIF - VLF stays within 6 mV after the reset, and the first dip gives -61 mV where DIF - VL gave -43 mV (development chain deck to 75 us, tt, 4 V). The crossover now has no error from 3.6 to 6 V at 10% and 8% and a worst delay of 0.76 us (make crossover, tt).
 - With the pattern from 20 us (make first-bit on commit 6a0a4b1, tt, 3 and 12 V, demodulator extracted) the reset lets go at 22 to 24 us and the preset holds DOUT high for another 10 us, so the first zero (29.4 to 38.9 us) is missed and DOUT stays at the carrier-on level until the fall at 48.5 to 49.3 us. One bit is read wrong, where the first whole circuit read two. DOUT is never low before the reader's first edge that it reads.
+- While it held, the preset pulled O1 low against its diode load and drew 22 to 25 uA from the rail, which kept VRECT 0.18 V low at 3 V until it let go, up to 55 us at slow_cold. It now holds O2 and Q at the rail, where they rest with the carrier on, and draws nothing of its own (CI time and the settled front end, Power-up settled by 40 us).
 - Edges came 1.1 to 1.4 us late with a 3 us differentiator and about +-40 mV of hysteresis, since the pulse of a falling edge had not died when the next rising one came. With 2 us and about +-25 mV the delay is 1.14 us at most (chain, tt, 3 V).
 
 - The limiter's copy current went nowhere: the summing node was joined to the ISENSE pin by a wire-load capacitor instead of a wire, so at 12 V the pin rose to VRECT and the demodulator saw no dip (chain, tt, 12 V). The summing node is now the ISENSE pin.
@@ -165,6 +166,7 @@ These come from `signoff sim` of reference_startup and bias_loops and of the ban
 - The cascode gate tap lagged VRECT at turn-on and starved the sense device, so the coil reached 4.4 V. Fixed by a capacitor across the upper part of the divider.
 - The trim resistor tied from the integrator to the tap made the integrator lossy (loop gain 3 at DC). Replaced by a gate-driven trim sink.
 - The integrator wound up to VRECT during turn-on and needed 20 us to return, holding VRECT near 2.95 V. Fixed then by bounded trim currents and a clamp on the integrator node, both since replaced by the sink-only trim below.
+- The trim integrator started from VSS, so at 12 V the trim took until 65 us at slow_cold to cross the sink's dead zone on the loop's small error. A clamp of about 5 nA through a replica of the sink device stops it at the sink's threshold (CI time and the settled front end, Power-up settled by 40 us).
 - Every cap_cmim adds an internal node behind 55 mOhm. Three tracking capacitors were removed, which cut the CPU time of the attack bench by a quarter.
 
 - The loop bench held 200 pF of storage capacitance, typed in, where the rectifier holds 100 pF. On the real C_S the old limiter read 47.9, 38.5 and 59.2 deg at 4 V and 46.2, 49.4 and 44.4 deg at 12 V (tt, slow_cold, fast_hot; limiter_loop on the new plant). The gate pole (0.5 uA in a 1/133 diode at 4 V) and the sense load's pole lay near the 1.6 to 5 MHz crossover. The gate diode is now 1/44 of a shunt half, the gate driver's degeneration a third with 3 pF across it, the driver 12 um (24 um loaded the sense node and gave 47.3 deg) and the ISENSE copy 1/48.
@@ -208,6 +210,7 @@ The regulator's departures and failures are listed in its own section below, as 
 | Phase margin 50 deg at slow_cold, 50 uA, with Rz doubled | the pole of Rz with the gate's own capacitance came near the 1.3 MHz crossover | Rz raised less and Cc raised instead |
 | Rail started 32 to 65 us after VRECT, rose in 1.1 to 3.1 us, overshot by up to 0.10 V | OTA starved below about 0.3 V at its reference input, then slewing Cc at 0.5 uA / 30 pF = 17 mV/us | gate preset device |
 | Soft-start ramp 9.8 us at ss with bcs passives, -25 C | rhigh for the soft-start resistor spreads by about 2.5:1 over corners and temperature | rppd (2 MOhm) and 5.8 pF. The ramp at that crossing is still 10.07 us, limited by OTA slewing rather than by the RC. These loaded VREF, so the soft start went back to rhigh, 6 MOhm with 1.4 pF, for a ramp of 15 to 27 us (demodulator section) |
+| Front end settled only by 61 to 69 us at slow_cold | the soft start's rhigh RC spread 2.2:1 (rail ramp 15 to 27 us) and loaded VREF for tens of microseconds | a ramp from a 15 nA copy of the bias into 1.2 pF, handed over to the filtered VREF by a third follower; ramp 11.3 to 18.8 us at every corner (CI time and the settled front end) |
 | Rail at -25 V before IBIAS in the start-up testbench | an ideal 50 uA sink on a rail that is held off | the start-up testbench loads the rail with 1.2 V / iload as a resistor |
 
 ### Load steps
@@ -341,7 +344,7 @@ The figures below are from `signoff sim` runs of one bench at one corner, each o
 
 ### Power-up of the chain
 
-The pattern starts at 60 us, and that start is kept. The table gives, for each run of the chain with the 60 us start, the time at which each part of the front end is last outside its settled band before the first reader edge (68.94 us): RST_N rising, the demodulator's preset letting go (its RC node passing half the rail), the rail reaching 1.05 V, VRECT within 10 mV of its level at 68.5 us, the Schmitt input (DIF less VLF) within 4 mV of zero and, at 12 V, the trim integrator within 5 mV of its level at 68.5 us. Each signal is averaged over 8 carrier periods (signoff sim chain on commit e0221c7 with these nodes saved in an uncommitted copy of the deck, 10%).
+The pattern started at 60 us until the change of the next subsection. The table gives, for each run of the chain with the 60 us start, the time at which each part of the front end is last outside its settled band before the first reader edge (68.94 us): RST_N rising, the demodulator's preset letting go (its RC node passing half the rail), the rail reaching 1.05 V, VRECT within 10 mV of its level at 68.5 us, the Schmitt input (DIF less VLF) within 4 mV of zero and, at 12 V, the trim integrator within 5 mV of its level at 68.5 us. Each signal is averaged over 8 carrier periods (signoff sim chain on commit e0221c7 with these nodes saved in an uncommitted copy of the deck, 10%).
 
 | Run | RST_N (us) | Preset off (us) | Rail 1.05 V (us) | VRECT (us) | Schmitt input (us) | Trim (us) | Schmitt input at 68.94 us (mV) |
 |---|---|---|---|---|---|---|---|
@@ -371,19 +374,47 @@ The rail minimum at slow_cold, 3 V is the rail at 60 us itself, still on its sof
 
 `make chain` ran two chains for its one plot, because the 8% rows give the chain bench a second value of mi at the same field and `signoff sim` runs every row's point that matches `--at`. It now passes `--at mi=$(MI)` (0.1 by default). `make chain` then ran one chain (tt, 3 V, 10%, 364 s of user CPU with the set-up), whose figures equal the 60 us run above.
 
+### Power-up settled by 40 us
+
+Three blocks changed together so that the front end settles by about 40 us at every corner, and the chain's pattern moved from 60 to 40 us.
+
+- The demodulator's preset held O1 low against its diode load XmL1. It now holds O2 and Q at the rail through two lv pmos gated by the preset's RC node, which is where they rest with the carrier on, so no device fights another while it holds. At an operating point of the demodulator alone (VRECT 2.0 V, VDD 1.2 V, ISENSE 0.8 V, 0.25 uA into IBIAS, RST_N low, development deck, schematic) the old preset drew 39.0, 36.8 and 40.3 uA from VDD and VRECT together at tt, slow_cold and fast_hot, and the new one 2.02, 1.85 and 2.27 uA, the same as with RST_N high. The preset's RC is two mim of 29 um instead of four.
+- The trim integrator started from VSS and crossed the trim sink's dead zone on the limiter's 27 mV error, so at 12 V the trim settled only at 65 us at slow_cold. A clamp of about 5 nA through a replica of the sink device (XmK1 to XmK4) now stops the integrator at the sink's threshold. Without a nodeset on the clamp's two nodes limiter_loop had no operating point at slow_cold, 4 V; with it every limiter_loop row holds at the three corners (trim crossover 21.1 to 29.3 kHz, margins 52.3 deg or more; signoff sim limiter_loop on commit 0414300 with the nodeset of the next commit).
+- The regulator's soft start was an RC on VREF: 6 MOhm of rhigh, which spreads by 2.2:1 over the corners, and 1.4 pF, a rail ramp of 15 to 27 us, and at slow_cold it loaded VREF for tens of microseconds. It is now a ramp from a copy of the bias (about 15 nA into 1.2 pF) followed by a third source follower beside the reference's, so the OTA's reference input takes the lower of the ramp and the filtered VREF (6.5 MOhm and 0.3 pF). The rail's 10 to 90% ramp is 11.3 to 18.8 us at 1 and 50 uA over the three corners (signoff sim regulator_start, with `--at iload=1e-6,5e-5`, on commit 0414300), still longer than 10 us.
+
+The table gives, for each chain run with the pattern from 40 us, the time at which each part of the front end is last outside its band before the first reader edge (48.94 us), as in the table above: RST_N rising, the preset's node passing half the rail, the rail reaching 1.05 V, VRECT within 10 mV and the Schmitt input within 4 mV of their levels at 48.5 us, and the trim integrator within 5 mV of its level there. Each signal is averaged over 8 carrier periods (signoff sim chain on commit 0414300, three corners, 10%, demodulator extracted; the deck saves these nodes in chain.dat, and the times were read from it by a development script that is not in the project). Below the clamp's field, at 2.7 and 3 V, the integrator sits at its upper end and follows VRECT.
+
+| Run | RST_N (us) | Preset off (us) | Rail 1.05 V (us) | VRECT (us) | Schmitt input (us) | Trim (us) | Schmitt input at 48.94 us (mV) |
+|---|---|---|---|---|---|---|---|
+| tt, 2.7 V | 22.5 | 29.0 | 26.9 | 32.1 | 29.2 | 36.9 | -0.2 |
+| tt, 3 V | 22.0 | 28.4 | 26.3 | 32.2 | 30.1 | 36.8 | -0.1 |
+| tt, 12 V | 19.1 | 25.5 | 23.1 | 33.0 | 36.0 | 43.2 | -0.1 |
+| fast_hot, 2.7 V | 24.6 | 28.3 | 30.4 | 26.6 | 22.7 | 39.3 | 0.0 |
+| fast_hot, 3 V | 24.1 | 27.8 | 29.8 | 27.4 | 23.1 | 38.3 | -0.2 |
+| fast_hot, 12 V | 21.4 | 25.2 | 26.9 | 28.6 | 29.3 | 37.2 | -0.8 |
+| slow_cold, 2.7 V | 21.3 | 31.3 | 25.1 | 31.3 | 38.3 | 35.3 | 0.1 |
+| slow_cold, 3 V | 20.7 | 30.7 | 24.4 | 29.8 | 38.6 | 34.0 | 0.1 |
+| slow_cold, 12 V | 16.9 | 26.8 | 20.5 | 37.8 | 42.7 | 35.4 | 0.6 |
+
+Two entries lie past 40 us. At slow_cold, 12 V the Schmitt input is 11.9 mV at 40 us and 1.0 mV at the first edge, against thresholds of about +-16 mV, while VRECT still falls by about 1.5 mV/us after the trim's first correction. At tt, 12 V the trim rises by about 1.2 mV/us from 40 us to the first edge while VRECT moves by 3 mV. Both settle 6 us or more before the first reader edge. At 40 us the rail is within 1.05 to 1.35 V and VRECT within its band at every point.
+
+With the pattern from 40 us every row of the chain holds at every corner (signoff sim chain on commit 0414300, 15 points, and the 10 mismatch samples at tt), as do the reset rows (por_release at both ramps, por_release_mismatch, por_waits_for_bias) and the regulator rows at every corner (signoff sim of each bench on the same commit). The run ends at 120.5 us, 0.26 us after the half bit time that follows the pattern, to which the measurement reads DOUT. The measurement's default start is 40 us.
+
+The first-bit bench keeps its pattern before the reset's release: the reset now lets go at 17 to 25 us, so its pattern starts at 10 us instead of 20 us and the run ends at 90.5 us. At tt the reset lets go at 21.8 us (3 V) and 19.1 us (12 V), the first zero (19.4 to 28.9 us) is not read, and DOUT stays high from 14.5 and 12.1 us until the fall at 38.3 us, which it reads; at 3 V the first bit's middle (14.7 us) also comes while the rail is still rising, so the bench reads 2 bit errors at 3 V and 1 at 12 V (make first-bit on commit 0414300 with the bench of the next commit, doc/runs/first_bit_tt.txt). DOUT is never low before the first reader edge that it reads.
+
 ### Model bench
 
 Of one model run (before, tt, 3 V, 294 s) the front-end run took about 206 s, the demodulator's AC, noise and slew run 5 s, and the comparator's nominal run and its 20 mismatch runs about 4 s each. The front-end dip stays at 69.4 us for the reason above, and a shorter dip would change the in-dip levels at 12 V, where the trim moves through the bit time. The front-end run now saves only the nine vectors that the model reads (PK, LP and RST_N were written and never read). Every figure that the model prints is identical before and after at tt and fast_hot, 3 and 12 V (ber 0 at all four, and delay_error_us 0.052954, 0.14695, 0.12044 and 0.19244 us). With the isense_copy_resistor patch applied to a copy of the branch, the model at tt, 12 V reads ber 1 (copy-current term of the dip 23.6 mV against 196.1 mV without the patch), so the fault is still caught there. The fault's other five points were not run.
 
 ### load_mod
 
-The bench settles for 60 us (the same slow_cold power-up as the chain) and toggles MOD from 60 us. Every minimum falls within 8 us of the first toggle (rail at 60.3 to 64.2 us, VRECT at 60.5 to 67.7 us, at slow_cold 3 V, tt 12 V and fast_hot 3 and 12 V), and the depth is read in the ninth halves, which end at 70.6 us. The run now ends at 72 us instead of 80 us, and all five figures are identical at those four points (for example rail_min_v 1.1466 V and mod_depth_pct 11.92 at slow_cold, 3 V).
+The bench settles for 60 us (the same slow_cold power-up as the chain) and toggles MOD from 60 us. Every minimum falls within 8 us of the first toggle (rail at 60.3 to 64.2 us, VRECT at 60.5 to 67.7 us, at slow_cold 3 V, tt 12 V and fast_hot 3 and 12 V), and the depth is read in the ninth halves, which end at 70.6 us. The run now ends at 72 us instead of 80 us, and all five figures are identical at those four points (for example rail_min_v 1.1466 V and mod_depth_pct 11.92 at slow_cold, 3 V). With the front end settled by about 40 us, MOD toggles from 40 us and the run ends at 52 us: the lowest rail is 1.1646 to 1.1933 V and the depth 11.44 to 13.75% at 3 V and 2.26 to 2.61% at 12 V over the three corners (signoff sim load_mod on commit 0414300), against 1.1466 V and 11.92% at slow_cold, 3 V before, whose rail minimum was read while the rail still rose.
 
 ### Operating points
 
 cin runs an AC analysis at an operating point. At tt and fast_hot gmin stepping finds it. At slow_cold every DC method fails, and ngspice's own fallback, a 10 us transient, left the limiter's trim integrator at 0.91 V instead of at its rail near VRECT (1.89 V), with the shunt gate at 0.53 V against 0.43 V. The deck now sets that fallback to 200 us (`optran 1 1 1 50n 200u 0`), so the DC methods are still tried first. The figure hardly depends on that state: 0.16632 pF before and 0.16631 pF after at slow_cold, and tt and fast_hot unchanged (0.16112 and 0.15805 pF).
 
-bias_loops takes its operating point from 200 us of transient by its own `optran 0 0 0 50n 200u 0`, for every corner, because the DC solution fails at slow_cold and 1.3 V and both loops have a zero-current state. The printed VREF (0.600 to 0.607 V) and core node show both started. With 600 us every margin moved by 0.006 deg at most and VREF by 0.1 mV (three corners, 1.3 and 3.3 V), so the figure rests on a settled state.
+bias_loops takes its operating point from a transient by its own `optran`, for every corner, because the DC solution fails at slow_cold and 1.3 V and both loops have a zero-current state. The printed VREF (0.600 to 0.607 V) and core node show both started. The transient was 200 us; with 600 us every margin moved by 0.006 deg at most and VREF by 0.1 mV (three corners, 1.3 and 3.3 V), so the figure rests on a settled state. With the regulator's ramp and the limiter's trim clamp it is now 100 us: every margin moved by 0.008 deg at most and VREF by 0.02 mV against 200 us (signoff sim bias_loops, three corners, on commit 0414300 and on a copy of it with 100 us).
 
 rectifier and limiter_step start from a fallback operating point at zero field, where the bridge and the limiter hold nothing, and take their figures from the transient after the field comes up. The rectifier read its charges in the last ten periods of a 30 us run. At 3 V that state is settled (reverse share within 0.004 points and drop within 0.2 mV of a 60 us run), but at 12 V the trim was still moving, and the reverse share read 0.036 to 0.045 points high at tt and slow_cold and the ripple 3.4 mV high at tt. The run is now 60 us. limiter_step took its dip at 40 us and its load step at 60 us, while the trim was still recovering from what it integrated during the rise. With both 30 us later the dip reads 60.91 mV against 55.13 mV at fast_hot, 71.96 mV against 75.65 mV at slow_cold and 63.14 mV against 63.38 mV at tt, and the lowest VRECT in the step moves by 0.7 mV at most. Both now come 30 us later. A further 30 us moved the dip by 0.03 mV at fast_hot and by 0.7 mV at slow_cold (60.94 and 72.67 mV).
 
