@@ -379,7 +379,7 @@ The rail minimum at slow_cold, 3 V is the rail at 60 us itself, still on its sof
 Three blocks changed together so that the front end settles by about 40 us at every corner, and the chain's pattern moved from 60 to 40 us.
 
 - The demodulator's preset held O1 low against its diode load XmL1. It now holds O2 and Q at the rail through two lv pmos gated by the preset's RC node, which is where they rest with the carrier on, so no device fights another while it holds. At an operating point of the demodulator alone (VRECT 2.0 V, VDD 1.2 V, ISENSE 0.8 V, 0.25 uA into IBIAS, RST_N low, development deck, schematic) the old preset drew 39.0, 36.8 and 40.3 uA from VDD and VRECT together at tt, slow_cold and fast_hot, and the new one 2.02, 1.85 and 2.27 uA, the same as with RST_N high. The preset's RC is two mim of 29 um instead of four.
-- The trim integrator started from VSS and crossed the trim sink's dead zone on the limiter's 27 mV error, so at 12 V the trim settled only at 65 us at slow_cold. A clamp of about 5 nA through a replica of the sink device (XmK1 to XmK4) now stops the integrator at the sink's threshold. Without a nodeset on the clamp's two nodes limiter_loop had no operating point at slow_cold, 4 V; with it every limiter_loop row holds at the three corners (trim crossover 21.1 to 29.3 kHz, margins 52.3 deg or more; signoff sim limiter_loop on commit 0414300 with the nodeset of the next commit).
+- The trim integrator started from VSS and crossed the trim sink's dead zone on the limiter's 27 mV error, so at 12 V the trim settled only at 65 us at slow_cold. A clamp of about 5 nA through a replica of the sink device (XmK1 to XmK4) now stops the integrator at the sink's threshold. Without a nodeset on the clamp's two nodes limiter_loop had no operating point at slow_cold, 4 V; with it every limiter_loop row holds at the three corners (trim crossover 21.1 to 29.3 kHz, margins 52.3 deg or more; signoff sim limiter_loop on commit 27dde84).
 - The regulator's soft start was an RC on VREF: 6 MOhm of rhigh, which spreads by 2.2:1 over the corners, and 1.4 pF, a rail ramp of 15 to 27 us, and at slow_cold it loaded VREF for tens of microseconds. It is now a ramp from a copy of the bias (about 15 nA into 1.2 pF) followed by a third source follower beside the reference's, so the OTA's reference input takes the lower of the ramp and the filtered VREF (6.5 MOhm and 0.3 pF). The rail's 10 to 90% ramp is 11.3 to 18.8 us at 1 and 50 uA over the three corners (signoff sim regulator_start, with `--at iload=1e-6,5e-5`, on commit 0414300), still longer than 10 us.
 
 The table gives, for each chain run with the pattern from 40 us, the time at which each part of the front end is last outside its band before the first reader edge (48.94 us), as in the table above: RST_N rising, the preset's node passing half the rail, the rail reaching 1.05 V, VRECT within 10 mV and the Schmitt input within 4 mV of their levels at 48.5 us, and the trim integrator within 5 mV of its level there. Each signal is averaged over 8 carrier periods (signoff sim chain on commit 0414300, three corners, 10%, demodulator extracted; the deck saves these nodes in chain.dat, and the times were read from it by a development script that is not in the project). Below the clamp's field, at 2.7 and 3 V, the integrator sits at its upper end and follows VRECT.
@@ -400,11 +400,15 @@ Two entries lie past 40 us. At slow_cold, 12 V the Schmitt input is 11.9 mV at 4
 
 With the pattern from 40 us every row of the chain holds at every corner (signoff sim chain on commit 0414300, 15 points, and the 10 mismatch samples at tt), as do the reset rows (por_release at both ramps, por_release_mismatch, por_waits_for_bias) and the regulator rows at every corner (signoff sim of each bench on the same commit). The run ends at 120.5 us, 0.26 us after the half bit time that follows the pattern, to which the measurement reads DOUT. The measurement's default start is 40 us.
 
-The first-bit bench keeps its pattern before the reset's release: the reset now lets go at 17 to 25 us, so its pattern starts at 10 us instead of 20 us and the run ends at 90.5 us. At tt the reset lets go at 21.8 us (3 V) and 19.1 us (12 V), the first zero (19.4 to 28.9 us) is not read, and DOUT stays high from 14.5 and 12.1 us until the fall at 38.3 us, which it reads; at 3 V the first bit's middle (14.7 us) also comes while the rail is still rising, so the bench reads 2 bit errors at 3 V and 1 at 12 V (make first-bit on commit 0414300 with the bench of the next commit, doc/runs/first_bit_tt.txt). DOUT is never low before the first reader edge that it reads.
+The first-bit bench keeps its pattern before the reset's release: the reset now lets go at 17 to 25 us, so its pattern starts at 10 us instead of 20 us and the run ends at 90.5 us. At tt the reset lets go at 21.8 us (3 V) and 19.1 us (12 V), the first zero (19.4 to 28.9 us) is not read, and DOUT stays high from 14.5 and 12.1 us until the fall at 38.3 us, which it reads; at 3 V the first bit's middle (14.7 us) also comes while the rail is still rising, so the bench reads 2 bit errors at 3 V and 1 at 12 V (make first-bit on commit 27dde84, doc/runs/first_bit_tt.txt). DOUT is never low before the first reader edge that it reads.
 
 ### Model bench
 
 Of one model run (before, tt, 3 V, 294 s) the front-end run took about 206 s, the demodulator's AC, noise and slew run 5 s, and the comparator's nominal run and its 20 mismatch runs about 4 s each. The front-end dip stays at 69.4 us for the reason above, and a shorter dip would change the in-dip levels at 12 V, where the trim moves through the bit time. The front-end run now saves only the nine vectors that the model reads (PK, LP and RST_N were written and never read). Every figure that the model prints is identical before and after at tt and fast_hot, 3 and 12 V (ber 0 at all four, and delay_error_us 0.052954, 0.14695, 0.12044 and 0.19244 us). With the isense_copy_resistor patch applied to a copy of the branch, the model at tt, 12 V reads ber 1 (copy-current term of the dip 23.6 mV against 196.1 mV without the patch), so the fault is still caught there. The fault's other five points were not run.
+
+The model's front end is now a block bench (benches/model_frontend.sp): the coil model, the rectifier, the limiter, the reference and the bandgap, the regulator and the reset that make VDD and RST_N, and the demodulator, with the top level's wire loads and the core's load on the rail, without the clock extractor and the load switches. It runs from field turn-on, and its one dip starts at 48.94 us, where the chain's first fall does, and the run ends at 67.0 us, against 87 us of the whole chip before. Before the dip the model checks that VRECT, the summing node, the Schmitt input and the trim move by less than their settled bands (10, 4, 4 and 5 mV) between 1 us windows 3 us apart, and prints the moves: 1.96 mV at most, VRECT at tt, 12 V (signoff sim model, three corners, on commit 9600a03). Every row holds: model_ber 0 at every corner at 3 and 12 V, with 61.4 sigmas of margin at least, and model_delay 0.0695, 0.0591 and 0.1443 us at tt, slow_cold and fast_hot. With the isense_copy_resistor patch applied to a copy of the same commit, the model reads ber 1 at tt and fast_hot, 12 V (copy-current term 23.6 and 22.2 mV against 196.5 and 175.7 mV without it) and 0 at slow_cold, 12 V (25.7 against 52.9 mV) and at 3 V, so model_ber catches the fault (signoff sim model on the copy, three corners, 3 and 12 V).
+
+A first cut of this bench started from the field's DC equivalent (the tank's parallel resistance behind a behavioural source at the coil pins, 200 us at a 100 ns step bound under gear), then 6 us of carrier from that state through `.ic` lines, and the dip from the carrier's state. It cost about 40 s less a run, but the DC-equivalent run stopped with a time step too small at the bandgap's Q1 at one corner and field or another under every setting tried (gear or the trapezoidal rule, step bounds of 100, 20 and 10 ns, field ramps of 1, 20 and 50 us), and at a 10 ns bound with the isense fault applied it stopped at tt, 12 V. A start that fails on some circuits cannot stand in CI, so the bench starts from turn-on as the chain does.
 
 ### load_mod
 
