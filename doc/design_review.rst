@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, working from the
-requirements and the plan alone. A second reading of the plan added three cases (R1 to R3), and a review of the first whole circuit, its benches and its waveforms added R4 to R10. The second phase's plan (the answer logic, the carrier clock and the drawn front end) was reviewed in the same way, and its findings keep their numbers 12 to 16; rows 13 and 15 belong to work not started yet and stand in ``signoff/pending``. Each row
+requirements and the plan alone. A second reading of the plan added three cases (R1 to R3), and a review of the first whole circuit, its benches and its waveforms added R4 to R10. The second phase's plan (the answer logic, the carrier clock and the drawn front end) was reviewed in the same way, and its findings keep their numbers 12 to 16; rows 13 and 15 belong to work not started yet and stand in ``signoff/pending``. A reading of the work after the carrier clock and the answer logic added findings 17 to 21; row 20 is below, and rows 17 to 19 and 21 belong to work not started yet and stand in ``signoff/pending`` (``logic_idle_tree``, ``clock_extract``, ``quiescent_logic``, ``top_answer_path``). Each row
 gives the failing case, its severity, the fix taken and the test or run that covers it. Where the
 covering bench is not built yet, the row says so and the item stands in ``signoff/pending``.
 
@@ -212,4 +212,18 @@ covering bench is not built yet, the row says so and the item stands in ``signof
        falling mid-bit, on the RTL and on the synthesised netlist (row ``logic_failures``); the planted
        fault ``answer_phase_late`` is caught there. The answer bench through the whole chip is not built
        yet.
-
+   * - 20
+     - CI's CPU: the levers first claimed save about 2,400 s of 15,388 s while the answer path adds
+       3,500 to 6,000 s, and the front end as it stood allowed no earlier pattern (at slow_cold the rail
+       passed 1.05 V at 41 to 45 us, the trim settled at 65 us at 12 V, and the demodulator's preset drew
+       22 to 25 uA from the rail while it held).
+     - high
+     - Soft start, trim start and preset changed together: a ramp from a copy of the bias, a clamp on the
+       trim integrator and a preset that fights no load. The chain's pattern from 40 us and its run half a
+       bit time after the pattern; the model's front end from a block bench with its dip at 48.9 us; the
+       bandgap's unit devices merged; a budget table of every bench before a bench is added.
+     - The settling table and the budget table in the design notes (CI time and the settled front end,
+       Power-up settled by 40 us; CPU budget of CI), every chain row at every corner with the new start,
+       and CI's wall and user CPU on a clean clone (CI of this release). In the CI of commit d46a49f every row held at every corner (SIGNOFF PASS)
+       in 14,672 s of user CPU, 71.9% of the CI of commit b88386e on the same machine against the 70% aimed
+       at, so CI's CPU stays open in ``signoff/pending`` (ci_time).

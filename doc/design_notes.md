@@ -597,43 +597,85 @@ answer_cells was also tried at reltol 1e-3 instead of 1e-4 (Gear, transistor cel
 
 ## CPU budget of CI
 
-CI's user CPU is budgeted before a bench is added, because a machine may have only 2 cores and CI must end there within 120 minutes. The plan's budget is 12,000 s on an 8-core machine with the answer bench in it, and 11,000 s before it. The table lists every bench of every configuration that CI runs. The column "e11135c" is the sum of the run folders' times in the CI of that commit (CI of this release); that CI gave the 14 short benches as one sum, so each of them is given instead by `signoff sim` of the bench at every corner and point on one core of its own on commit b88386e, while three other simulations shared the machine. The planned column is an estimate, and it is checked against the measured CI, not the other way round.
+CI's user CPU is budgeted before a bench is added, because a machine may have only 2 cores and CI must end there within 120 minutes. The plan's budget is 12,000 s on an 8-core machine with the answer bench in it, and 11,000 s before it. The table lists every bench of every configuration that CI runs. The column "e11135c" is the sum of the run folders' times in the CI of that commit (CI of this release, Earlier CIs); that CI gave the 14 short benches as one sum, so each of them is given instead by `signoff sim` of the bench at every corner and point on one core of its own on commit b88386e, while three other simulations shared the machine. The planned column is an estimate, and it is checked against the measured CI, not the other way round. The column "d46a49f, CI" is measured in the same way in the CI of that commit, on a machine whose runs cost more than those of the CI of commit e11135c (answer_cells, with the same deck, 1,105 s against 818 s), so it is compared with the CI of commit b88386e on the same machine under CI of this release, not with the other columns.
 
-| Bench | Runs | e11135c (s) | b88386e, signoff sim (s) | Planned (s) | Change that pays for it |
-|---|---|---|---|---|---|
-| chain | 25 | 8,430 | | 6,300 | front end settled by 40 us, so the pattern starts 20 us earlier and the run is 20 us shorter; the run ends half a bit time after the pattern; the bandgap with fewer devices |
-| model | 7 | 1,981 | | 700 | front-end figures from a short block bench instead of 87 us of power-up |
-| isense fault, the model's reruns | 6 | 1,678 | | 600 | the same |
-| load_mod | 6 | 976 | | 650 | toggling from the earlier start |
-| answer_cells | 1 | 818 | | 818 | none |
-| limiter_step | 3 | 422 | | 400 | the bandgap with fewer devices |
-| por | 26 | 316 | | 316 | none |
-| rectifier | 6 | | 246 | 230 | the bandgap with fewer devices |
-| bias_loops | 6 | | 182 | 120 | the same, in its 200 us transient operating point |
-| quiescent | 1 | | 157 | 140 | the same |
-| regulator_step | 6 | | 85 | 85 | none |
-| limiter_loop | 12 | | 72 | 72 | none |
-| por_fall | 3 | | 44 | 44 | none |
-| logic_flow | 1 | | 42 | 42 | none |
-| limiter_attack | 3 | | 40 | 40 | none |
-| regulator_line | 6 | | 39 | 39 | none |
-| por_late | 3 | | 13 | 13 | none |
-| reference_startup | 6 | | 9 | 9 | none |
-| cin | 3 | | 6 | 6 | none |
-| regulator_loop | 12 | | 5 | 5 | none |
-| logic | 1 | | 4 | 4 | none |
-| the 14 short benches above | 69 | 780 | 944 | 849 | |
-| reference_startup_gate and logic_phase_late faults | 7 | | | 15 | none |
-| signoff/ask_demod.toml whole (DRC, LVS, extraction, demod_edge, its fault) | | | 40 | 40 | none |
-| make test (layout, logic views, netlist checks, 190 tests) | | | | 150 | none |
-| CI before the answer bench | | 15,388 | | 10,838 | |
-| answer bench, 3 and 12 V at every corner, at 12 V to 100 us after the answer | 6 | | | 2,900 | about 210 us at 3 V and 225 us at 12 V of whole chip with the logic under d_cosim, at the chain's cost a simulated microsecond after this change |
-| load_mod, its rows taken over by the answer bench | -6 | | | -650 | |
-| CI with the answer bench | | | | 13,088 | over the plan's 12,000 s by about 1,100 s |
+| Bench | Runs | e11135c (s) | b88386e, signoff sim (s) | Planned (s) | d46a49f, CI (s) | Change that pays for it |
+|---|---|---|---|---|---|---|
+| chain | 25 | 8,430 | | 6,300 | 7,795 | front end settled by 40 us, so the pattern starts 20 us earlier and the run is 20 us shorter; the run ends half a bit time after the pattern; the bandgap with fewer devices |
+| model | 7 | 1,981 | | 700 | 1,605 | front-end figures from a short block bench instead of 87 us of power-up |
+| isense fault, the model's reruns | 6 | 1,678 | | 600 | 1,455 | the same |
+| load_mod | 6 | 976 | | 650 | 937 | toggling from the earlier start |
+| answer_cells | 1 | 818 | | 818 | 1,105 | none |
+| limiter_step | 3 | 422 | | 400 | 628 | the bandgap with fewer devices |
+| por | 26 | 316 | | 316 | 290 | none |
+| rectifier | 6 | | 246 | 230 | 301 | the bandgap with fewer devices |
+| bias_loops | 6 | | 182 | 120 | 102 | the same, in its transient operating point, which is now 100 us instead of 200 us |
+| quiescent | 1 | | 157 | 140 | 137 | the same |
+| regulator_step | 6 | | 85 | 85 | 73 | none |
+| limiter_loop | 12 | | 72 | 72 | 86 | none |
+| por_fall | 3 | | 44 | 44 | 33 | none |
+| logic_flow | 1 | | 42 | 42 | 47 | none |
+| limiter_attack | 3 | | 40 | 40 | 48 | none |
+| regulator_line | 6 | | 39 | 39 | 39 | none |
+| por_late | 3 | | 13 | 13 | 9 | none |
+| reference_startup | 6 | | 9 | 9 | 6 | none |
+| cin | 3 | | 6 | 6 | 4 | none |
+| regulator_loop | 12 | | 5 | 5 | 6 | none |
+| logic | 1 | | 4 | 4 | 4 | none |
+| the 14 short benches above | 69 | 780 | 944 | 849 | 895 | |
+| reference_startup_gate and logic_phase_late faults | 7 | | | 15 | 11 | none |
+| signoff/ask_demod.toml whole (DRC, LVS, extraction, demod_edge, its fault) | | | 40 | 40 | 10 s of wall time, CPU not read | none |
+| make test (layout, logic views, netlist checks, 194 tests) | | | | 150 | 19 s of wall time, CPU not read | none |
+| CI before the answer bench | | 15,388 | | 10,838 | 14,672 (user CPU of `.ci/run`) | |
+| answer bench, 3 and 12 V at every corner, at 12 V to 100 us after the answer | 6 | | | 2,900 | | about 210 us at 3 V and 225 us at 12 V of whole chip with the logic under d_cosim, at the chain's cost a simulated microsecond after this change |
+| load_mod, its rows taken over by the answer bench | -6 | | | -650 | | |
+| CI with the answer bench | | | | 13,088 | | over the plan's 12,000 s by about 1,100 s |
 
 The plan leaves about 160 s under 11,000 s before the answer bench and is about 1,100 s over 12,000 s with it, so the answer bench needs a saving of its own (a shorter start before the answer, or fewer of its runs at a corner where the rows are not binding), which is not part of this change.
 
+Measured, CI took 14,672 s, 71.9% of the CI of commit b88386e on the same machine, against the 70% planned (CI of this release). The chain, load_mod and bias_loops saved what was planned for them or more in proportion, the model's runs and their fault saved a third where two thirds were planned, and limiter_step and the rectifier, planned to save a little, cost more.
+
 ## CI of this release
+
+`.ci/run` on a clean clone of commit d46a49f (empty HOME, alone on an otherwise idle machine of 8 cores, all 8 in use) exited 0 in 3376 s of wall time and 14,672 s of user CPU. Both configurations ended SIGNOFF PASS: 55 of 55 items of `signoff/rfid_afe.toml` in 2605 s of wall time and its three faults in 742 s, and `signoff/ask_demod.toml` with its layout fault caught. The CI of commit b88386e, the last before this change, ran the same way on the same machine right after it (a clean clone, empty HOME, alone, all 8 cores) in 4351 s of wall time and 20,397 s of user CPU (55 of 55 items in 3242 s, the faults in 1079 s, SIGNOFF PASS for both configurations). This CI therefore takes 71.9% of it, against the 70% that it must reach before the answer bench, and on two cores as fast as these it would need about 122 minutes, over CI's 120 (`signoff/pending`, ci_time). The 11,000 s aimed at is also missed as a figure: runs on this machine cost more than on the machine of the CI of commit e11135c (answer_cells, whose deck did not change, took 1,105 and 1,107 s in these two runs against 818 s there), so only the ratio compares the two. An earlier CI of commit d46a49f, on the same kind of machine after another restart, took 3898 s of wall time and 17,856 s of user CPU (answer_cells 1,297 s), with the same figures in every row: a machine's speed moves between restarts by more than the change that is measured, which is why the two CIs above ran one after the other on one machine.
+
+The table gives each bench's time in both runs: the sum, over the bench's run folders, of the time from the first file written to the last, each run one thread on a core of its own.
+
+| Bench | Runs | b88386e (s) | d46a49f (s) | d46a49f / b88386e | What changed |
+|---|---|---|---|---|---|
+| chain | 25 | 11,443 | 7,795 | 0.68 | pattern from 40 us, run to 120.5 us instead of 145.5 us, bandgap merged |
+| model | 7 | 2,391 | 1,605 | 0.67 | front end from the block bench |
+| isense fault, the model's reruns | 6 | 2,135 | 1,455 | 0.68 | the same |
+| load_mod | 6 | 1,398 | 937 | 0.67 | toggling from the earlier start |
+| answer_cells | 1 | 1,107 | 1,105 | 1.00 | none |
+| limiter_step | 3 | 549 | 628 | 1.14 | bandgap merged, trim clamp |
+| por | 26 | 422 | 290 | 0.69 | soft-start ramp, preset |
+| rectifier | 6 | 261 | 301 | 1.15 | bandgap merged, trim clamp |
+| bias_loops | 6 | 172 | 102 | 0.59 | 100 us of transient operating point instead of 200 us |
+| quiescent | 1 | 159 | 137 | 0.86 | settled front end |
+| regulator_step | 6 | 93 | 73 | 0.78 | soft-start ramp |
+| limiter_loop | 12 | 78 | 86 | 1.10 | trim clamp |
+| logic_flow | 1 | 59 | 47 | 0.80 | none |
+| limiter_attack | 3 | 55 | 48 | 0.87 | bandgap merged, trim clamp |
+| regulator_line | 6 | 43 | 39 | 0.91 | soft-start ramp |
+| por_fall | 3 | 36 | 33 | 0.92 | soft-start ramp |
+| por_late | 3 | 17 | 9 | 0.53 | soft-start ramp |
+| reference_startup | 6 | 7 | 6 | | none |
+| cin | 3 | 7 | 4 | | none |
+| regulator_loop | 12 | 7 | 6 | | none |
+| logic | 1 | 6 | 4 | | none |
+| reference_startup_gate and logic_phase_late faults | 7 | 16 | 11 | | none |
+| sum of the run folders | | 20,461 | 14,721 | 0.72 | |
+| `.ci/run`, user CPU | | 20,397 | 14,672 | 0.719 | |
+| `.ci/run`, wall time | | 4351 | 3376 | 0.78 | |
+
+The chain, load_mod and bias_loops saved what the budget table planned for them or more in proportion, and por, planned to stay, saved 31%: a chain run averaged 458 s before (406 to 522 s) and 312 s after (281 to 347 s), for a run 17% shorter in simulated time and a bandgap with fewer devices. The model's runs cost 342 s each before and 229 s after, short of the 65% saving planned, because about two fifths of a model run (about 90 s in this run) are its 21 comparator runs and the demodulator's AC run, which did not change (about 4 s each), and the block bench from field turn-on still simulates 67 us. limiter_step and the rectifier became dearer (628 s against 549 s and 301 s against 261 s), which the bandgap's merge was expected to lower; the limiter's trim clamp (XmK1 to XmK4, about 5 nA through a replica) is the one change in those benches besides the bandgap, and no run has yet shown which steps it adds. answer_cells holds neither the front end nor a changed deck, and took 1,107 s before and 1,105 s after, so the two runs are comparable to within about 0.2%.
+
+Where the time goes now: the chain 7,795 s (53%), the model and the isense fault's reruns 3,060 s (21%), answer_cells 1,105 s (8%), load_mod 937 s (6%), limiter_step 628 s (4%), and the other benches and faults about 1,200 s. A chain run is 120.5 us at the 2 ns step bound that the carrier needs, and 80.5 us of it are the pattern and the half bit after it, so a shorter power-up can take at most a third more off the chain; a longer step bound moved VRECT's minimum by 70 mV (Truncation tolerance), and a start from the field's DC equivalent stopped at the bandgap's Q1 (Model bench). Levers not tried: the comparator runs' 30 us hold before their triangles, which the preset no longer needs in full (about 200 s over CI's 13 model runs, estimated from the comparator runs' share), and the model's front end from a shorter dip window (about 2% a run). Together, by these estimates, they would take about 260 s off and leave CI at about 70.7% of the CI of commit b88386e, still over 70%.
+
+In this run rail_high_2v7 read 1.3311 V at fast_hot, 2.7 V (limit 1.35 V), the quiescent row 23.831 uA (limit 25 uA) and the lowest rail with mismatch 1.1256 V (limit 1.05 V). In the CI of commit b88386e the same rows read 1.3240 V, 23.833 uA and 1.1430 V. The regulator's rejection of VRECT at 300 kHz read 33.36 dB at fast_hot, 50 uA, against 41.17 dB in the CI of commit b88386e (limit 30 dB). AC runs at 300 kHz of copies of the regulator of commit d46a49f at fast_hot, 50 uA, run by hand outside CI, read 33.89 dB as it is, 36.06 dB with Xcss back at 1.4 pF, 39.39 dB without Xmf3, 42.14 dB with both, 39.04 dB with Xmf3 shrunk to 2 by 1 um and 37.36 dB with Xmf3's well on VRECT. After the soft start's ramp ends, node ramp sits at VRECT (operating point: ramp 1.999 V, lref 0.868 V, refs 0.600 V) and follows it, and Xmf3's 20 by 2 um gate, off and in accumulation, couples it into lref, about 5.5 dB; the smaller capacitor on refs (0.3 pF against 1.4 pF) costs about 2.2 dB. The row is met; a smaller Xmf3 would win back about 5 dB but moves the soft start's handover, and is not made in this release.
+
+### Earlier CIs
 
 `.ci/run` on a clean clone of commit e11135c (empty HOME, the shared folder beside it, pinned to six of the eight cores) exited 0 in 3843 s of wall time and 15,388 s of user CPU. For about its first 20 minutes `make quiescent-blocks` and `make clock` used the other two cores, and three 5 us probes of the chain ran there later; the CI of commit cae79a8 (3108 s and 16,305 s) also had recorded runs on those two cores. Both configurations ended SIGNOFF PASS: 55 of 55 items of `signoff/rfid_afe.toml` in 2966 s of wall time, and its three faults in 853 s.
 
