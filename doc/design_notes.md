@@ -211,6 +211,7 @@ The regulator's departures and failures are listed in its own section below, as 
 | Rail started 32 to 65 us after VRECT, rose in 1.1 to 3.1 us, overshot by up to 0.10 V | OTA starved below about 0.3 V at its reference input, then slewing Cc at 0.5 uA / 30 pF = 17 mV/us | gate preset device |
 | Soft-start ramp 9.8 us at ss with bcs passives, -25 C | rhigh for the soft-start resistor spreads by about 2.5:1 over corners and temperature | rppd (2 MOhm) and 5.8 pF. The ramp at that crossing is still 10.07 us, limited by OTA slewing rather than by the RC. These loaded VREF, so the soft start went back to rhigh, 6 MOhm with 1.4 pF, for a ramp of 15 to 27 us (demodulator section) |
 | Front end settled only by 61 to 69 us at slow_cold | the soft start's rhigh RC spread 2.2:1 (rail ramp 15 to 27 us) and loaded VREF for tens of microseconds | a ramp from a 15 nA copy of the bias into 1.2 pF, handed over to the filtered VREF by a third follower; ramp 11.3 to 18.8 us at every corner (CI time and the settled front end) |
+| Rejection of VRECT at 300 kHz 33.36 dB at fast_hot, 50 uA, against 41.17 dB before the soft-start ramp (limit 30 dB, met; regulator_line in the CIs of commits d46a49f and b88386e, schematic) | after the ramp ends, node ramp sits at VRECT and follows it, and Xmf3's 20 by 2 um gate, off and in accumulation, couples it into lref (about 5.5 dB); the refs capacitor went from 1.4 to 0.3 pF (about 2.2 dB) (AC runs by hand on copies, CI of this release) | not made yet: a smaller Xmf3 (2 by 1 um read 39.04 dB), with the soft start's handover run again at every corner |
 | Rail at -25 V before IBIAS in the start-up testbench | an ideal 50 uA sink on a rail that is held off | the start-up testbench loads the rail with 1.2 V / iload as a resistor |
 
 ### Load steps
@@ -337,6 +338,8 @@ Two failures were met in development runs of flow/run.sh. At 30% utilisation the
 `make logic-views` runs each view in its own short deck (benches/logic_cosim.sp and benches/logic_cells.sp: an ideal 13.56 MHz clock with 1 ns edges through 1 kOhm, tt, 27 C, VDD 1.2 V) and records doc/runs/logic_views.txt (run on commit db1c5fb). Both views gave MODX at 847.5 kHz with TX_EN high, its first rise 8 clocks into the answer, and MODX following MOD with TX_EN low (0.12 ns under d_cosim, 0.23 and 0.26 ns as transistor cells). The transistor cells drew 0.40 uA from VDD over 20 clock periods with TX_EN low after the reset was released. The d_cosim deck took 0.7 s of user CPU and the transistor-cell deck 220 s for 8.1 us of simulated time (Gear integration, reltol 1e-4, 1 ns print step, which also bounds the time step). With a 0.1 ns print step and 10 us of simulated time an earlier version of the deck had not finished after about 470 s of CPU and was stopped.
 
 The flow's clock tree puts three sg13g2_buf_2 on CLK ahead of the two gates, and these run while the tag is idle. The views are made from the synthesised netlist, which has no clock tree, so the 0.40 uA leaves them out. The flow's final netlist, converted in the same way and run in a development copy of benches/logic_cells.sp, stopped twice with 'timestep too small' at an internal node of the counter's sg13g2_and4_2 (at 2.6 us with Gear and reltol 1e-4, at 3.8 us with the trapezoidal rule and reltol 1e-3), so its idle current has not been measured.
+
+logic_cosim holds the d_cosim view and sets no `xtrtol`, so ngspice runs it at trtol 1 (its log: "Reducing trtol to 1 for xspice 'A' devices"). For an 8.1 us check of the view at a 0.1 ns step bound this costs little CPU and only tightens the truncation test, so the deck is left as it is; a deck that holds the whole chip and an XSPICE device sets `xtrtol` beside its trtol (Answer path in the whole circuit).
 
 ## CI time and the settled front end
 
@@ -471,7 +474,7 @@ clock_extract is in the top level from commit edd1dd0 on, with latch node capaci
 | quiescent_logic, tt, 3 V, `make quiescent-logic` on commit f63a529 | that deck (0.5 ns, trtol 15) with the logic's tie cells and MODX buffer, extractor without its matching inverter | time step too small at 19.6 us, bandgap's Q1 (doc/runs/quiescent_logic_tt.txt) |
 | chain, tt, 3 V, first 5 us, trtol 15, cells of commit 04685cb, by hand | no XSPICE device; one adc_bridge on VSS; one adc_bridge on CLK | 2,512 time points and none rejected; 6,133 and 1,682; 6,119 and 1,673 |
 
-Two findings follow. First (for clock_extract, since mended by its latch node capacitors), the kit's transistor cells and clock_extract each leave the whole chip on the edge of ngspice's convergence: the failures move with every change of the deck, but none of the options tried cured them. At the operating point clock_extract's latch sits at its metastable point (SETB and RSTB both at 0.588 V, CLK at 1.08 V at slow_cold), which gmin stepping finds, but a .nodeset on the latch only moved the failure. Second, any XSPICE device makes ngspice take about 1.7 times the time points on the chain, so a chain with the logic under d_cosim costs about twice a chain without it (24 s against 12 s for the first 5 us), against the few percent that the plan assumed. With 25 chain runs that would add about 8,000 s to CI. A later probe at trtol 15 counted 2.4 times the time points with one adc_bridge whose input is VSS, most of the extra steps thrown back, so the cost comes from an event-driven instance being present at all, not from its input's edges.
+Two findings follow. First (for clock_extract, since mended by its latch node capacitors), the kit's transistor cells and clock_extract each leave the whole chip on the edge of ngspice's convergence: the failures move with every change of the deck, but none of the options tried cured them. At the operating point clock_extract's latch sits at its metastable point (SETB and RSTB both at 0.588 V, CLK at 1.08 V at slow_cold), which gmin stepping finds, but a .nodeset on the latch only moved the failure. Second, any XSPICE device makes ngspice take about 1.7 times the time points on the chain, so a chain with the logic under d_cosim costs about twice a chain without it (24 s against 12 s for the first 5 us), against the few percent that the plan assumed. With 25 chain runs that would add about 8,000 s to CI. A later probe at trtol 15 counted 2.4 times the time points with one adc_bridge whose input is VSS, most of the extra steps thrown back, so the cost comes from an event-driven instance being present at all, not from its input's edges. The cause is ngspice's own: with any XSPICE 'A' device in the circuit it cuts trtol to 1 whatever the deck sets, and `set xtrtol=15` before `tran` keeps it at 15. A probe deck here (a 1 kOhm and 1 pF low pass driving one adc_bridge, 5 us) logged "Reducing trtol to 1 for xspice 'A' devices" without `xtrtol` and "Override trtol to 15 for xspice 'A' devices" with it. The chain has not yet been run with the logic under d_cosim and `xtrtol` (signoff/pending, top_answer_path).
 
 answer_cells therefore holds the logic alone as transistor cells, with the load switches on MODX, VRECT and the coil pins from the bench and the clock from a kit inverter, under Gear and reltol 1e-4 as benches/logic_cells.sp. The quiescent bench holds clock_extract with CLK on the logic's clock pins but no logic, and answer_cells prints the logic's own idle current, so finding 12 is covered by two figures from two benches instead of one. Both gaps stand in signoff/pending.
 
@@ -624,8 +627,8 @@ CI's user CPU is budgeted before a bench is added, because a machine may have on
 | logic | 1 | | 4 | 4 | 4 | none |
 | the 14 short benches above | 69 | 780 | 944 | 849 | 895 | |
 | reference_startup_gate and logic_phase_late faults | 7 | | | 15 | 11 | none |
-| signoff/ask_demod.toml whole (DRC, LVS, extraction, demod_edge, its fault) | | | 40 | 40 | 10 s of wall time, CPU not read | none |
-| make test (layout, logic views, netlist checks, 194 tests) | | | | 150 | 19 s of wall time, CPU not read | none |
+| signoff/ask_demod.toml whole (DRC, LVS, extraction, demod_edge, its fault) | | | 40 | 40 | 10 s of wall time (its run folder's first and last file), CPU not read | none |
+| make test (layout, logic views, netlist checks, 194 tests) | | | | 150 | 19 s of wall time (from the start of `.ci/run`, its install checks included, to signoff's first file), CPU not read | none |
 | CI before the answer bench | | 15,388 | | 10,838 | 14,672 (user CPU of `.ci/run`) | |
 | answer bench, 3 and 12 V at every corner, at 12 V to 100 us after the answer | 6 | | | 2,900 | | about 210 us at 3 V and 225 us at 12 V of whole chip with the logic under d_cosim, at the chain's cost a simulated microsecond after this change |
 | load_mod, its rows taken over by the answer bench | -6 | | | -650 | | |
@@ -637,7 +640,7 @@ Measured, CI took 14,672 s, 71.9% of the CI of commit b88386e on the same machin
 
 ## CI of this release
 
-`.ci/run` on a clean clone of commit d46a49f (empty HOME, alone on an otherwise idle machine of 8 cores, all 8 in use) exited 0 in 3376 s of wall time and 14,672 s of user CPU. Both configurations ended SIGNOFF PASS: 55 of 55 items of `signoff/rfid_afe.toml` in 2605 s of wall time and its three faults in 742 s, and `signoff/ask_demod.toml` with its layout fault caught. The CI of commit b88386e, the last before this change, ran the same way on the same machine right after it (a clean clone, empty HOME, alone, all 8 cores) in 4351 s of wall time and 20,397 s of user CPU (55 of 55 items in 3242 s, the faults in 1079 s, SIGNOFF PASS for both configurations). This CI therefore takes 71.9% of it, against the 70% that it must reach before the answer bench, and on two cores as fast as these it would need about 122 minutes, over CI's 120 (`signoff/pending`, ci_time). The 11,000 s aimed at is also missed as a figure: runs on this machine cost more than on the machine of the CI of commit e11135c (answer_cells, whose deck did not change, took 1,105 and 1,107 s in these two runs against 818 s there), so only the ratio compares the two. An earlier CI of commit d46a49f, on the same kind of machine after another restart, took 3898 s of wall time and 17,856 s of user CPU (answer_cells 1,297 s), with the same figures in every row: a machine's speed moves between restarts by more than the change that is measured, which is why the two CIs above ran one after the other on one machine.
+`.ci/run` on a clean clone of commit d46a49f (empty HOME, alone on an otherwise idle machine of 8 cores, all 8 in use) exited 0 in 3376 s of wall time and 14,672 s of user CPU. Both configurations ended SIGNOFF PASS: 55 of 55 items of `signoff/rfid_afe.toml` in 2605 s of wall time and its three faults in 742 s, and `signoff/ask_demod.toml` with its layout fault caught. The CI of commit b88386e, the last before this change, ran the same way on the same machine right after it (a clean clone, empty HOME, alone, all 8 cores) in 4351 s of wall time and 20,397 s of user CPU (55 of 55 items in 3242 s, the faults in 1079 s, SIGNOFF PASS for both configurations). This CI therefore takes 71.9% of it, against the 70% that it must reach before the answer bench, and on two cores as fast as these it would need about 122 minutes, over CI's 120 (`signoff/pending`, ci_time). The 11,000 s aimed at is also missed as a figure: runs on this machine cost more than on the machine of the CI of commit e11135c (answer_cells, whose deck did not change, took 1,105 and 1,107 s in these two runs against 818 s there), so only the ratio compares the two. An earlier CI of commit d46a49f, on the same kind of machine after another restart, took 3898 s of wall time and 17,856 s of user CPU (answer_cells 1,297 s), with the same figures in every row: a machine's speed moves between restarts by more than the change that is measured, which is why the two CIs above ran one after the other on one machine. The CI of commit 38b719a, which changes documents only, ran right after them on the same machine (exit 0, SIGNOFF PASS for both configurations) in 3128 s of wall time and 13,838 s of user CPU, 67.8% of the CI of commit b88386e; answer_cells took 1,022 s in it against 1,105 s, so the machine ran about 8% faster then, and that run is not the one compared. Both runs are over the plan's 12,000 s for CI with the answer bench in it.
 
 The table gives each bench's time in both runs: the sum, over the bench's run folders, of the time from the first file written to the last, each run one thread on a core of its own.
 
@@ -673,7 +676,7 @@ The chain, load_mod and bias_loops saved what the budget table planned for them 
 
 Where the time goes now: the chain 7,795 s (53%), the model and the isense fault's reruns 3,060 s (21%), answer_cells 1,105 s (8%), load_mod 937 s (6%), limiter_step 628 s (4%), and the other benches and faults about 1,200 s. A chain run is 120.5 us at the 2 ns step bound that the carrier needs, and 80.5 us of it are the pattern and the half bit after it, so a shorter power-up can take at most a third more off the chain; a longer step bound moved VRECT's minimum by 70 mV (Truncation tolerance), and a start from the field's DC equivalent stopped at the bandgap's Q1 (Model bench). Levers not tried: the comparator runs' 30 us hold before their triangles, which the preset no longer needs in full (about 200 s over CI's 13 model runs, estimated from the comparator runs' share), and the model's front end from a shorter dip window (about 2% a run). Together, by these estimates, they would take about 260 s off and leave CI at about 70.7% of the CI of commit b88386e, still over 70%.
 
-In this run rail_high_2v7 read 1.3311 V at fast_hot, 2.7 V (limit 1.35 V), the quiescent row 23.831 uA (limit 25 uA) and the lowest rail with mismatch 1.1256 V (limit 1.05 V). In the CI of commit b88386e the same rows read 1.3240 V, 23.833 uA and 1.1430 V. The regulator's rejection of VRECT at 300 kHz read 33.36 dB at fast_hot, 50 uA, against 41.17 dB in the CI of commit b88386e (limit 30 dB). AC runs at 300 kHz of copies of the regulator of commit d46a49f at fast_hot, 50 uA, run by hand outside CI, read 33.89 dB as it is, 36.06 dB with Xcss back at 1.4 pF, 39.39 dB without Xmf3, 42.14 dB with both, 39.04 dB with Xmf3 shrunk to 2 by 1 um and 37.36 dB with Xmf3's well on VRECT. After the soft start's ramp ends, node ramp sits at VRECT (operating point: ramp 1.999 V, lref 0.868 V, refs 0.600 V) and follows it, and Xmf3's 20 by 2 um gate, off and in accumulation, couples it into lref, about 5.5 dB; the smaller capacitor on refs (0.3 pF against 1.4 pF) costs about 2.2 dB. The row is met; a smaller Xmf3 would win back about 5 dB but moves the soft start's handover, and is not made in this release.
+In this run rail_high_2v7 read 1.3311 V at fast_hot, 2.7 V (limit 1.35 V), the quiescent row 23.831 uA (limit 25 uA) and the lowest rail with mismatch 1.1256 V (limit 1.05 V), each on the schematic with the demodulator extracted. In the CI of commit b88386e the same rows read 1.3240 V, 23.833 uA and 1.1430 V. The regulator's rejection of VRECT at 300 kHz (regulator_line, schematic) read 33.36 dB at fast_hot, 50 uA, against 41.17 dB in the CI of commit b88386e (limit 30 dB). AC runs at 300 kHz of copies of the regulator of commit d46a49f at fast_hot, 50 uA, run by hand outside CI on the schematic, read 33.89 dB as it is, 36.06 dB with Xcss back at 1.4 pF, 39.39 dB without Xmf3, 42.14 dB with both, 39.04 dB with Xmf3 shrunk to 2 by 1 um and 37.36 dB with Xmf3's well on VRECT. After the soft start's ramp ends, node ramp sits at VRECT (operating point: ramp 1.999 V, lref 0.868 V, refs 0.600 V) and follows it, and Xmf3's 20 by 2 um gate, off and in accumulation, couples it into lref, about 5.5 dB; the smaller capacitor on refs (0.3 pF against 1.4 pF) costs about 2.2 dB. The row is met; a smaller Xmf3 would win back about 5 dB but moves the soft start's handover, and is not made in this release (Regulator, Design failures).
 
 ### Earlier CIs
 
