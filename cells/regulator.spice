@@ -47,16 +47,25 @@ Xrss VREF refs VSS rhigh w=0.5u l=2000u $ about 6.5 MOhm
 Xcss refs VSS cap_cmim w=14u l=14u $ 0.3 pF
 Xmr1 ramp pbias VRECT VRECT sg13_hv_pmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 15 nA
 Xcr ramp VSS cap_cmim w=28.2u l=28.2u $ 1.2 pF, 11.6 to 11.8 mV/us at every corner
-Xmr2 ramp hold VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties cr during hold
+* gated from the buffered hold: hold itself at 0.1 to 0.2 V sinks more than xmr1's 15 nA at 85 C
+Xmr2 ramp holdb VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties cr during hold
 
-* hold while IBIAS is below about half
-* xmd1 against xmd2 is a delta-vgs over r comparison, tripping near 0.5 uA of IBIAS
+* hold while IBIAS is below about a quarter of its nominal value
+* xmd1 against xmd2 is a delta-vgs over r comparison; its trip is kept far under the bias, because near it
+* hold settled between the rails as VRECT and mismatch moved xmd1's current
 Xmd1 hold pbias sdeg sdeg sg13_hv_pmos w=32u l=2u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ 8 times the bias diode
-Xrdeg VRECT sdeg VSS rppd w=0.5u l=385u $ about 200 kOhm, rppd for a small spread
+Xrdeg VRECT sdeg VSS rppd w=0.5u l=770u $ about 400 kOhm, rppd for a small spread
 Xmd2 hold IBIAS VSS VSS sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ 0.625 of IBIAS
+* hysteresis: 0.31 of IBIAS more once released, so only a collapsing bias holds again
+Xmd3 hyst IBIAS VSS VSS sg13_hv_nmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
+Xmd4 hold holdn hyst VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xch hold VRECT cap_cmim w=8u l=8u $ keeps hold at VRECT while IBIAS is zero
+
+* hold as logic levels
 Xmh1 holdn hold VRECT VRECT sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xmh2 holdn hold VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmh4 holdb holdn VRECT VRECT sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmh5 holdb holdn VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xmh3 gate holdn VRECT VRECT sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ pulls the pass gate to VRECT
 
 * gate preset while the rail is near zero
@@ -71,4 +80,6 @@ XwM mirror VSS cparasitic c=10f
 XwF fb VSS cparasitic c=10f
 XwR refs VSS cparasitic c=10f
 XwS ramp VSS cparasitic c=10f
+XwH holdn VSS cparasitic c=5f
+XwB holdb VSS cparasitic c=5f
 .ends regulator
