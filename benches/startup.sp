@@ -28,7 +28,7 @@ rmod modsrc mod 1k
 set num_threads=1
 * the release of the regulator's hold, with the reference and bandgap still starting, put a nan into psp's
 * newton iterate (log of a negative argument) in one run in ten at a 20 ns bound; 10 ns ran every run here
-* rshunt: 1 tohm from each node halves the time, since the drawn demodulator's resistor bodies float
+* rshunt: 1 tohm from each node, since the drawn demodulator's resistor bodies float
 option method=trap reltol=1e-3 klu rshunt=1e12
 save v(vdd) v(rst_n) v(vrect)
 tran 5n 75u 0 10n

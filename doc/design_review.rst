@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, working from the
-requirements and the plan alone. A second reading of the plan added three cases (R1 to R3), and a review of the first whole circuit, its benches and its waveforms added R4 to R10. The second phase's plan (the answer logic, the carrier clock and the drawn front end) was reviewed in the same way, and its findings keep their numbers 12 to 16; rows 13 and 15 belong to work not started yet and stand in ``signoff/pending``. A reading of the work after the carrier clock and the answer logic added findings 17 to 21; row 20 is below, and rows 17 to 19 and 21 belong to work not started yet and stand in ``signoff/pending`` (``logic_idle_tree``, ``clock_extract``, ``quiescent_logic``, ``top_answer_path``). Each row
+requirements and the plan alone. A second reading of the plan added three cases (R1 to R3), and a review of the first whole circuit, its benches and its waveforms added R4 to R10. The second phase's plan (the answer logic, the carrier clock and the drawn front end) was reviewed in the same way, and its findings keep their numbers 12 to 16; rows 13 and 15 belong to work not started yet and stand in ``signoff/pending``. A reading of the work after the carrier clock and the answer logic added findings 17 to 21; row 20 is below, and rows 17 to 19 and 21 belong to work not started yet and stand in ``signoff/pending`` (``logic_idle_tree``, ``clock_extract``, ``quiescent_logic``, ``top_answer_path``). Row 22 came from a mismatch run of the power-up at fast_hot. Each row
 gives the failing case, its severity, the fix taken and the test or run that covers it. Where the
 covering bench is not built yet, the row says so and the item stands in ``signoff/pending``.
 
@@ -227,3 +227,9 @@ covering bench is not built yet, the row says so and the item stands in ``signof
        and CI's wall and user CPU on a clean clone (CI of this release). In the CI of commit d46a49f every row held at every corner (SIGNOFF PASS)
        in 14,672 s of user CPU, 71.9% of the CI of commit b88386e on the same machine against the 70% aimed
        at, so CI's CPU stays open in ``signoff/pending`` (ci_time).
+   * - 22
+     - With mismatch at fast_hot the soft start's hold sat between the rails and the rail fell to 0.5 V
+       as the field rose.
+     - high
+     - Hold trip far under the bias, hysteresis, logic-level ramp switch.
+     - ``startup`` rows, 12 seeds at fast_hot.

@@ -205,13 +205,14 @@ The regulator's departures and failures are listed in its own section below, as 
 
 | Failure | Cause | Fix |
 |---|---|---|
-| Rail at -20 V at fast_hot in the operating point, pass gate held at VRECT | the first hold detector used rhigh, and its trip moved from 0.35 uA (slow_cold) to 1.42 uA (fast_hot), above the nominal IBIAS | rppd degeneration, 8:1 PMOS ratio, sink at 0.625 x IBIAS, so the trip is 0.37 to 0.66 uA |
+| Rail at -20 V at fast_hot in the operating point, pass gate held at VRECT | the first hold detector used rhigh, and its trip moved from 0.35 uA (slow_cold) to 1.42 uA (fast_hot), above the nominal IBIAS | rppd degeneration, 8:1 PMOS ratio, sink at 0.625 x IBIAS, so the trip came to 0.37 to 0.66 uA (moved again, below) |
 | Phase margin 37 deg at fast_hot, 1 uA | the zero of Rz (about 200 kOhm) and Cc (20 pF) lay too close to the 50 kHz crossover | Rz about 320 kOhm and Cc 30 pF, giving 58 deg or more everywhere |
 | Phase margin 50 deg at slow_cold, 50 uA, with Rz doubled | the pole of Rz with the gate's own capacitance came near the 1.3 MHz crossover | Rz raised less and Cc raised instead |
 | Rail started 32 to 65 us after VRECT, rose in 1.1 to 3.1 us, overshot by up to 0.10 V | OTA starved below about 0.3 V at its reference input, then slewing Cc at 0.5 uA / 30 pF = 17 mV/us | gate preset device |
 | Soft-start ramp 9.8 us at ss with bcs passives, -25 C | rhigh for the soft-start resistor spreads by about 2.5:1 over corners and temperature | rppd (2 MOhm) and 5.8 pF. The ramp at that crossing is still 10.07 us, limited by OTA slewing rather than by the RC. These loaded VREF, so the soft start went back to rhigh, 6 MOhm with 1.4 pF, for a ramp of 15 to 27 us (demodulator section) |
 | Front end settled only by 61 to 69 us at slow_cold | the soft start's rhigh RC spread 2.2:1 (rail ramp 15 to 27 us) and loaded VREF for tens of microseconds | a ramp from a 15 nA copy of the bias into 1.2 pF, handed over to the filtered VREF by a third follower; ramp 11.3 to 18.8 us at every corner (CI time and the settled front end) |
 | Rejection of VRECT at 300 kHz 33.36 dB at fast_hot, 50 uA, against 41.17 dB before the soft-start ramp (limit 30 dB, met; regulator_line in the CIs of commits d46a49f and b88386e, schematic) | after the ramp ends, node ramp sits at VRECT and follows it, and Xmf3's 20 by 2 um gate, off and in accumulation, couples it into lref (about 5.5 dB); the refs capacitor went from 1.4 to 0.3 pF (about 2.2 dB) (AC runs by hand on copies, CI of this release) | not made yet: a smaller Xmf3 (2 by 1 um read 39.04 dB), with the soft start's handover run again at every corner |
+| Rail at 0.51 to 0.93 V, and the reset reasserted in 4 of them, in 6 of 12 mismatch samples at fast_hot when the field rose from 2.7 to 12 V with the rail up (startup on commit 3054ec9, schematic with the demodulator extracted); a development bench of the bias blocks, the regulator and the reset, with VRECT ramped to 2.7 V through 2 kOhm, held the rail at 0.65 V in one of 24 seeds | the hold was a bare current comparison whose trip lay at 0.45 to 0.86 uA over 24 seeds at fast_hot against a bias of about 0.93 uA (regulator_hold on commit 3054ec9), and rose with VRECT, so hold settled at 0.1 to 0.45 V; Xmr2, gated from hold itself, sank more than the ramp's 15 nA at 85 C, and lref and the rail followed the ramp down | 400 kOhm under Xmd1 instead of 200 kOhm, so the release lies at 0.08 to 0.38 uA over 24 seeds; 0.31 of IBIAS more sink from holdn once released; Xmr2 gated from holdb, two inverters after hold (Start-up hold) |
 | Rail at -25 V before IBIAS in the start-up testbench | an ideal 50 uA sink on a rail that is held off | the start-up testbench loads the rail with 1.2 V / iload as a resistor |
 
 ### Load steps
@@ -231,6 +232,22 @@ The jump trades against the margin at 50 uA, since both scale with gm times Rz. 
 
 The first version of the step bench started its steps at 60 us, while the rail was still rising at slow_cold (1.11 V at VRECT 1.5 V). The steps now start at 100 us. The tail costs 2.5 uA more quiescent current (18.3 to 20.7 uA, signoff sim quiescent, tt, schematic).
 
+### Start-up hold
+
+The soft start holds the ramp empty and the pass gate at VRECT until IBIAS is up. Xmd1, eight times the bias diode with 400 kOhm of rppd in its source, is compared with 0.625 of IBIAS in Xmd2, and the decision goes through two inverters on VRECT to holdn and holdb. Once released, holdn adds 0.31 of IBIAS to the sink, so hold goes to VSS and stays there unless the bias collapses, and Xmr2, which empties the ramp, is gated from holdb. regulator_hold sweeps IBIAS up and then down with VRECT held at 1.3, 2.0 and 2.9 V and prints where holdn crosses half of VRECT (signoff sim regulator_hold on commit aff88e1, schematic, nominal and 24 seeds):
+
+| Corner | Release, nominal (uA) | Release, 24 seeds (uA) | Hold again, 24 seeds (uA) |
+|---|---|---|---|
+| tt | 0.223 to 0.229 | 0.125 to 0.307 | 0.029 to 0.147 |
+| slow_cold | 0.167 to 0.175 | 0.079 to 0.247 | 0.013 to 0.121 |
+| fast_hot | 0.297 to 0.301 | 0.189 to 0.383 | 0.053 to 0.181 |
+
+VRECT moves the release by 6 to 8 nA from 1.3 to 2.9 V. The reference gives the regulator 0.90 to 0.97 uA at fast_hot over 48 seeds (reference_startup, 1 us ramp, development configuration on commit 3054ec9), 2.4 times the highest release. The same sweep on commit 3054ec9, whose hold had no hysteresis, tripped at 0.30 to 0.68 uA at tt, 0.19 to 0.55 uA at slow_cold and 0.45 to 0.86 uA at fast_hot over the same seeds.
+
+The bench startup drives the front end from the field's DC equivalent (V_T behind 2 R_p, the tank's 92 pF and 400 Ohm of bridge resistance, as in limiter_loop), so VRECT settles where the limiter holds it. It turns the field on at 12 V, or holds it at 2.7 V (VRECT about 1.9 V) until 45 us and raises it to 12 V over 10 us, and reads the rail and RST_N from 40 us to 75 us, at every corner and over 12 seeds at fast_hot. On commit aff88e1 every row holds: the lowest rail is 1.178 V nominal and 1.109 V over the seeds, the highest 1.277 V, and the reset stays released in all 30 runs (signoff sim startup, schematic with the demodulator extracted). On commit 3054ec9 the rise took the rail to 0.512 to 0.928 V in 6 of the 12 seeds and reasserted the reset in 4; at turn-on every seed started. After the rise VRECT overshoots to 2.9 to 3.1 V and comes back over about 30 us, while the trim unwinds what it integrated below the clamp (limiter_trim_windup).
+
+On the netlist of commit aff88e1 the regulator's rows at every corner read as before the change: phase margin 55.5 deg at worst, line step 1.171 to 1.210 V, rejection at 300 kHz 33.41 dB at worst, load steps 1.099 to 1.310 V, and the soft start's ramp 11.4 to 18.9 us (signoff sim regulator_loop, regulator_line, regulator_step and regulator_start, schematic). The reset's rows (por, por_late, por_fall) and the chain's rows at 3 and 12 V at the three corners hold, and the settling times of the front end differ from the table under Power-up settled by 40 us by 1.0 us at most (signoff sim chain, 10%, demodulator extracted). The quiescent current at tt, 3 V is 23.61 uA against 23.83 uA, since Xmd1 carries about half as much (signoff sim quiescent).
+
 ## Load modulator
 
 - The first cut put 1 kOhm in series with each switch. MOD toggling at 847.5 kHz then drew the coil at 3 V field down to 1.76 V between the on halves, and the rail fell to 1.00 V (signoff sim load_mod, tt). The coil's peak in the last carrier period of an on half was first measured as the least instantaneous coil voltage, which is zero at every crossing; the bench now takes the peak in the last carrier period of the ninth on and off halves.
@@ -247,6 +264,7 @@ The first version of the step bench started its steps at 60 us, while the rail w
 - The chain first used Gear integration with reltol 1e-4; a 145 us run took more than 30 minutes of CPU. With trapezoidal integration and reltol 1e-3 it took 455 to 485 s (chain, tt, 3 V, earlier blocks) and now takes about 330 s (see the table below). That is above the plan's 3.5 minutes; the 2 ns step that the carrier needs sets about 73,000 time points, and device evaluation takes about 1.8 ms a Newton iteration for the whole chip. The 3.5 minute budget is listed as unmet in `signoff/pending`.
 - The datasheet's model table failed on the CI run's folders: the model_delay row, judged at tt alone, runs the model at the corner's own parameters in a folder named by the corner with no field, and the table read a field from every folder name. The table now leaves such a run out where another run of the corner printed the same figures, and names it by its corner otherwise (tests/test_datasheet.py).
 - An ideal 50 uA sink on a rail that the regulator holds off drives the rail far below VSS. The benches' rail load draws its 50 uA only once the rail is up.
+- The startup bench first ran at a 20 ns step bound, and about one run in ten stopped with a time step too small within 0.1 us of the regulator's hold letting go, while the reference and the bandgap were still starting (trapezoidal or gear, reltol 1e-3 or 1e-4, KLU or Sparse, schematic or extracted demodulator; gmin, rshunt or a finer step after the start each moved which runs stopped). Under gdb, with a breakpoint on the C library's log for a negative argument, the first such call in a stopped run came from the kit's PSP model evaluating the regulator's Xml2 (in another run the bandgap's Xpa), and every node was NaN from the next iteration on; a run that passed made no such call after its operating point. At a 10 ns bound every run of the bench completes on the circuit before and after the hold's change. `rshunt=1e12` (1 TOhm from every node, as in limiter_loop, where the drawn demodulator's resistor bodies float) took a run from 25 to 21 s.
 - The measurement printed 999 for a figure that it could not find, which fails a row with a maximum but would pass one with only a minimum (por_hysteresis, por_dip_reassert, the phase margins). It now leaves such a figure out, so every row on it reads as not measured. No run in CI had such a figure.
 
 ## CPU time of the benches
@@ -629,12 +647,14 @@ CI's user CPU is budgeted before a bench is added, because a machine may have on
 | reference_startup_gate and logic_phase_late faults | 7 | | | 15 | 11 | none |
 | signoff/ask_demod.toml whole (DRC, LVS, extraction, demod_edge, its fault) | | | 40 | 40 | 10 s of wall time (its run folder's first and last file), CPU not read | none |
 | make test (layout, logic views, netlist checks, 194 tests) | | | | 150 | 19 s of wall time (from the start of `.ci/run`, its install checks included, to signoff's first file), CPU not read | none |
-| CI before the answer bench | | 15,388 | | 10,838 | 14,672 (user CPU of `.ci/run`) | |
+| startup, for the soft start's hold: 6 nominal runs and 12 seeds at fast_hot, two cases each | 30 | | | 700 | | none (668 and 721 s of user CPU in two runs of signoff sim startup on commits aff88e1 and 3054ec9, eight at a time) |
+| regulator_hold, dc sweeps | 3 | | | 1 | | none |
+| CI before the answer bench | | 15,388 | | 11,539 | 14,672 (user CPU of `.ci/run`) | |
 | answer bench, 3 and 12 V at every corner, at 12 V to 100 us after the answer | 6 | | | 2,900 | | about 210 us at 3 V and 225 us at 12 V of whole chip with the logic under d_cosim, at the chain's cost a simulated microsecond after this change |
 | load_mod, its rows taken over by the answer bench | -6 | | | -650 | | |
-| CI with the answer bench | | | | 13,088 | | over the plan's 12,000 s by about 1,100 s |
+| CI with the answer bench | | | | 13,789 | | over the plan's 12,000 s by about 1,800 s |
 
-The plan leaves about 160 s under 11,000 s before the answer bench and is about 1,100 s over 12,000 s with it, so the answer bench needs a saving of its own (a shorter start before the answer, or fewer of its runs at a corner where the rows are not binding), which is not part of this change.
+The plan was about 160 s under 11,000 s before the answer bench and about 1,100 s over 12,000 s with it; the startup bench, which the soft start's hold needs with mismatch at fast_hot, takes it about 540 s over 11,000 s and about 1,800 s over 12,000 s. The answer bench needs a saving of its own (a shorter start before the answer, or fewer of its runs at a corner where the rows are not binding), which is not part of these changes.
 
 Measured, CI took 14,672 s, 71.9% of the CI of commit b88386e on the same machine, against the 70% planned (CI of this release). The chain, load_mod and bias_loops saved what was planned for them or more in proportion, the model's runs and their fault saved a third where two thirds were planned, and limiter_step and the rectifier, planned to save a little, cost more.
 
