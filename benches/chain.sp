@@ -5,10 +5,23 @@ chain: reader field through the coil model into the front end, 8-bit pattern
 .param fc=13.56e6
 
 * reader: emf vt/q behind the tag coil, 1 us envelope ramps centred on the bit edges
-* bit time 128/fc = 9.4395 us, bits 1 0 1 0 0 0 1 0 from 40 us
-* no earlier: at slow_cold, 12 v the trim and with it VRECT settle only near 40 us
-Venv env 0 pwl(0 0 1u 1 48.9395u 1 49.9395u {lo} 58.3791u {lo} 59.3791u 1 67.8186u 1 68.8186u {lo}
-+ 96.1372u {lo} 97.1372u 1 105.5767u 1 106.5767u {lo} 115.0162u {lo} 116.0162u 1)
+* bit time 128/fc = 9.4395 us, eight bits from 40 us, first bit in the pattern's top bit
+* 162 is 1 0 1 0 0 0 1 0; no earlier: at slow_cold, 12 v the trim and with it VRECT settle only near 40 us
+.param pattern=162
+.param bit=9.4395u
+.param l1={lo+(1-lo)*(floor(pattern/128)-2*floor(pattern/256))}
+.param l2={lo+(1-lo)*(floor(pattern/64)-2*floor(pattern/128))}
+.param l3={lo+(1-lo)*(floor(pattern/32)-2*floor(pattern/64))}
+.param l4={lo+(1-lo)*(floor(pattern/16)-2*floor(pattern/32))}
+.param l5={lo+(1-lo)*(floor(pattern/8)-2*floor(pattern/16))}
+.param l6={lo+(1-lo)*(floor(pattern/4)-2*floor(pattern/8))}
+.param l7={lo+(1-lo)*(floor(pattern/2)-2*floor(pattern/4))}
+.param l8={lo+(1-lo)*(pattern-2*floor(pattern/2))}
+Venv env 0 pwl(0 0 1u 1 {40u-0.5u} 1 {40u+0.5u} {l1} {40u+bit-0.5u} {l1} {40u+bit+0.5u} {l2}
++ {40u+2*bit-0.5u} {l2} {40u+2*bit+0.5u} {l3} {40u+3*bit-0.5u} {l3} {40u+3*bit+0.5u} {l4}
++ {40u+4*bit-0.5u} {l4} {40u+4*bit+0.5u} {l5} {40u+5*bit-0.5u} {l5} {40u+5*bit+0.5u} {l6}
++ {40u+6*bit-0.5u} {l6} {40u+6*bit+0.5u} {l7} {40u+7*bit-0.5u} {l7} {40u+7*bit+0.5u} {l8}
++ {40u+8*bit-0.5u} {l8} {40u+8*bit+0.5u} 1)
 Bemf emf LB v = {vt/30}*v(env)*sin(2*3.141592653589793*fc*time)
 Rcoil emf c1 4.26
 Lcoil c1 LA 1.5u

@@ -1,5 +1,5 @@
-model_frontend: the front end's blocks from field turn-on through one reader dip of a bit time
-* the model's runner puts in these .param lines: dip (start of the reader's fall) and stop
+model_frontend: the front end's blocks from field turn-on through a run of reader zeros and the ones after it
+* the model's runner puts in these .param lines: dip (start of the reader's fall), zeros (the dip's bit times) and stop
 * the blocks that make and read the summing node, without the clock extractor and the load switches
 
 .param lo={(1-mi)/(1+mi)}
@@ -7,7 +7,7 @@ model_frontend: the front end's blocks from field turn-on through one reader dip
 .csparam run_stop={stop}
 
 * reader: emf vt/q behind the tag coil, 1 us envelope ramps, the dip where the chain's first fall is
-Venv env 0 pwl(0 0 1u 1 {dip} 1 {dip+1u} {lo} {dip+128/fc} {lo} {dip+128/fc+1u} 1)
+Venv env 0 pwl(0 0 1u 1 {dip} 1 {dip+1u} {lo} {dip+zeros*128/fc} {lo} {dip+zeros*128/fc+1u} 1)
 Bemf emf LB v = {vt/30}*v(env)*sin(2*3.141592653589793*fc*time)
 Rcoil emf c1 4.26
 Lcoil c1 LA 1.5u

@@ -24,9 +24,13 @@ DRIVE = "xlim.y"
 TRIM = "xlim.fb"
 SCHMITT = ("xdem.dif", "xdem.vlf")
 
-# the front-end run: the block bench from field turn-on, the reader's fall where the chain's first one is
+# the front-end run: the block bench from field turn-on, the reader's fall where the chain's first one is,
+# then a run of three zeros and two ones, over which the Schmitt input's resting level is read
 DIP = 48.9395e-6
-STOP = DIP + RAMP / 2 + BIT_TIME + 8.12e-6
+ZEROS = 3
+ONES = 2
+STOP = DIP + RAMP / 2 + (ZEROS + ONES) * BIT_TIME
+AFTER_RISE = 8.12e-6
 
 # settled bands before the dip, those of the chain's settling table
 SETTLED = {"vrect": 10e-3, "summing": 4e-3, "schmitt": 4e-3, "trim": 5e-3}
@@ -152,26 +156,29 @@ def pulse_peaks(time, schmitt, edges):
     return peaks
 
 
-def bit_error_rate(demod, peaks, edges, up, down, baseline=0.0):
+def bit_error_rate(demod, peaks, edges, up, down, baseline=0.0, rest=None):
     """Missed edges plus false crossings in one bit time, thresholds up and down at the Schmitt input.
-    Between edges the input rests at the baseline, from which rice's formula gives the false crossings."""
-    if up <= baseline or down >= baseline:
+    Between edges the input rests at rest's two levels, the lowest while the carrier is on and the highest
+    in a dip (the baseline for both if not given), and rice's formula gives the false crossings of the
+    threshold that each would flip the trigger through."""
+    low, high = rest if rest is not None else (baseline, baseline)
+    if up <= high or down >= low:
         return 1.0, 0.0
     margins = [peak - up if edge.sense > 0 else down - peak for peak, edge in zip(peaks, edges)]
     missed = sum(q_function(margin / demod.noise_rms) for margin in margins)
-    distances = [up - baseline, baseline - down]
+    distances = [up - high, low - down]
     rate = demod.noise_frequency * sum(math.exp(-distance ** 2 / (2 * demod.noise_rms ** 2)) for distance in distances)
     return min(1.0, missed + rate * BIT_TIME), min(margins + distances) / demod.noise_rms
 
 
-def worst_case(demod, peaks, edges, sigma_up, sigma_down, baseline=0.0):
+def worst_case(demod, peaks, edges, sigma_up, sigma_down, baseline=0.0, rest=None):
     """Each threshold at its 3-sigma offset, every combination of signs."""
     worst = None
     for sign_up in (1, -1):
         for sign_down in (1, -1):
             up = demod.threshold_up + 3 * sign_up * sigma_up
             down = demod.threshold_down + 3 * sign_down * sigma_down
-            rate, margin = bit_error_rate(demod, peaks, edges, up, down, baseline)
+            rate, margin = bit_error_rate(demod, peaks, edges, up, down, baseline, rest)
             if worst is None or rate > worst[0] or (rate == worst[0] and margin < worst[1]):
                 worst = (rate, margin)
     return worst
@@ -231,8 +238,10 @@ def frontend_figures(waves):
     fall, rise = found[0][0], found[1][0]
     if fall - time[0] < 4.6e-6:
         raise MeasureError("the run starts less than 4.6 us before the dip")
-    if time[-1] < rise + 7e-6:
-        raise MeasureError("the run ends less than 7 us after the dip")
+    if abs(rise - fall - ZEROS * BIT_TIME) > 0.1e-6:
+        raise MeasureError(f"the dip lasts {(rise - fall) * 1e6:.2f} us, not {ZEROS} bit times")
+    if time[-1] < rise + ONES * BIT_TIME - 0.6e-6:
+        raise MeasureError(f"the run ends before the {ONES} bit times after the dip")
     drifts = settling(time, waves, fall)
     unsettled = [f"{name} by {1e3 * drift:.2f} mV" for name, drift in drifts.items() if abs(drift) > SETTLED[name]]
     if unsettled:
@@ -241,7 +250,7 @@ def frontend_figures(waves):
     node = waves[SUMMING]
     vrect = waves["vrect"]
 
-    windows = [(fall - 3e-6, fall - 0.6e-6), (rise - 2.5e-6, rise - 0.6e-6), (rise + 4e-6, time[-1])]
+    windows = [(fall - 3e-6, fall - 0.6e-6), (rise - 2.5e-6, rise - 0.6e-6), (rise + 4e-6, rise + AFTER_RISE)]
     level = {name: [mean_between(time, values, *window) for window in windows]
              for name, values in (("vrect", vrect), ("copy", copy), ("node", node))}
     edges = []
@@ -252,6 +261,12 @@ def frontend_figures(waves):
 
     schmitt = waves[SCHMITT[0]] - waves[SCHMITT[1]]
     baseline = mean_between(time, schmitt, fall - 1.5e-6, fall - 0.6e-6)
+    # the resting level at the end of each bit, where a drift would flip the trigger before the reader's edge:
+    # towards the lower threshold while the carrier is on, towards the upper one in the dip
+    ends = [fall + bit * BIT_TIME for bit in range(ZEROS + ONES + 1)]
+    resting = [mean_between(time, schmitt, end - 1.5e-6, end - 0.6e-6) for end in ends]
+    carrier, dip = [resting[0]] + resting[ZEROS + 1:], resting[1:ZEROS + 1]
+    rest = (min(carrier), max(dip))
     levels = {
         "vrect_fe": level["vrect"][0],
         "vsg_fe": mean_between(time, vrect - waves[DRIVE], *windows[0]),
@@ -269,7 +284,7 @@ def frontend_figures(waves):
         notes.append(f"DOUT has {len(dout)} edges around the dip, against the reader's two")
         delays = [None, None]
     steps = [level["node"][1] - level["node"][0], level["node"][2] - level["node"][1]]
-    return levels, edges, delays, steps, baseline, drifts, notes
+    return levels, edges, delays, steps, (baseline, rest), drifts, notes
 
 
 def corner_frequency(frequency, gain, level, rising):
@@ -437,8 +452,8 @@ def copy_devices(root):
 def simulate(runner, root):
     figures, notes = {}, []
 
-    folder, _ = runner.run("frontend", runner.deck("model_frontend", {"dip": DIP, "stop": STOP}), ["frontend.dat"])
-    levels, edges, delays, steps, baseline, drifts, front_notes = frontend_figures(read_waves(folder / "frontend.dat"))
+    folder, _ = runner.run("frontend", runner.deck("model_frontend", {"dip": DIP, "zeros": ZEROS, "stop": STOP}), ["frontend.dat"])
+    levels, edges, delays, steps, resting, drifts, front_notes = frontend_figures(read_waves(folder / "frontend.dat"))
     notes += front_notes
 
     folder, log = runner.run("demod", runner.deck("model_demod", levels, copy_devices(root)),
@@ -460,14 +475,15 @@ def simulate(runner, root):
 
     demod = Demodulator(follower_slew=slew, threshold_up=up, threshold_down=down, comparator_delay=delay,
                         noise_rms=noise_rms, noise_frequency=noise_frequency, **stages)
-    return demod, edges, delays, steps, baseline, (sigma_up, sigma_down), drifts, notes
+    return demod, edges, delays, steps, resting, (sigma_up, sigma_down), drifts, notes
 
 
-def model_figures(demod, edges, delays, steps, baseline, sigmas):
+def model_figures(demod, edges, delays, steps, resting, sigmas):
+    baseline, rest = resting
     time = model_time(edges)
     schmitt = schmitt_input(demod, edges, time, baseline)
     peaks = pulse_peaks(time, schmitt, edges)
-    ber, margin = worst_case(demod, peaks, edges, *sigmas, baseline)
+    ber, margin = worst_case(demod, peaks, edges, *sigmas, baseline, rest)
     model_delays = [edge_delay(time, schmitt, edge, demod.threshold_up if edge.sense > 0 else demod.threshold_down,
                                demod.comparator_delay) for edge in edges]
     fall, rise = edges
@@ -479,6 +495,8 @@ def model_figures(demod, edges, delays, steps, baseline, sigmas):
         "dip_mv": -1e3 * summing_step(demod, fall),
         "dip_measured_mv": -1e3 * steps[0],
         "schmitt_baseline_mv": 1e3 * baseline,
+        "schmitt_rest_carrier_mv": 1e3 * rest[0],
+        "schmitt_rest_dip_mv": 1e3 * rest[1],
         "pulse_fall_mv": -1e3 * peaks[0],
         "pulse_rise_mv": 1e3 * peaks[1],
         "threshold_up_mv": 1e3 * demod.threshold_up,
@@ -515,8 +533,8 @@ def main(argv=None):
         return 2
     try:
         runner = Runner(root, folder, header, netlist)
-        demod, edges, delays, steps, baseline, sigmas, drifts, notes = simulate(runner, root)
-        figures = model_figures(demod, edges, delays, steps, baseline, sigmas)
+        demod, edges, delays, steps, resting, sigmas, drifts, notes = simulate(runner, root)
+        figures = model_figures(demod, edges, delays, steps, resting, sigmas)
         figures.update({f"settle_{name}_mv": 1e3 * drift for name, drift in drifts.items()})
     except (MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)

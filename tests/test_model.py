@@ -184,10 +184,10 @@ def test_mismatch_sigma_and_too_few_samples():
 
 
 DIP_FALL = model.DIP + model.RAMP / 2
-DIP_RISE = DIP_FALL + model.BIT_TIME
+DIP_RISE = DIP_FALL + model.ZEROS * model.BIT_TIME
 
 
-def frontend(delays=(0.8e-6, 0.9e-6), extra=None, drop=None, drift=None):
+def frontend(delays=(0.8e-6, 0.9e-6), extra=None, drop=None, drift=None, schmitt=None):
     time = np.arange(0, model.STOP, 5e-9)
     env = 1 - (1 - 0.818) * (model.reader_ramp(time, DIP_FALL) - model.reader_ramp(time, DIP_RISE))
     carrier = model.reader_ramp(time, DIP_FALL) - model.reader_ramp(time, DIP_RISE)
@@ -200,22 +200,74 @@ def frontend(delays=(0.8e-6, 0.9e-6), extra=None, drop=None, drift=None):
     trim = np.full_like(time, 0.64)
     if drift is not None:
         trim = trim + drift * time / 5e-6
+    dif = np.full_like(time, 0.6) if schmitt is None else 0.6 + schmitt(time)
     return {
         "time": time, "env": env, "vrect": vrect, "vdd": np.full_like(time, 1.2), "dout": dout,
-        model.SUMMING: 0.4 * vrect, model.DRIVE: vrect, model.TRIM: trim, model.SCHMITT[0]: np.full_like(time, 0.6),
+        model.SUMMING: 0.4 * vrect, model.DRIVE: vrect, model.TRIM: trim, model.SCHMITT[0]: dif,
         model.SCHMITT[1]: np.full_like(time, 0.6), model.COPY_CURRENT: 1e-6 - 0.3e-6 * carrier,
     }
 
 
 def test_frontend_delays_and_steps():
-    levels, edges, delays, steps, baseline, drifts, notes = model.frontend_figures(frontend())
+    levels, edges, delays, steps, (baseline, rest), drifts, notes = model.frontend_figures(frontend())
     assert delays == pytest.approx([0.8e-6, 0.9e-6], abs=10e-9)
     assert [edge.sense for edge in edges] == [-1, 1]
     assert edges[0].vrect_step == pytest.approx(-0.45, rel=0.01)
     assert edges[1].copy_step == pytest.approx(0.3e-6, rel=0.01)
     assert steps[0] == pytest.approx(-0.18, rel=0.01)
     assert levels["vrect_fe"] == pytest.approx(1.85) and baseline == pytest.approx(0.0)
+    assert rest == pytest.approx((0.0, 0.0), abs=1e-9)
     assert drifts["trim"] == pytest.approx(0.0, abs=1e-9) and not notes
+
+
+def drift_after_rise(level):
+    """The Schmitt input moving to level over the 10 us after the reader's rise, as a recovering trim leaves it."""
+    return lambda time: level * np.clip((time - DIP_RISE) / 10e-6, 0.0, 1.0)
+
+
+@pytest.mark.parametrize("level, rest", [(-7e-3, (-7e-3, 0.0)), (7e-3, (0.0, 0.0))])
+def test_resting_level_after_the_dip_counts_towards_the_lower_threshold(level, rest):
+    # the last bit's end lies 18.9 us after the rise, where the drift is whole; with the carrier on,
+    # a drift upwards moves away from the only threshold that would flip the trigger
+    _, _, _, _, (baseline, found), _, _ = model.frontend_figures(frontend(schmitt=drift_after_rise(level)))
+    assert baseline == pytest.approx(0.0, abs=1e-9)
+    assert found == pytest.approx(rest, abs=0.05e-3)
+
+
+@pytest.mark.parametrize("level, rest", [(5e-3, (0.0, 5e-3)), (-5e-3, (0.0, -5e-3))])
+def test_resting_level_inside_the_dip_counts_towards_the_upper_threshold(level, rest):
+    inside = lambda time: np.where((time > DIP_FALL + 4e-6) & (time < DIP_RISE - 0.5e-6), level, 0.0)
+    _, _, _, _, (_, found), _, _ = model.frontend_figures(frontend(schmitt=inside))
+    assert found == pytest.approx(rest, abs=1e-9)
+
+
+def test_resting_level_towards_a_threshold_raises_the_error_rate():
+    demod = ideal(threshold_up=0.016, threshold_down=-0.016, noise_rms=1e-3, noise_frequency=1e6)
+    pulses = [-0.08, 0.08]
+    settled = model.worst_case(demod, pulses, dip(), 0.003, 0.003, 0.0, (0.0, 0.0))
+    drifted = model.worst_case(demod, pulses, dip(), 0.003, 0.003, 0.0, (-0.0074, 0.0))
+    # the lower threshold at its 3-sigma offset toward zero is -7 mV, past a resting level of -7.4 mV
+    assert settled[0] < 1e-6
+    assert drifted[0] == 1.0
+    mirrored = model.worst_case(demod, pulses, dip(), 0.003, 0.003, 0.0, (0.0, 0.0074))
+    assert mirrored[0] == 1.0
+    away = model.worst_case(demod, pulses, dip(), 0.003, 0.003, 0.0, (0.0074, -0.0074))
+    assert away[0] < 1e-6
+
+
+def test_run_ended_before_the_ones_fails():
+    waves = frontend()
+    early = waves["time"] <= DIP_RISE + model.BIT_TIME
+    with pytest.raises(MeasureError):
+        model.frontend_figures({name: values[early] for name, values in waves.items()})
+
+
+def test_dip_of_one_bit_fails():
+    waves = frontend()
+    short = model.reader_ramp(waves["time"], DIP_FALL) - model.reader_ramp(waves["time"], DIP_FALL + model.BIT_TIME)
+    waves["env"] = 1 - (1 - 0.818) * short
+    with pytest.raises(MeasureError):
+        model.frontend_figures(waves)
 
 
 @pytest.mark.parametrize("change", [{"extra": DIP_FALL + 5e-6}, {"drop": "rise"}])
