@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, working from the
-requirements and the plan alone. A second reading of the plan added three cases (R1 to R3), and a review of the first whole circuit, its benches and its waveforms added R4 to R10. The second phase's plan (the answer logic, the carrier clock and the drawn front end) was reviewed in the same way, and its findings keep their numbers 12 to 16; rows 13 and 15 belong to work not started yet and stand in ``signoff/pending``. A reading of the work after the carrier clock and the answer logic added findings 17 to 21; row 20 is below, and rows 17 to 19 and 21 belong to work not started yet and stand in ``signoff/pending`` (``logic_idle_tree``, ``clock_extract``, ``quiescent_logic``, ``top_answer_path``). Row 22 came from a mismatch run of the power-up at fast_hot. Each row
+requirements and the plan alone. A second reading of the plan added three cases (R1 to R3), and a review of the first whole circuit, its benches and its waveforms added R4 to R10. The second phase's plan (the answer logic, the carrier clock and the drawn front end) was reviewed in the same way, and its findings keep their numbers 12 to 16; rows 13 and 15 belong to work not started yet and stand in ``signoff/pending``. A reading of the work after the carrier clock and the answer logic added findings 17 to 21; row 20 is below, and rows 17 to 19 and 21 belong to work not started yet and stand in ``signoff/pending`` (``logic_idle_tree``, ``clock_extract``, ``quiescent_logic``, ``top_answer_path``). Row 22 came from a mismatch run of the power-up at fast_hot, and row 24 from a reading of the results and the datasheet. Each row
 gives the failing case, its severity, the fix taken and the test or run that covers it. Where the
 covering bench is not built yet, the row says so and the item stands in ``signoff/pending``.
 
@@ -233,3 +233,9 @@ covering bench is not built yet, the row says so and the item stands in ``signof
      - high
      - Hold trip far under the bias, hysteresis, logic-level ramp switch.
      - ``startup`` rows, 12 seeds at fast_hot.
+   * - 24
+     - The line rejection row read as the front end's, and the datasheet said DOUT shows only the reader's
+       dips.
+     - medium
+     - Row text names the regulator alone; datasheet states both limits.
+     - ``regulator_line``; datasheet, Known limitations and Load modulation.

@@ -71,7 +71,7 @@ The limiter begins to carry current near 4 V field: at tt the copy-current term 
 
 ### Load modulation
 
-MOD high connects both coil pins to VSS through 5 kOhm. Below the limiter's clamp this lowers the coil amplitude by about an eighth. Above it the limiter's fast path gives back most of what the switches take, so the change is a few percent (`signoff/pending`, `load_mod_depth`, with the recorded figures). The rail stays in its window either way (row load_mod_rail_low).
+MOD high connects both coil pins to VSS through 5 kOhm. Below the limiter's clamp this lowers the coil amplitude by about an eighth. Above it the limiter's fast path gives back most of what the switches take, so the change is a few percent (`signoff/pending`, `load_mod_depth`, with the recorded figures). The rail stays in its window either way (row load_mod_rail_low). In a strong field DOUT follows the tag's own load modulation while MOD toggles, so the core must not read it then.
 
 ## Electrical characteristics
 
@@ -253,4 +253,5 @@ Open items are listed in `signoff/pending`, with their figures; the datasheet's 
 - The bandgap starts from the reference's bias current; with no bias current at all it stays off.
 - The answer logic is not in the top level yet: with it in the whole chip, runs stopped in the simulator or took about twice the CPU per run (`signoff/pending`, top_answer_path). The logic's idle current is measured on the logic alone, not in the quiescent row (quiescent_logic).
 - The clock extractor draws 2.22 uA at 3 V, tt, with CLK on 5 fF, over the plan's 1.5 uA (`signoff/pending`, clock_extract).
+- With the bandgap's VREF, which follows VRECT, and a 50 uA load, the rail rejects VRECT at 300 kHz by less than 30 dB.
 - The figures are from schematics with junction areas and estimated wire loads, but for the demodulator, which is extracted from its layout. Mismatch is simulated with fixed seeds: five samples of the chain and twenty of the reset bench at tt, twelve of the power-up from the field at fast_hot, and twenty of the model's comparator at each corner.
