@@ -13,7 +13,9 @@ Cis ISENSE 0 1p
 Ris ISENSE 0 300k
 
 Xrect LA LB VRECT 0 rectifier
-Xlim LA LB VRECT VREF IBL ISENSE 0 limiter
+Xlim LA LB VRECT VREF IBL ISENSE VDD DOUT 0 limiter
+* DOUT at the carrier's level, so the trim runs
+Rdout vddsrc DOUT 10k
 Xmod LA LB VRECT VDD MOD 0 load_mod
 Xclk LA LB VRECT VDD 0 CLK clock_extract
 Cclk CLK 0 20f

@@ -2,7 +2,7 @@ limiter attack at field turn-on with the reference at zero current
 .param fc=13.56e6
 
 xrect LA LB VRECT 0 rectifier
-xdut LA LB VRECT VREF IBIAS ISENSE 0 limiter
+xdut LA LB VRECT VREF IBIAS ISENSE VDD DOUT 0 limiter
 
 * coil and reader
 Ve env 0 pwl(0 0 1u 1)
@@ -11,7 +11,9 @@ Rs emf n1 4.26
 Ls n1 LA 1.5u
 Cc LA LB 92p
 
-* reference and bandgap not yet up
+* reference, bandgap and rail not yet up, so DOUT too is at VSS
+Rdd VDD 0 100k
+Rdout DOUT 0 100k
 Rref VREF 0 100k
 Cref VREF 0 2p
 Rbias IBIAS 0 100meg

@@ -15,7 +15,7 @@ xrect bridge 0 vrect 0 rectifier
 * the blocks on VRECT, the shunt's drain joined to the tank through the loop break
 vinject tank drain dc 0 ac 0
 iinject 0 tank dc 0 ac 0
-xlim drain 0 vrect vref ib_lim isense 0 limiter
+xlim drain 0 vrect vref ib_lim isense vdd dout 0 limiter
 xmod drain 0 vrect vdd mod 0 load_mod
 xref vrect ib_reg ib_lim ib_dem ib_por ib_bg 0 reference
 xreg vrect vref ib_reg vdd 0 regulator
@@ -39,16 +39,19 @@ vmod modsrc 0 0
 rmod modsrc mod 1k
 cdout dout 0 5f
 
-* trim loop break at the integrator input
-lbreak xlim.sense xlim.senseg 1g
-ctrim xlim.senseg trim_inject 1
-vtrim trim_inject 0 dc 0 ac 0
+* trim loop break at the integrator input, voltage and current injection as for the fast loop, so that
+* the loop stays closed through the transient that finds the operating point
+vtrim xlim.senseg xlim.sense dc 0 ac 0
+itrim 0 xlim.senseg dc 0 ac 0
 
 .control
 set num_threads=1
 * 1 tohm from every node: the drawn demodulator's resistor bodies are floating nets, and without it
 * each operating point went through gmin stepping, from a minute to more than twenty a run
 option rshunt=1e12
+* where the dc methods fail, the operating point comes from 100 us of power-up, by which the trim has settled;
+* the 10 ns bound, as in the startup bench, keeps the hold's release clear of a nan in the newton iterate
+optran 1 1 1 10n 100u 0
 * the trim link stays open for every run, since the solver fails on a second operating point after an alter
 * so the fast loop is measured with the trim open, whose own gain is under 0.01 above 0.5 MHz
 alter @n.xlim.xrlink.nr1[l] = 1e3
@@ -62,10 +65,13 @@ let vdd_v = v(vdd)
 let trim_na = @n.xlim.xmtl.nsg13_hv_nmos[ids]*1e9
 print vrect_v tank_v shunt_ma trim_fb_v vref_v vdd_v trim_na
 
-* trim loop, fast loop closed
+* trim loop, fast loop closed, voltage then current injection
 alter vtrim acmag = 1
 ac dec 40 10 100meg
 alter vtrim acmag = 0
+alter itrim acmag = 1
+ac dec 40 10 100meg
+alter itrim acmag = 0
 
 * fast loop, voltage then current injection in the drain wire
 alter vinject acmag = 1
@@ -74,24 +80,26 @@ alter vinject acmag = 0
 alter iinject acmag = 1
 ac dec 40 1k 100meg
 
-let freq = real(ac2.frequency)
+let freq = real(ac3.frequency)
 let points = length(freq)
 * middlebrook's double injection, exact whatever the impedances either side of the break
-let loop_v = -ac2.v(drain)/ac2.v(tank)
-let loop_i = ac3.i(vinject)/(1 - ac3.i(vinject))
+let loop_v = -ac3.v(drain)/ac3.v(tank)
+let loop_i = ac4.i(vinject)/(1 - ac4.i(vinject))
 let fast = (loop_v*loop_i - 1)/(loop_v + loop_i + 2)
 let gm_1mhz_ms = 0
 let k = 0
 while k < points
   if freq[k] <= 1e6
-    let gm_1mhz_ms = 1e3*mag(ac3.i(vinject)[k]/ac3.v(vrect)[k])
+    let gm_1mhz_ms = 1e3*mag(ac4.i(vinject)[k]/ac4.v(vrect)[k])
   end
   let k = k + 1
 end
 print gm_1mhz_ms
 
 let tfreq = real(ac1.frequency)
-let trim = -ac1.v(xlim.sense)/ac1.v(xlim.senseg)
+let trim_v = -ac1.v(xlim.sense)/ac1.v(xlim.senseg)
+let trim_i = ac2.i(vtrim)/(1 - ac2.i(vtrim))
+let trim = (trim_v*trim_i - 1)/(trim_v + trim_i + 2)
 let trim_dc_gain_db = db(mag(trim[0]))
 print trim_dc_gain_db
 let trim_hf_gain = 0

@@ -5,7 +5,7 @@ xrect LA LB VRECT 0 rectifier
 vsa LA shuntA 0
 vsb LB shuntB 0
 vsupply VRECT supply 0
-xdut shuntA shuntB supply VREF IBIAS ISENSE 0 limiter
+xdut shuntA shuntB supply VREF IBIAS ISENSE VDD DOUT 0 limiter
 
 * coil and reader, a dip of one bit from 70 us
 * the bias and VREF are up from the start here, unlike in the chip, and the trim takes well over 30 us
@@ -16,6 +16,14 @@ Be emf LB v = {vt/30}*v(env)*sin(2*3.14159265*fc*time)
 Rs emf n1 4.26
 Ls n1 LA 1.5u
 Cc LA LB 92p
+
+* DOUT as the demodulator gives it, low from 0.5 us after the middle of the dip's fall to 0.5 us after
+* the middle of its rise (the chain at 12 V), on the rail's level through the buffer's resistance
+Vdd vddsrc 0 1.2
+Rdd vddsrc VDD 1k
+Vdout doutsrc 0 pwl(0 1.2 71u 1.2 71.02u 0 {72u+tbit} 0 {72.02u+tbit} 1.2)
+Rdout doutsrc DOUT 1k
+Cdout DOUT 0 5f
 
 * bandgap output and bias from the reference
 Vref_src ref_src 0 0.6

@@ -15,7 +15,7 @@ Ccoil LA LB 92p
 
 * coil side
 Xrect LA LB VRECT 0 rectifier
-Xlim LA LB VRECT VREF IB_LIM ISENSE 0 limiter
+Xlim LA LB VRECT VREF IB_LIM ISENSE VDD DOUT 0 limiter
 
 * bias and reference
 Xref VRECT IB_REG IB_LIM IB_DEM IB_POR IB_BG 0 reference

@@ -2,7 +2,7 @@ rectifier: forward and reverse charge of the bridge through the coil model, limi
 .param fc=13.56e6
 
 xrect LA LB VRECT 0 rectifier
-xlim LA LB VRECT VREF IBIAS ISENSE 0 limiter
+xlim LA LB VRECT VREF IBIAS ISENSE VDD DOUT 0 limiter
 
 * reader: field on with a 1 us ramp, no modulation
 Venv env 0 pwl(0 0 1u 1)
@@ -20,6 +20,11 @@ Rbias VRECT IBIAS 100meg
 
 * the chip on VRECT: 70 ua, collapsing below 0.5 v as the regulator does
 Bload VRECT 0 i = 70u*tanh(max(v(vrect), 0)/0.2)
+
+* the rail, and DOUT at the carrier's level on it, so the trim runs
+Vdd vddsrc 0 1.2
+Rdd vddsrc VDD 1k
+Rdout VDD DOUT 10k
 
 * the demodulator's summing resistor on ISENSE
 Xrsum ISENSE sum 0 rppd w=0.5u l=1167u b=0

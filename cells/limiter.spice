@@ -1,4 +1,4 @@
-.subckt limiter LA LB VRECT VREF IBIAS ISENSE VSS
+.subckt limiter LA LB VRECT VREF IBIAS ISENSE VDD DOUT VSS
 
 * shunt across the coil, mirrored from the gate diode
 * 60 um: 1.5 mA at 1 V gate, and a low return path for LB below VSS
@@ -65,6 +65,13 @@ XmL3 DB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 XmL4 FB DB VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XmP5 DC DC VRECT VRECT sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XmP6 FB DC VRECT VRECT sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* held in a reader's dip: with DOUT low and the rail up, xmh takes the tail current past the pair and FB
+* keeps its charge; otherwise the trim integrates the dip's own sag of VRECT, and its recovery after a
+* run of zeros reaches the summing node as a slope that the differentiator turns into a level
+* DOUT is inverted on the rail, so that DOUT at VSS before the rail is up does not hold the trim
+XmI1 DIP DOUT VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XmI2 DIP DOUT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XmH TAIL DIP VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 2.5 pf: trim crossover 21 to 29 khz
 XcI FB VSS cap_cmim w=41u l=41u
 

@@ -59,7 +59,9 @@ Xmd2 hold IBIAS VSS VSS sg13_hv_nmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u
 * hysteresis: 0.31 of IBIAS more once released, so only a collapsing bias holds again
 Xmd3 hyst IBIAS VSS VSS sg13_hv_nmos w=1.25u l=2u ng=1 as=0.425p ad=0.425p ps=3.18u pd=3.18u
 Xmd4 hold holdn hyst VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xch hold VRECT cap_cmim w=8u l=8u $ keeps hold at VRECT while IBIAS is zero
+* 0.94 pf: keeps hold at VRECT while IBIAS is zero and slows its release; with 0.1 pf the release was so
+* steep that the start-up bench stopped on a time step too small in 4 of 30 runs
+Xch hold VRECT cap_cmim w=25u l=25u
 
 * hold as logic levels
 Xmh1 holdn hold VRECT VRECT sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -9,7 +9,7 @@ from pathlib import Path
 
 PORTS = {
     "rectifier": "LA LB VRECT VSS",
-    "limiter": "LA LB VRECT VREF IBIAS ISENSE VSS",
+    "limiter": "LA LB VRECT VREF IBIAS ISENSE VDD DOUT VSS",
     "reference": "VRECT IB_REG IB_LIM IB_DEM IB_POR IB_BG VSS",
     "bandgap": "VRECT IBIAS VREF VSS",
     "regulator": "VRECT VREF IBIAS VDD VSS",

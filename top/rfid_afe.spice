@@ -7,7 +7,7 @@ Xcore LA LB VRECT VDD MOD RST_N DOUT CLK VSS afe_core
 .subckt afe_core LA LB VRECT VDD MOD RST_N DOUT CLK VSS
 
 * coil side
-Xlim LA LB VRECT VREF IB_LIM ISENSE VSS limiter
+Xlim LA LB VRECT VREF IB_LIM ISENSE VDD DOUT VSS limiter
 Xmod LA LB VRECT VDD MOD VSS load_mod
 
 * carrier clock
