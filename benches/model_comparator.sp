@@ -34,7 +34,8 @@ XwO DOUT 0 cparasitic c=5f
 set num_threads=1
 option reltol=1e-3 klu
 option rshunt=1e12
-tran 10n 60u 0 20n
+* 15 ns bound: at 20 ns one run in 147 (fast_hot, 3 V, seed 15) stopped on a time step too small as the latch flipped
+tran 10n 60u 0 15n
 let schmitt = v(xdut.dif) - v(xdut.vlf)
 linearize schmitt v(dout)
 set wr_singlescale

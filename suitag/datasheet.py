@@ -68,6 +68,7 @@ MODEL_COLUMNS = [
     ("pulse_fall_mv", "pulse, fall (mV)"), ("pulse_rise_mv", "pulse, rise (mV)"),
     ("threshold_up_mv", "threshold up (mV)"), ("threshold_down_mv", "threshold down (mV)"),
     ("threshold_sigma_up_mv", "sigma up (mV)"), ("threshold_sigma_down_mv", "sigma down (mV)"),
+    ("schmitt_rest_carrier_mv", "rest, carrier on (mV)"), ("schmitt_rest_dip_mv", "rest, in the dip (mV)"),
     ("noise_uv", "noise (uV rms)"), ("ber", "error rate"), ("ber_margin_sigma", "margin (sigma)"),
     ("delay_fall_us", "model delay, fall (us)"), ("transistor_delay_fall_us", "transistors, fall (us)"),
     ("delay_rise_us", "model delay, rise (us)"), ("transistor_delay_rise_us", "transistors, rise (us)"),
