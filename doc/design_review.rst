@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, working from the
-requirements and the plan alone. A second reading of the plan added three cases (R1 to R3), and a review of the first whole circuit, its benches and its waveforms added R4 to R10. The second phase's plan (the answer logic, the carrier clock and the drawn front end) was reviewed in the same way, and its findings keep their numbers 12 to 16; rows 13 and 15 belong to work not started yet and stand in ``signoff/pending``. A reading of the work after the carrier clock and the answer logic added findings 17 to 21; row 20 is below, and rows 17 to 19 and 21 belong to work not started yet and stand in ``signoff/pending`` (``logic_idle_tree``, ``clock_extract``, ``quiescent_logic``, ``top_answer_path``). Row 22 came from a mismatch run of the power-up at fast_hot, and row 24 from a reading of the results and the datasheet. Each row
+requirements and the plan alone. A second reading of the plan added three cases (R1 to R3), and a review of the first whole circuit, its benches and its waveforms added R4 to R10. The second phase's plan (the answer logic, the carrier clock and the drawn front end) was reviewed in the same way, and its findings keep their numbers 12 to 16; rows 13 and 15 belong to work not started yet and stand in ``signoff/pending``. A reading of the work after the carrier clock and the answer logic added findings 17 to 21; row 20 is below, and rows 17 to 19 and 21 belong to work not started yet and stand in ``signoff/pending`` (``logic_idle_tree``, ``clock_extract``, ``quiescent_logic``, ``top_answer_path``). Row 22 came from a mismatch run of the power-up at fast_hot, row 23 from a run of the chain with another pattern near the clamp's onset, and row 24 from a reading of the results and the datasheet. Each row
 gives the failing case, its severity, the fix taken and the test or run that covers it. Where the
 covering bench is not built yet, the row says so and the item stands in ``signoff/pending``.
 
@@ -136,7 +136,8 @@ covering bench is not built yet, the row says so and the item stands in ``signof
        rise after a reader's dip.
      - Rows ``limiter_trim_phase_margin`` (4 and 12 V), ``limiter_trim_phase_margin_mid`` (6 and 8 V) and
        ``limiter_trim_ugf`` (10 to 50 kHz), every corner; ``coil_peak`` and ``coil_peak_no_bias``. The trim
-       still winds up in a dip that lets the clamp go at 4 to 4.4 V (pending, ``limiter_trim_windup``).
+       is held while DOUT is low (row 23); below the clamp's field it still runs to its upper end, so
+       VRECT overshoots when the field then rises (pending, ``limiter_trim_windup``).
    * - R6
      - The regulator's pass gate slews at 17 mV/us (0.5 uA into 30 pF), so a 1 to 50 uA load step with
        1 us edges takes the rail to 0.15 V at fast_hot, and a gate driven to VSS in dropout lets the rail
@@ -224,7 +225,7 @@ covering bench is not built yet, the row says so and the item stands in ``signof
        bandgap's unit devices merged; a budget table of every bench before a bench is added.
      - The settling table and the budget table in the design notes (CI time and the settled front end,
        Power-up settled by 40 us; CPU budget of CI), every chain row at every corner with the new start,
-       and CI's wall and user CPU on a clean clone (CI of this release). In the CI of commit d46a49f every row held at every corner (SIGNOFF PASS)
+       and CI's wall and user CPU on a clean clone (CI of this release, CI of commit d46a49f). In the CI of commit d46a49f every row held at every corner (SIGNOFF PASS)
        in 14,672 s of user CPU, 71.9% of the CI of commit b88386e on the same machine against the 70% aimed
        at, so CI's CPU stays open in ``signoff/pending`` (ci_time).
    * - 22
@@ -233,6 +234,12 @@ covering bench is not built yet, the row says so and the item stands in ``signof
      - high
      - Hold trip far under the bias, hysteresis, logic-level ramp switch.
      - ``startup`` rows, 12 seeds at fast_hot.
+   * - 23
+     - A run of zeros near the clamp's onset wound up the trim; its recovery moved DOUT 3.6 us early
+       at slow_cold.
+     - high
+     - Trim held while DOUT is low.
+     - ``edge_delay_after_zeros``; ``model_ber`` over three zeros and two ones.
    * - 24
      - The line rejection row read as the front end's, and the datasheet said DOUT shows only the reader's
        dips.

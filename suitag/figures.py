@@ -24,8 +24,12 @@ def printed(text, name):
     return float(found[-1])
 
 
+CHAIN_PATTERN = 162  # the chain deck's own pattern, 1 0 1 0 0 0 1 0
+
+
 def chain_point(folder):
-    """Corner, field, modulation index, edge delay and coil peak of one chain run."""
+    """Corner, field, modulation index, edge delay, coil peak and pattern of one chain run; the deck's last
+    .param line of a name is the one that ngspice takes."""
     folder = Path(folder)
     try:
         deck = (folder / "run.sp").read_text()
@@ -33,13 +37,12 @@ def chain_point(folder):
         post = (folder / "post.log").read_text()
     except OSError as error:
         raise MeasureError(f"{folder}: {error.strerror}") from None
-    corner = re.match(r"^([a-z_]+?)_(mi|vt)_", folder.name)
-    field = re.search(r"^\.param vt=(\S+)", deck, re.M)
-    index = re.search(r"^\.param mi=(\S+)", deck, re.M)
+    corner = next((name for name in CORNERS if folder.name.startswith(name + "_")), None)
+    field, index, pattern = (re.findall(rf"^\.param {name}=(\S+)", deck, re.M) for name in ("vt", "mi", "pattern"))
     if not (corner and field and index):
         raise MeasureError(f"{folder}: no corner in its name, or no vt or mi in its deck")
-    return (corner.group(1), float(field.group(1)), float(index.group(1)),
-            printed(post, "edge_delay_us"), printed(log, "coil_peak_v"))
+    return (corner, float(field[-1]), float(index[-1]), printed(post, "edge_delay_us"), printed(log, "coil_peak_v"),
+            int(pattern[-1]) if pattern else CHAIN_PATTERN)
 
 
 def field_sweep(folders, out):
@@ -48,12 +51,14 @@ def field_sweep(folders, out):
         raise MeasureError("no chain runs for the field sweep")
     figure, (delay_axis, coil_axis) = plt.subplots(2, 1, sharex=True, figsize=(6, 5))
     for corner in CORNERS:
-        for index, style in ((0.1, "-o"), (0.08, "--x")):
-            chosen = sorted((field, delay, coil) for name, field, mi, delay, coil in points if name == corner and abs(mi - index) < 1e-9)
+        for index, pattern, style, tag in ((0.1, CHAIN_PATTERN, "-o", ""), (0.08, CHAIN_PATTERN, "--x", ""),
+                                           (0.1, 70, ":s", ", 01000110")):
+            chosen = sorted((field, delay, coil) for name, field, mi, delay, coil, bits in points
+                            if name == corner and abs(mi - index) < 1e-9 and bits == pattern)
             if not chosen:
                 continue
             fields, delays, coils = zip(*chosen)
-            label = f"{corner}, {index:.0%}"
+            label = f"{corner}, {index:.0%}{tag}"
             delay_axis.plot(fields, delays, style, label=label, markersize=4, linewidth=0.8)
             coil_axis.plot(fields, coils, style, label=label, markersize=4, linewidth=0.8)
     delay_axis.axhline(1.5, color="grey", linewidth=0.6)
@@ -61,7 +66,7 @@ def field_sweep(folders, out):
     delay_axis.set_ylabel("worst edge delay (us)")
     coil_axis.set_ylabel("coil peak (V)")
     coil_axis.set_xlabel("open-circuit coil amplitude (V peak)")
-    delay_axis.legend(fontsize=7, ncol=2)
+    delay_axis.legend(fontsize=6, ncol=3, loc="lower left")
     for axis in (delay_axis, coil_axis):
         axis.grid(alpha=0.3)
     figure.tight_layout()

@@ -72,7 +72,21 @@ def chain_folder(tmp_path, name="fast_hot_mi_0.08_vt_4.4", post="bit_errors = 0\
 
 
 def test_chain_point_reads_corner_field_delay_and_peak(tmp_path):
-    assert figures.chain_point(chain_folder(tmp_path)) == ("fast_hot", 4.4, 0.08, 0.93, 3.503485)
+    assert figures.chain_point(chain_folder(tmp_path)) == ("fast_hot", 4.4, 0.08, 0.93, 3.503485, 162)
+
+
+def test_chain_point_takes_the_last_parameter_line_and_a_corner_before_a_pattern(tmp_path):
+    folder = chain_folder(tmp_path, name="slow_cold_pattern_70_vt_4.45")
+    (folder / "run.sp").write_text(".param vt=4.45\n.param mi=0.1\n.param pattern=70\n.param pattern=162\n"
+                                   ".param vt=4.45\n.param mi=0.1\n.param pattern=70\n")
+    assert figures.chain_point(folder) == ("slow_cold", 4.45, 0.1, 0.93, 3.503485, 70)
+    (folder / "run.sp").write_text(".param vt=4.45\n.param mi=0.1\n.param pattern=70\n.param pattern=162\n")
+    assert figures.chain_point(folder)[5] == 162
+
+
+def test_chain_point_of_an_unknown_corner_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        figures.chain_point(chain_folder(tmp_path, name="nokit_vt_4.4"))
 
 
 @pytest.mark.parametrize("post", [None, "bit_errors = 0\n", "edge_delay_us = n/a\n"])

@@ -103,13 +103,13 @@ demod_edge first stepped VRECT between 1.55 and 1.40 V, a guessed dip, and read 
 
 ## Demodulator model
 
-suitag/model.py is the demodulator's model, run as the command bench `model` at every corner of the error-rate row (3 and 12 V). Its chain of equations follows the circuit. The summing node's step is the divider's share of VRECT's step plus the summing resistance times the copy current's step. The reader's 1 us ramp reaches the node through two first-order lags, the coil's envelope and the rectified node. The valley detector is a subthreshold PMOS follower against its pull-up current, C dp/dt = I (1 - exp(-e / n Vt)), where I/C is the slew and n Vt is the slew times the small-signal time constant. It is followed by the 0.1 us low-pass and the differentiator, and the comparator decides against its thresholds after its own delay. The bench takes every parameter from simulations of the netlist in hand at the corner in hand. A short front-end run through the coil with one reader dip of a bit time gives the steps of VRECT and of the copy current, the front end's lags and the Schmitt input's level before the edge. AC runs of the demodulator at the front end's levels give the stages' gains and time constants, a step gives the slew, .noise gives the noise at the Schmitt input, and two ramps on DIF give the comparator's static thresholds and delay, each in the nominal run and in 20 seeded mismatch samples. The same front-end run gives the extracted demodulator's own delays, against which the model's are compared.
+suitag/model.py is the demodulator's model, run as the command bench `model` at every corner of the error-rate row (3 and 12 V). Its chain of equations follows the circuit. The summing node's step is the divider's share of VRECT's step plus the summing resistance times the copy current's step. The reader's 1 us ramp reaches the node through two first-order lags, the coil's envelope and the rectified node. The valley detector is a subthreshold PMOS follower against its pull-up current, C dp/dt = I (1 - exp(-e / n Vt)), where I/C is the slew and n Vt is the slew times the small-signal time constant. It is followed by the 0.1 us low-pass and the differentiator, and the comparator decides against its thresholds after its own delay. The bench takes every parameter from simulations of the netlist in hand at the corner in hand. A front-end run through the coil gives the steps of VRECT and of the copy current, the front end's lags and the Schmitt input's level before the fall. Its reader dip lasts three bit times from 48.94 us, where the chain's first fall comes, and two bit times of carrier follow it, so the run ends at 96.6 us. The Schmitt input is read at the end of every bit of that run, and the error rate holds it between edges at the lowest of those levels with the carrier on and the highest in the dip. AC runs of the demodulator at the front end's levels give the stages' gains and time constants, a step gives the slew, .noise gives the noise at the Schmitt input, and two ramps on DIF give the comparator's static thresholds and delay, each in the nominal run and in 20 seeded mismatch samples. The same front-end run gives the extracted demodulator's own delays, against which the model's are compared.
 
-- The first front-end run put the dip at 45 us. At 3 V the front end was still settling there, and the Schmitt input stood at +15.8 mV when the edge came, against the model's 0, so the model crossed the lower threshold 0.25 us before the transistors did (signoff sim model, tt, 3 V). The dip now starts where the chain's pattern does (69.4 us), and the model starts from the measured level.
+- The first front-end run put the dip at 45 us. At 3 V the front end was still settling there, and the Schmitt input stood at +15.8 mV when the edge came, against the model's 0, so the model crossed the lower threshold 0.25 us before the transistors did (signoff sim model, tt, 3 V). The dip now starts where the chain's first reader fall does, and the model starts from the measured level.
 - With one lag ahead of the summing node and a linear follower limited only by its slew, the model's rising edges came up to 0.25 us early, since the summing node rises along an S-shaped curve and the follower's pull-up takes over gradually. Two lags and the follower's exponential law brought the delay error to 0.08 us at tt, 3 V, and 0.14 us at 12 V (the same runs' data re-evaluated). At fast_hot and 12 V the model's rising edge stays 0.18 us late: the pull-up's bias lags VRECT's step, so in the front end the peak rises faster than the fixture's step shows.
 - The comparator's delay from ramps on DIF through 1 kOhm is 0.20 to 0.22 us; in the front-end run DOUT follows the Schmitt input's crossing by about 0.24 us, since DIF is then a high-impedance node.
-- The noise at the Schmitt input is 0.105 to 0.146 mV rms, under the plan's 3 mV, and the thresholds' 3-sigma spread is 9.5 to 10.1 mV, under its 20 mV. The pulses at the Schmitt input are 39 to 118 mV against thresholds of +15.6 to +18.0 and -15.8 to -20.3 mV, and the nearest threshold with its 3-sigma offset lies 15.6 to 64 noise sigmas from the pulse's peak or from the resting level, so the error rate underflows to 0 or reads at most 3.4e-51 (slow_cold, 12 V, 8%). The smallest pulses are at fast_hot, 4.4 and 6 V, 39.0 to 42.4 mV, where the ISENSE copy's 1/24 had left 28.4 mV (make model-sweep on commit 6a0a4b1, three corners, 2.7 and 3.6 to 6 V, 8% at 3 and 12 V; model, with parameters from the extracted demodulator). Across that sweep the model's edge delay differs from the transistors' by 0.05 to 0.21 us, most at fast_hot, 4.4 V; the row model_delay judges tt alone.
-- The planted fault `isense_copy_resistor` draws the copy's degeneration resistor a decade long. At 12 V the copy-current term of the dip falls from 197 to 23 mV at tt and to 22 mV at fast_hot, the falling pulse to 2.3 and 16.3 mV against thresholds of -17.8 and -20.2 mV, and the error rate to 1; the transistors miss the edges too, so the delay error is not measured (signoff sim model with the patch applied to a copy, tt and fast_hot, 12 V).
+- The noise at the Schmitt input is 0.105 to 0.144 mV rms, under the plan's 3 mV, and the thresholds' 3-sigma spread is 8.4 to 9.9 mV, under its 20 mV. The pulses at the Schmitt input are 37.5 to 146.9 mV against thresholds of +15.7 to +18.2 and -15.9 to -18.9 mV, and the nearest threshold with its 3-sigma offset lies 12.8 noise sigmas or more from the pulse's peak or from the resting level, so the error rate underflows to 0 or reads at most 5.1e-34, at slow_cold, 4.0 V, where the input rests at -4.7 mV with the carrier on. The smallest pulses are at fast_hot, 4.4 and 6 V, 37.5 to 47.5 mV (the CI run and make model-sweep on commit 97f0022, three corners, 2.7 and 4.0 to 6 V, 8% at 3 and 12 V; model, with parameters from the extracted demodulator). Across them the model's edge delay differs from the transistors' by 0.06 to 0.28 us, most at fast_hot, 4.4 V; the row model_delay judges tt alone. At 3.6 V at every corner and at 4.4 V at tt the model stops on its check that the front end has settled before the dip: the trim integrator moves by 88, 70 and 101 mV at tt, slow_cold and fast_hot, 3.6 V, and by 5.4 mV at tt, 4.4 V, between 1 us windows 3 us apart, against its 5 mV band, while it still crosses from its upper end near the clamp's onset; the chain at those fields reads no error (make crossover and make crossover-corners, same commit).
+- The planted fault `isense_copy_resistor` draws the copy's degeneration resistor a decade long. At 12 V the copy-current term of the dip falls from 188 to 22 mV at tt and from 167 to 21 mV at fast_hot, the falling pulse to 2.9 and 20.4 mV against thresholds of -17.8 and -18.9 mV, and the error rate to 1; at slow_cold, 12 V the term falls from 49 to 25 mV and the rate stays 0, as it does at 3 V (the fault's six reruns of the model in the CI of commit 97f0022, demodulator extracted).
 
 ## Bandgap
 
@@ -167,6 +167,7 @@ These come from `signoff sim` of reference_startup and bias_loops and of the ban
 - The trim resistor tied from the integrator to the tap made the integrator lossy (loop gain 3 at DC). Replaced by a gate-driven trim sink.
 - The integrator wound up to VRECT during turn-on and needed 20 us to return, holding VRECT near 2.95 V. Fixed then by bounded trim currents and a clamp on the integrator node, both since replaced by the sink-only trim below.
 - The trim integrator started from VSS, so at 12 V the trim took until 65 us at slow_cold to cross the sink's dead zone on the loop's small error. A clamp of about 5 nA through a replica of the sink device stops it at the sink's threshold (CI time and the settled front end, Power-up settled by 40 us).
+- A run of reader zeros near the clamp's onset wound the trim up. In each dip VRECT fell under the clamp and the integrator ran to raise the set point; during the ones after the run it pulled VRECT back down over about 10 us, the summing node fell with it, and the differentiator (about 2 us) turned that slope into a level of 15 to 20 mV at the Schmitt input. With the pattern 0 1 0 0 0 1 1 0 at slow_cold DOUT fell 2.71 us (4.45 V field) and 3.64 us (4.5 V) before the middle of the reader's last fall, against 1.5 us, and at 12 V the model's Schmitt input rested at -7.00 mV at the end of the second one, past the lower threshold at its 3-sigma offset (-6.50 mV) (signoff sim chain and model on commit e0f985f, demodulator extracted). The chain's own pattern has one 1 after its run of zeros, and the model then saw a single dip. The trim is now held while DOUT is low: DOUT, inverted on the rail, gates an hv NMOS that takes the OTA's tail current past the input pair, so the integrator keeps its charge through a dip. Before the rail is up the inverter has no supply, so the trim is not held at turn-on. With the same pattern every DOUT edge lies within 0.68 us (4.45 V) and 0.71 us (4.5 V) of the reader's, with no bit error, and the coil peaks at 3.14 V over the run (chain, slow_cold, CIs of commits c19d736 and 97f0022, demodulator extracted), and the model's resting levels lie within 0.71 mV of zero at every corner, 3 and 12 V, where the error rate reads 0 with 61.6 sigmas of margin at least (model, CI of commit 97f0022). limiter_loop's rows hold at every corner and field: fast margin 55.5 deg at least, trim margin 53.2 deg at least and trim crossover 20.7 to 28.9 kHz (same CI).
 - Every cap_cmim adds an internal node behind 55 mOhm. Three tracking capacitors were removed, which cut the CPU time of the attack bench by a quarter.
 
 - The loop bench held 200 pF of storage capacitance, typed in, where the rectifier holds 100 pF. On the real C_S the old limiter read 47.9, 38.5 and 59.2 deg at 4 V and 46.2, 49.4 and 44.4 deg at 12 V (tt, slow_cold, fast_hot; limiter_loop on the new plant). The gate pole (0.5 uA in a 1/133 diode at 4 V) and the sense load's pole lay near the 1.6 to 5 MHz crossover. The gate diode is now 1/44 of a shunt half, the gate driver's degeneration a third with 3 pF across it, the driver 12 um (24 um loaded the sense node and gave 47.3 deg) and the ISENSE copy 1/48.
@@ -179,9 +180,9 @@ These come from `signoff sim` of reference_startup and bias_loops and of the ban
 ### Departures and open points
 
 - The fast path and the clamp are one bias-free proportional path (reason above).
-- limiter_loop drives the real rectifier and the blocks on VRECT from the field's DC equivalent and breaks the fast loop in the shunt's drain wire by double injection. The bridge conducts at the carrier's peaks only, so 400 Ohm is added for its envelope resistance. A development deck read the rectifier's incremental resistance at 3 V field through the coil model and from DC (1.17 against 0.90 kOhm at tt, 0.94 against 0.84 at slow_cold, 1.37 against 0.97 at fast_hot), and the largest difference is used at every corner.
+- limiter_loop drives the real rectifier and the blocks on VRECT from the field's DC equivalent and breaks the fast loop in the shunt's drain wire by double injection. The bridge conducts at the carrier's peaks only, so 400 Ohm is added for its envelope resistance. A development deck read the rectifier's incremental resistance at 3 V field through the coil model and from DC (1.17 against 0.90 kOhm at tt, 0.94 against 0.84 at slow_cold, 1.37 against 0.97 at fast_hot), and the largest difference is used at every corner. The trim loop is broken at the integrator's input by the same double injection, across the 1 kOhm link that the bench opens, so that the loop stays closed through the 100 us power-up (`optran`) that gives the operating point where the DC methods fail; a 1 GH inductor and a 1 F capacitor there read within about 0.7 deg of the injection on the limiter before the hold (development copy of the bench).
 - The trimmed set point is 2.70 V, under the plan's 2.8 V, for the rise after a reader's dip (above). The coil peaks at 3.46 to 3.49 V at 12 V (chain, three corners, schematic).
-- The trim still winds up while a reader's dip takes VRECT under the clamp. At 4.0 and 4.4 V field the coil peaks at 3.317 and 3.506 V after the dips against 3.07 and 3.13 V before, and VRECT stays about 0.2 V over the set point for tens of microseconds (chain, tt, 10%, schematic). Three attempts to hold the integrator while the clamp does not conduct were withdrawn: a PMOS in the OTA's tail gated from the sense node cost 3.5 deg of fast margin and left limiter_loop without an operating point at slow_cold, 4 V, and an NMOS in the load return gated from the shunt gate, with or without a 25 nA bypass, left it without one at tt and slow_cold, 4 V. It stands in `signoff/pending`.
+- The trim is held while DOUT is low (Design failures), so it still integrates in a dip until DOUT falls. Below the clamp's field, with the carrier on, the integrator runs to its upper end and follows VRECT (Power-up settled by 40 us), so a field that rises from there overshoots: from 2.7 to 12 V over 10 us VRECT reaches 3.23 to 3.30 V and stays above the set point while the integrator unwinds; it is back at its settled level by 100 us, 45 us after the field reaches 12 V, at tt, slow_cold and fast_hot (within 1.3 mV of its mean from 155 to 160 us; startup, CI of commit 97f0022, and a development copy of its nominal decks run to 160 us). Three earlier holds, gated while the clamp did not conduct, were withdrawn: a PMOS in the OTA's tail gated from the sense node cost 3.5 deg of fast margin and left limiter_loop without an operating point at slow_cold, 4 V, and an NMOS in the load return gated from the shunt gate, with or without a 25 nA bypass, left it without one at tt and slow_cold, 4 V. The hold from DOUT acts outside both loops. The overshoot stands in `signoff/pending` (limiter_trim_windup).
 - A 12 V dip moves VRECT by 56 to 76 mV (limiter_step, three corners), and the 0.3 mA load step leaves it at 2.58 V at least.
 - The ISENSE copy is 1/24 of the gate drive. With 1/48 the summing node dipped by 34 mV at 6 V field and 8% (16 mV of it from VRECT), and the demodulator missed every edge at fast_hot while tt read them all (make crossover-corners and development chain decks printing ISENSE, extracted demodulator). With 1/24 the same case reads no error with a 0.89 us delay, and the chain at 12 V still reads no error with the coil at 3.46 to 3.50 V (chain, slow_cold and fast_hot, 10% and 8%). With 1/48 the current term lifted the summing node 0.20 V above 0.4 VRECT at 12 V (development chain deck, tt), so 1/24 should give about twice that; the node was not printed with 1/24.
 - The ISENSE copy is now 1/16. With 1/24 the demodulator's model missed the falling edge at fast_hot, 6 V field, with the lower threshold at its 3-sigma offset: the dip at the summing node was 55 mV (13 mV from VRECT, 42 mV from the copy), the falling pulse 28.4 mV against -30.2 mV (make model-sweep, demodulator extracted). With 1/16 the copy term is 61 mV and the falling pulse 38.8 mV, and the fast loop reads 48.9 deg at worst against 49.1 deg (signoff sim model and limiter_loop, three corners). At slow_cold, 12 V, the copy term fell from 126 to 80 mV instead of rising, which has not been traced yet; the falling pulse there is still 82 mV.
@@ -211,7 +212,7 @@ The regulator's departures and failures are listed in its own section below, as 
 | Rail started 32 to 65 us after VRECT, rose in 1.1 to 3.1 us, overshot by up to 0.10 V | OTA starved below about 0.3 V at its reference input, then slewing Cc at 0.5 uA / 30 pF = 17 mV/us | gate preset device |
 | Soft-start ramp 9.8 us at ss with bcs passives, -25 C | rhigh for the soft-start resistor spreads by about 2.5:1 over corners and temperature | rppd (2 MOhm) and 5.8 pF. The ramp at that crossing is still 10.07 us, limited by OTA slewing rather than by the RC. These loaded VREF, so the soft start went back to rhigh, 6 MOhm with 1.4 pF, for a ramp of 15 to 27 us (demodulator section) |
 | Front end settled only by 61 to 69 us at slow_cold | the soft start's rhigh RC spread 2.2:1 (rail ramp 15 to 27 us) and loaded VREF for tens of microseconds | a ramp from a 15 nA copy of the bias into 1.2 pF, handed over to the filtered VREF by a third follower; ramp 11.3 to 18.8 us at every corner (CI time and the settled front end) |
-| Rejection of VRECT at 300 kHz 33.36 dB at fast_hot, 50 uA, against 41.17 dB before the soft-start ramp (limit 30 dB, met; regulator_line in the CIs of commits d46a49f and b88386e, schematic) | after the ramp ends, node ramp sits at VRECT and follows it, and Xmf3's 20 by 2 um gate, off and in accumulation, couples it into lref (about 5.5 dB); the refs capacitor went from 1.4 to 0.3 pF (about 2.2 dB) (AC runs by hand on copies, CI of this release) | not made yet: a smaller Xmf3 (2 by 1 um read 39.04 dB), with the soft start's handover run again at every corner |
+| Rejection of VRECT at 300 kHz 33.36 dB at fast_hot, 50 uA, against 41.17 dB before the soft-start ramp (limit 30 dB, met; regulator_line in the CIs of commits d46a49f and b88386e, schematic) | after the ramp ends, node ramp sits at VRECT and follows it, and Xmf3's 20 by 2 um gate, off and in accumulation, couples it into lref (about 5.5 dB); the refs capacitor went from 1.4 to 0.3 pF (about 2.2 dB) (AC runs by hand on copies, CI of this release, CI of commit d46a49f) | not made yet: a smaller Xmf3 (2 by 1 um read 39.04 dB), with the soft start's handover run again at every corner |
 | Rail at 0.51 to 0.93 V, and the reset reasserted in 4 of them, in 6 of 12 mismatch samples at fast_hot when the field rose from 2.7 to 12 V with the rail up (startup on commit 3054ec9, schematic with the demodulator extracted); a development bench of the bias blocks, the regulator and the reset, with VRECT ramped to 2.7 V through 2 kOhm, held the rail at 0.65 V in one of 24 seeds | the hold was a bare current comparison whose trip lay at 0.45 to 0.86 uA over 24 seeds at fast_hot against a bias of about 0.93 uA (regulator_hold on commit 3054ec9), and rose with VRECT, so hold settled at 0.1 to 0.45 V; Xmr2, gated from hold itself, sank more than the ramp's 15 nA at 85 C, and lref and the rail followed the ramp down | 400 kOhm under Xmd1 instead of 200 kOhm, so the release lies at 0.08 to 0.38 uA over 24 seeds; 0.31 of IBIAS more sink from holdn once released; Xmr2 gated from holdb, two inverters after hold (Start-up hold) |
 | Rail at -25 V before IBIAS in the start-up testbench | an ideal 50 uA sink on a rail that is held off | the start-up testbench loads the rail with 1.2 V / iload as a resistor |
 
@@ -244,7 +245,9 @@ The soft start holds the ramp empty and the pass gate at VRECT until IBIAS is up
 
 VRECT moves the release by 6 to 8 nA from 1.3 to 2.9 V. The reference gives the regulator 0.90 to 0.97 uA at fast_hot over 48 seeds (reference_startup, 1 us ramp, development configuration on commit 3054ec9), 2.4 times the highest release. The same sweep on commit 3054ec9, whose hold had no hysteresis, tripped at 0.30 to 0.68 uA at tt, 0.19 to 0.55 uA at slow_cold and 0.45 to 0.86 uA at fast_hot over the same seeds.
 
-The bench startup drives the front end from the field's DC equivalent (V_T behind 2 R_p, the tank's 92 pF and 400 Ohm of bridge resistance, as in limiter_loop), so VRECT settles where the limiter holds it. It turns the field on at 12 V, or holds it at 2.7 V (VRECT about 1.9 V) until 45 us and raises it to 12 V over 10 us, and reads the rail and RST_N from 40 us to 75 us, at every corner and over 12 seeds at fast_hot. On commit aff88e1 every row holds: the lowest rail is 1.178 V nominal and 1.109 V over the seeds, the highest 1.277 V, and the reset stays released in all 30 runs (signoff sim startup, schematic with the demodulator extracted). On commit 3054ec9 the rise took the rail to 0.512 to 0.928 V in 6 of the 12 seeds and reasserted the reset in 4; at turn-on every seed started. After the rise VRECT overshoots to 2.9 to 3.1 V and comes back over about 30 us, while the trim unwinds what it integrated below the clamp (limiter_trim_windup).
+The bench startup drives the front end from the field's DC equivalent (V_T behind 2 R_p, the tank's 92 pF and 400 Ohm of bridge resistance, as in limiter_loop), so VRECT settles where the limiter holds it. It turns the field on at 12 V, or holds it at 2.7 V (VRECT about 1.9 V) until 45 us and raises it to 12 V over 10 us, and reads the rail and RST_N from 40 us to 75 us, at every corner and over 12 seeds at fast_hot. On commit aff88e1 every row holds: the lowest rail is 1.178 V nominal and 1.109 V over the seeds, the highest 1.277 V, and the reset stays released in all 30 runs (signoff sim startup, schematic with the demodulator extracted). On commit 3054ec9 the rise took the rail to 0.512 to 0.928 V in 6 of the 12 seeds and reasserted the reset in 4; at turn-on every seed started. After the rise VRECT overshoots to 3.23 to 3.30 V and settles by 100 us, while the trim unwinds from its upper end below the clamp (Limiter, Departures and open points; limiter_trim_windup).
+
+Xch went from 0.1 to 0.94 pF, which slows the release, so that the start-up bench completes at its 10 ns bound with the limiter's trim held from DOUT (Sign-off and benches). On commit c19d736 the rail's 10 to 90% ramp is 13.4 to 20.4 us at 1 and 50 uA over the three corners, against 11.4 to 18.9 us (signoff sim regulator_start with `--at iload=1e-6` and `--at iload=5e-5`, schematic), and the regulator's rows read as before: phase margin 55.55 deg at worst, line step 1.171 to 1.209 V, rejection at 300 kHz 33.40 dB at worst, load steps 1.099 to 1.310 V (signoff sim regulator_loop, regulator_line and regulator_step). The reset's rows hold (signoff sim por, por_late and por_fall), and the quiescent current at tt, 3 V is 23.57 uA (signoff sim quiescent). In the CI of commit 97f0022, with the same netlist, the startup rows read the lowest rail 1.147 V nominal and 1.098 V over the seeds, the highest 1.268 V, and the reset released in all 30 runs (schematic with the demodulator extracted).
 
 On the netlist of commit aff88e1 the regulator's rows at every corner read as before the change: phase margin 55.5 deg at worst, line step 1.171 to 1.210 V, rejection at 300 kHz 33.41 dB at worst, load steps 1.099 to 1.310 V, and the soft start's ramp 11.4 to 18.9 us (signoff sim regulator_loop, regulator_line, regulator_step and regulator_start, schematic). The reset's rows (por, por_late, por_fall) and the chain's rows at 3 and 12 V at the three corners hold, and the settling times of the front end differ from the table under Power-up settled by 40 us by 1.0 us at most (signoff sim chain, 10%, demodulator extracted). The quiescent current at tt, 3 V is 23.61 uA against 23.83 uA, since Xmd1 carries about half as much (signoff sim quiescent).
 
@@ -264,7 +267,8 @@ On the netlist of commit aff88e1 the regulator's rows at every corner read as be
 - The chain first used Gear integration with reltol 1e-4; a 145 us run took more than 30 minutes of CPU. With trapezoidal integration and reltol 1e-3 it took 455 to 485 s (chain, tt, 3 V, earlier blocks) and now takes about 330 s (see the table below). That is above the plan's 3.5 minutes; the 2 ns step that the carrier needs sets about 73,000 time points, and device evaluation takes about 1.8 ms a Newton iteration for the whole chip. The 3.5 minute budget is listed as unmet in `signoff/pending`.
 - The datasheet's model table failed on the CI run's folders: the model_delay row, judged at tt alone, runs the model at the corner's own parameters in a folder named by the corner with no field, and the table read a field from every folder name. The table now leaves such a run out where another run of the corner printed the same figures, and names it by its corner otherwise (tests/test_datasheet.py).
 - An ideal 50 uA sink on a rail that the regulator holds off drives the rail far below VSS. The benches' rail load draws its 50 uA only once the rail is up.
-- The startup bench first ran at a 20 ns step bound, and about one run in ten stopped with a time step too small within 0.1 us of the regulator's hold letting go, while the reference and the bandgap were still starting (trapezoidal or gear, reltol 1e-3 or 1e-4, KLU or Sparse, schematic or extracted demodulator; gmin, rshunt or a finer step after the start each moved which runs stopped). Under gdb, with a breakpoint on the C library's log for a negative argument, the first such call in a stopped run came from the kit's PSP model evaluating the regulator's Xml2 (in another run the bandgap's Xpa), and every node was NaN from the next iteration on; a run that passed made no such call after its operating point. At a 10 ns bound every run of the bench completes on the circuit before and after the hold's change. `rshunt=1e12` (1 TOhm from every node, as in limiter_loop, where the drawn demodulator's resistor bodies float) took a run from 25 to 21 s.
+- The startup bench first ran at a 20 ns step bound, and about one run in ten stopped with a time step too small within 0.1 us of the regulator's hold letting go, while the reference and the bandgap were still starting (trapezoidal or gear, reltol 1e-3 or 1e-4, KLU or Sparse, schematic or extracted demodulator; gmin, rshunt or a finer step after the start each moved which runs stopped). Under gdb, with a breakpoint on the C library's log for a negative argument, the first such call in a stopped run came from the kit's PSP model evaluating the regulator's Xml2 (in another run the bandgap's Xpa), and every node was NaN from the next iteration on; a run that passed made no such call after its operating point. At a 10 ns bound every run of the bench completed on the circuit before and after the hold's change. With the limiter's trim held from DOUT, 4 of the 30 runs stopped in the same way at the hold's release, about 4 to 7 us into the run; a 5 ns bound ran all 30 in about 1,260 s of CPU against about 700 s. The hold's capacitor Xch, 0.94 pF instead of 0.1 pF, slows the release, and at the 10 ns bound all 30 runs and 48 further runs at fast_hot (seeds 13 to 36, both cases) completed (development reruns of the bench's run folders, eight at a time). `rshunt=1e12` (1 TOhm from every node, as in limiter_loop, where the drawn demodulator's resistor bodies float) took a run from 25 to 21 s.
+- The model's comparator deck (the demodulator and the reference, with two ramps on DIF) ran at a 20 ns step bound. In the CI of commit c19d736 its run at fast_hot, 3 V, mismatch seed 15 stopped with a time step too small, trouble with node VRECT, in the step in which the latch flipped, so model_ber had no value at that point. That run stops every time at 20 ns. The 147 comparator runs of that CI's seven points (seeds 16 to 20 added at fast_hot, 3 V), and the same with VRECT moved by -3, +3 and +11 mV, all completed at 15 ns and at 10 ns (development reruns of the run folders). The deck now runs at 15 ns, about 4.7 s a run against 3.5 s at 20 ns and 6.1 s at 10 ns (tt, 3 V, one seed).
 - The measurement printed 999 for a figure that it could not find, which fails a row with a maximum but would pass one with only a minimum (por_hysteresis, por_dip_reassert, the phase margins). It now leaves such a figure out, so every row on it reads as not measured. No run in CI had such a figure.
 
 ## CPU time of the benches
@@ -403,31 +407,31 @@ Three blocks changed together so that the front end settles by about 40 us at ev
 - The trim integrator started from VSS and crossed the trim sink's dead zone on the limiter's 27 mV error, so at 12 V the trim settled only at 65 us at slow_cold. A clamp of about 5 nA through a replica of the sink device (XmK1 to XmK4) now stops the integrator at the sink's threshold. Without a nodeset on the clamp's two nodes limiter_loop had no operating point at slow_cold, 4 V; with it every limiter_loop row holds at the three corners (trim crossover 21.1 to 29.3 kHz, margins 52.3 deg or more; signoff sim limiter_loop on commit 27dde84).
 - The regulator's soft start was an RC on VREF: 6 MOhm of rhigh, which spreads by 2.2:1 over the corners, and 1.4 pF, a rail ramp of 15 to 27 us, and at slow_cold it loaded VREF for tens of microseconds. It is now a ramp from a copy of the bias (about 15 nA into 1.2 pF) followed by a third source follower beside the reference's, so the OTA's reference input takes the lower of the ramp and the filtered VREF (6.5 MOhm and 0.3 pF). The rail's 10 to 90% ramp is 11.3 to 18.8 us at 1 and 50 uA over the three corners (signoff sim regulator_start, with `--at iload=1e-6,5e-5`, on commit 0414300), still longer than 10 us.
 
-The table gives, for each chain run with the pattern from 40 us, the time at which each part of the front end is last outside its band before the first reader edge (48.94 us), as in the table above: RST_N rising, the preset's node passing half the rail, the rail reaching 1.05 V, VRECT within 10 mV and the Schmitt input within 4 mV of their levels at 48.5 us, and the trim integrator within 5 mV of its level there. Each signal is averaged over 8 carrier periods (signoff sim chain on commit 0414300, three corners, 10%, demodulator extracted; the deck saves these nodes in chain.dat, and the times were read from it by a development script that is not in the project). Below the clamp's field, at 2.7 and 3 V, the integrator sits at its upper end and follows VRECT.
+The table gives, for each chain run with the pattern from 40 us, the time at which each part of the front end is last outside its band before the first reader edge (48.94 us), as in the table above: RST_N rising, the preset's node passing half the rail, the rail reaching 1.05 V, VRECT within 10 mV and the Schmitt input within 4 mV of their levels at 48.5 us, and the trim integrator within 5 mV of its level there. Each signal is averaged over 8 carrier periods (chain runs of the CI of commit 97f0022, three corners, 10%, demodulator extracted; the deck saves these nodes in chain.dat, and the times were read from it by a development script that is not in the project). Below the clamp's field, at 2.7 and 3 V, the integrator sits at its upper end and follows VRECT.
 
 | Run | RST_N (us) | Preset off (us) | Rail 1.05 V (us) | VRECT (us) | Schmitt input (us) | Trim (us) | Schmitt input at 48.94 us (mV) |
 |---|---|---|---|---|---|---|---|
-| tt, 2.7 V | 22.5 | 29.0 | 26.9 | 32.1 | 29.2 | 36.9 | -0.2 |
-| tt, 3 V | 22.0 | 28.4 | 26.3 | 32.2 | 30.1 | 36.8 | -0.1 |
-| tt, 12 V | 19.1 | 25.5 | 23.1 | 33.0 | 36.0 | 43.2 | -0.1 |
-| fast_hot, 2.7 V | 24.6 | 28.3 | 30.4 | 26.6 | 22.7 | 39.3 | 0.0 |
-| fast_hot, 3 V | 24.1 | 27.8 | 29.8 | 27.4 | 23.1 | 38.3 | -0.2 |
-| fast_hot, 12 V | 21.4 | 25.2 | 26.9 | 28.6 | 29.3 | 37.2 | -0.8 |
-| slow_cold, 2.7 V | 21.3 | 31.3 | 25.1 | 31.3 | 38.3 | 35.3 | 0.1 |
-| slow_cold, 3 V | 20.7 | 30.7 | 24.4 | 29.8 | 38.6 | 34.0 | 0.1 |
-| slow_cold, 12 V | 16.9 | 26.8 | 20.5 | 37.8 | 42.7 | 35.4 | 0.6 |
+| tt, 2.7 V | 26.5 | 32.9 | 31.0 | 36.6 | 29.4 | 41.3 | 0.1 |
+| tt, 3 V | 25.9 | 32.4 | 30.4 | 36.5 | 30.2 | 40.8 | -0.1 |
+| tt, 12 V | 23.6 | 30.0 | 27.8 | 33.3 | 36.8 | 42.5 | -0.3 |
+| fast_hot, 2.7 V | 28.0 | 31.7 | 33.9 | 21.4 | 24.0 | 37.5 | -0.2 |
+| fast_hot, 3 V | 27.7 | 31.4 | 33.4 | 21.6 | 24.4 | 37.9 | -0.2 |
+| fast_hot, 12 V | 26.0 | 29.8 | 31.6 | 28.8 | 30.0 | 36.8 | -0.9 |
+| slow_cold, 2.7 V | 25.2 | 35.2 | 29.0 | 35.0 | 39.1 | 39.0 | 0.3 |
+| slow_cold, 3 V | 24.6 | 34.6 | 28.3 | 35.0 | 39.4 | 39.1 | 0.5 |
+| slow_cold, 12 V | 21.5 | 31.4 | 25.0 | 38.7 | 43.4 | 37.3 | 0.3 |
 
-Two entries lie past 40 us. At slow_cold, 12 V the Schmitt input is 11.9 mV at 40 us and 1.0 mV at the first edge, against thresholds of about +-16 mV, while VRECT still falls by about 1.5 mV/us after the trim's first correction. At tt, 12 V the trim rises by about 1.2 mV/us from 40 us to the first edge while VRECT moves by 3 mV. Both settle 6 us or more before the first reader edge. At 40 us the rail is within 1.05 to 1.35 V and VRECT within its band at every point.
+The soft start's hold now releases later (Start-up hold), and RST_N and the rail come 3.4 to 4.7 us later than on commit 0414300, where RST_N rose at 16.9 to 24.6 us and the rail reached 1.05 V at 20.5 to 30.4 us. Four entries lie past 40 us. At slow_cold, 12 V the Schmitt input settles at 43.4 us, while VRECT still falls slowly after the trim's first correction, and at tt the trim settles at 40.8 to 42.5 us. Each settles 5.5 us or more before the first reader edge, where the Schmitt input is within 0.9 mV of zero against thresholds of about +-16 mV. At 40 us the rail is above 1.05 V and VRECT within its band at every point.
 
 With the pattern from 40 us every row of the chain holds at every corner (signoff sim chain on commit 0414300, 15 points, and the 10 mismatch samples at tt), as do the reset rows (por_release at both ramps, por_release_mismatch, por_waits_for_bias) and the regulator rows at every corner (signoff sim of each bench on the same commit). The run ends at 120.5 us, 0.26 us after the half bit time that follows the pattern, to which the measurement reads DOUT. The measurement's default start is 40 us.
 
-The first-bit bench keeps its pattern before the reset's release: the reset now lets go at 17 to 25 us, so its pattern starts at 10 us instead of 20 us and the run ends at 90.5 us. At tt the reset lets go at 21.8 us (3 V) and 19.1 us (12 V), the first zero (19.4 to 28.9 us) is not read, and DOUT stays high from 14.5 and 12.1 us until the fall at 38.3 us, which it reads; at 3 V the first bit's middle (14.7 us) also comes while the rail is still rising, so the bench reads 2 bit errors at 3 V and 1 at 12 V (make first-bit on commit 27dde84, doc/runs/first_bit_tt.txt). DOUT is never low before the first reader edge that it reads.
+The first-bit bench keeps its pattern before the reset's release: the reset let go at 17 to 25 us on commit 27dde84 (21.5 to 28.0 us in the chain runs of the CI of commit 97f0022), so its pattern starts at 10 us instead of 20 us and the run ends at 90.5 us. At tt the reset lets go at 21.8 us (3 V) and 19.1 us (12 V), the first zero (19.4 to 28.9 us) is not read, and DOUT stays high from 14.5 and 12.1 us until the fall at 38.3 us, which it reads; at 3 V the first bit's middle (14.7 us) also comes while the rail is still rising, so the bench reads 2 bit errors at 3 V and 1 at 12 V (make first-bit on commit 27dde84, doc/runs/first_bit_tt.txt). DOUT is never low before the first reader edge that it reads.
 
 ### Model bench
 
 Of one model run (before, tt, 3 V, 294 s) the front-end run took about 206 s, the demodulator's AC, noise and slew run 5 s, and the comparator's nominal run and its 20 mismatch runs about 4 s each. The front-end dip stays at 69.4 us for the reason above, and a shorter dip would change the in-dip levels at 12 V, where the trim moves through the bit time. The front-end run now saves only the nine vectors that the model reads (PK, LP and RST_N were written and never read). Every figure that the model prints is identical before and after at tt and fast_hot, 3 and 12 V (ber 0 at all four, and delay_error_us 0.052954, 0.14695, 0.12044 and 0.19244 us). With the isense_copy_resistor patch applied to a copy of the branch, the model at tt, 12 V reads ber 1 (copy-current term of the dip 23.6 mV against 196.1 mV without the patch), so the fault is still caught there. The fault's other five points were not run.
 
-The model's front end is now a block bench (benches/model_frontend.sp): the coil model, the rectifier, the limiter, the reference and the bandgap, the regulator and the reset that make VDD and RST_N, and the demodulator, with the top level's wire loads and the core's load on the rail, without the clock extractor and the load switches. It runs from field turn-on, and its one dip starts at 48.94 us, where the chain's first fall does, and the run ends at 67.0 us, against 87 us of the whole chip before. Before the dip the model checks that VRECT, the summing node, the Schmitt input and the trim move by less than their settled bands (10, 4, 4 and 5 mV) between 1 us windows 3 us apart, and prints the moves: 1.96 mV at most, VRECT at tt, 12 V (signoff sim model, three corners, on commit 9600a03). Every row holds: model_ber 0 at every corner at 3 and 12 V, with 61.4 sigmas of margin at least, and model_delay 0.0695, 0.0591 and 0.1443 us at tt, slow_cold and fast_hot. With the isense_copy_resistor patch applied to a copy of the same commit, the model reads ber 1 at tt and fast_hot, 12 V (copy-current term 23.6 and 22.2 mV against 196.5 and 175.7 mV without it) and 0 at slow_cold, 12 V (25.7 against 52.9 mV) and at 3 V, so model_ber catches the fault (signoff sim model on the copy, three corners, 3 and 12 V).
+The model's front end is now a block bench (benches/model_frontend.sp): the coil model, the rectifier, the limiter, the reference and the bandgap, the regulator and the reset that make VDD and RST_N, and the demodulator, with the top level's wire loads and the core's load on the rail, without the clock extractor and the load switches. It runs from field turn-on, and its dip starts at 48.94 us, where the chain's first fall does. With one dip the run ended at 67.0 us, against 87 us of the whole chip before; the dip now lasts three bit times with two ones after it (Demodulator model), and the run ends at 96.6 us. Before the dip the model checks that VRECT, the summing node, the Schmitt input and the trim move by less than their settled bands (10, 4, 4 and 5 mV) between 1 us windows 3 us apart, and prints the moves: 1.96 mV at most, VRECT at tt, 12 V (signoff sim model, three corners, on commit 9600a03). Every row holds: model_ber 0 at every corner at 3 and 12 V, with 61.4 sigmas of margin at least, and model_delay 0.0695, 0.0591 and 0.1443 us at tt, slow_cold and fast_hot. With the isense_copy_resistor patch applied to a copy of the same commit, the model reads ber 1 at tt and fast_hot, 12 V (copy-current term 23.6 and 22.2 mV against 196.5 and 175.7 mV without it) and 0 at slow_cold, 12 V (25.7 against 52.9 mV) and at 3 V, so model_ber catches the fault (signoff sim model on the copy, three corners, 3 and 12 V).
 
 A first cut of this bench started from the field's DC equivalent (the tank's parallel resistance behind a behavioural source at the coil pins, 200 us at a 100 ns step bound under gear), then 6 us of carrier from that state through `.ic` lines, and the dip from the carrier's state. It cost about 40 s less a run, but the DC-equivalent run stopped with a time step too small at the bandgap's Q1 at one corner and field or another under every setting tried (gear or the trapezoidal rule, step bounds of 100, 20 and 10 ns, field ramps of 1, 20 and 50 us), and at a 10 ns bound with the isense fault applied it stopped at tt, 12 V. A start that fails on some circuits cannot stand in CI, so the bench starts from turn-on as the chain does.
 
@@ -594,7 +598,7 @@ Each CLK edge costs the whole chip about 17 Newton iterations and one rejected s
 | chain, tt, 3 V, commit f4a9edb and a development copy with 30 fF wire capacitance on the latch nodes | 317 s, 75,711 time points | 418 s, 81,483 time points | +32% |
 | quiescent, tt, 3 V, 60 us, cells of commit f4a9edb with the capacitors of commit edd1dd0 | 136 s, 120,128 iterations, 2,512 steps rejected | 173 s, 148,161 iterations, 4,131 steps rejected | +27% |
 
-ngspice's device bypass (`option bypass=1`) took the second run to 161 s with as many iterations; it is not used. A chain run costs about a third more with the clock; the model bench's front-end run and load_mod, which also include the top level, were not timed apart. CI's user CPU rises by about the same share of those benches (CI of this release).
+ngspice's device bypass (`option bypass=1`) took the second run to 161 s with as many iterations; it is not used. A chain run costs about a third more with the clock; the model bench's front-end run and load_mod, which also include the top level, were not timed apart. CI's user CPU rises by about the same share of those benches (CI of this release, Earlier CIs).
 
 ### Truncation tolerance
 
@@ -618,7 +622,7 @@ answer_cells was also tried at reltol 1e-3 instead of 1e-4 (Gear, transistor cel
 
 ## CPU budget of CI
 
-CI's user CPU is budgeted before a bench is added, because a machine may have only 2 cores and CI must end there within 120 minutes. The plan's budget is 12,000 s on an 8-core machine with the answer bench in it, and 11,000 s before it. The table lists every bench of every configuration that CI runs. The column "e11135c" is the sum of the run folders' times in the CI of that commit (CI of this release, Earlier CIs); that CI gave the 14 short benches as one sum, so each of them is given instead by `signoff sim` of the bench at every corner and point on one core of its own on commit b88386e, while three other simulations shared the machine. The planned column is an estimate, and it is checked against the measured CI, not the other way round. The column "d46a49f, CI" is measured in the same way in the CI of that commit, on a machine whose runs cost more than those of the CI of commit e11135c (answer_cells, with the same deck, 1,105 s against 818 s), so it is compared with the CI of commit b88386e on the same machine under CI of this release, not with the other columns.
+CI's user CPU is budgeted before a bench is added, because a machine may have only 2 cores and CI must end there within 120 minutes. The plan's budget is 12,000 s on an 8-core machine with the answer bench in it, and 11,000 s before it. The table lists every bench of every configuration that CI runs. The column "e11135c" is the sum of the run folders' times in the CI of that commit (CI of this release, Earlier CIs); that CI gave the 14 short benches as one sum, so each of them is given instead by `signoff sim` of the bench at every corner and point on one core of its own on commit b88386e, while three other simulations shared the machine. The planned column is an estimate, and it is checked against the measured CI, not the other way round. The column "d46a49f, CI" is measured in the same way in the CI of that commit, on a machine whose runs cost more than those of the CI of commit e11135c (answer_cells, with the same deck, 1,105 s against 818 s), so it is compared with the CI of commit b88386e on the same machine under CI of this release, CI of commit d46a49f, not with the other columns.
 
 | Bench | Runs | e11135c (s) | b88386e, signoff sim (s) | Planned (s) | d46a49f, CI (s) | Change that pays for it |
 |---|---|---|---|---|---|---|
@@ -656,9 +660,36 @@ CI's user CPU is budgeted before a bench is added, because a machine may have on
 
 The plan was about 160 s under 11,000 s before the answer bench and about 1,100 s over 12,000 s with it; the startup bench, which the soft start's hold needs with mismatch at fast_hot, takes it about 540 s over 11,000 s and about 1,800 s over 12,000 s. The answer bench needs a saving of its own (a shorter start before the answer, or fewer of its runs at a corner where the rows are not binding), which is not part of these changes.
 
-Measured, CI took 14,672 s, 71.9% of the CI of commit b88386e on the same machine, against the 70% planned (CI of this release). The chain, load_mod and bias_loops saved what was planned for them or more in proportion, the model's runs and their fault saved a third where two thirds were planned, and limiter_step and the rectifier, planned to save a little, cost more.
+Measured, CI took 14,672 s, 71.9% of the CI of commit b88386e on the same machine, against the 70% planned (CI of this release, CI of commit d46a49f). The chain, load_mod and bias_loops saved what was planned for them or more in proportion, the model's runs and their fault saved a third where two thirds were planned, and limiter_step and the rectifier, planned to save a little, cost more.
+
+In the CI of commit 97f0022, on a machine about 9% faster, CI took 16,283 s (CI of this release): the startup bench 621 s against the 700 s planned, and the two chain runs of the pattern 0 1 0 0 0 1 1 0 (656 s), the model's front end through three zeros and two ones with the fault's reruns (about 1,100 s more) and limiter_loop's power-up (about 220 s more), which the table does not hold, together about 1,980 s.
 
 ## CI of this release
+
+`.ci/run` on a clean clone of commit 97f0022 (empty HOME, alone on an otherwise idle machine of 8 cores, all 8 in use) exited 0 in 3523 s of wall time and 16,283 s of user CPU. Both configurations ended SIGNOFF PASS: 63 of 63 items of `signoff/rfid_afe.toml` in 2562 s of wall time and its three faults in 935 s, and `signoff/ask_demod.toml` with its layout fault caught. The CI of commit c19d736 before it ran 62 of the 63 items and stopped in one comparator run of the model (Sign-off and benches); it took 3435 s and 16,285 s while development runs shared the machine for part of it, and is not compared.
+
+answer_cells, whose deck has not changed, took 1,007 s against 1,105 s in the CI of commit d46a49f, so this machine ran about 9% faster than that one. Scaled by that ratio, this CI would take about 17,870 s there, 122% of the CI of commit d46a49f and 88% of the CI of commit b88386e, against the 70% that CI must reach before the answer bench; on two cores as fast as these it would need about 136 minutes, over CI's 120 (`signoff/pending`, ci_time). The table gives each bench's time in both runs, measured as below (the sum over the bench's run folders of the time from the first file written to the last); the ratio in the last column is scaled by the two machines' answer_cells.
+
+| Bench | Runs | d46a49f (s) | 97f0022 (s) | 97f0022 / d46a49f, scaled | What changed |
+|---|---|---|---|---|---|
+| chain | 27 (25) | 7,795 | 8,070 | 1.14 | two runs with the pattern 0 1 0 0 0 1 1 0 at slow_cold, 4.45 and 4.5 V |
+| model | 7 | 1,605 | 2,045 | 1.40 | the front end through three zeros and two ones, to 96.6 us instead of 67.0 us; the comparator's runs at 15 ns instead of 20 ns |
+| isense fault, the model's reruns | 6 | 1,455 | 1,860 | 1.40 | the same |
+| answer_cells | 1 | 1,105 | 1,007 | 1.00 | none |
+| load_mod | 6 | 937 | 810 | 0.95 | none in the deck |
+| startup | 30 | | 621 | | new: the soft start's hold with mismatch at fast_hot |
+| limiter_step | 3 | 628 | 581 | 1.02 | DOUT driven, the trim held in the dip |
+| limiter_loop | 12 | 86 | 302 | 3.85 | 100 us of power-up for the operating point (`optran`) |
+| rectifier | 6 | 301 | 269 | 0.98 | none in the deck |
+| por | 26 | 290 | 266 | 1.01 | none |
+| the other 12 benches and two faults | 58 | 519 | 497 | 1.05 | none |
+| sum of the run folders | | 14,721 | 16,330 | 1.22 | |
+| `.ci/run`, user CPU | | 14,672 | 16,283 | 1.22 | |
+| `.ci/run`, wall time | | 3376 | 3523 | 1.15 | |
+
+Of the 16,283 s, the two chain runs of the pattern rows take 656 s, the model's longer front end with the fault's reruns about 1,100 s more than before, scaled, the startup bench 621 s and limiter_loop's power-up about 220 s more. A chain run of the other 25 points took 297 s on average, 325 s scaled, against 312 s. No saving was made in this release. In this run the lowest rail with mismatch read 1.1586 V (limit 1.05 V), rail_high_2v7 1.3277 V at fast_hot, 2.7 V (limit 1.35 V) and the quiescent row 23.571 uA (limit 25 uA), on the schematic with the demodulator extracted, and the regulator's rejection of VRECT at 300 kHz 33.397 dB at fast_hot, 50 uA (regulator alone, schematic).
+
+### CI of commit d46a49f
 
 `.ci/run` on a clean clone of commit d46a49f (empty HOME, alone on an otherwise idle machine of 8 cores, all 8 in use) exited 0 in 3376 s of wall time and 14,672 s of user CPU. Both configurations ended SIGNOFF PASS: 55 of 55 items of `signoff/rfid_afe.toml` in 2605 s of wall time and its three faults in 742 s, and `signoff/ask_demod.toml` with its layout fault caught. The CI of commit b88386e, the last before this change, ran the same way on the same machine right after it (a clean clone, empty HOME, alone, all 8 cores) in 4351 s of wall time and 20,397 s of user CPU (55 of 55 items in 3242 s, the faults in 1079 s, SIGNOFF PASS for both configurations). This CI therefore takes 71.9% of it, against the 70% that it must reach before the answer bench, and on two cores as fast as these it would need about 122 minutes, over CI's 120 (`signoff/pending`, ci_time). The 11,000 s aimed at is also missed as a figure: runs on this machine cost more than on the machine of the CI of commit e11135c (answer_cells, whose deck did not change, took 1,105 and 1,107 s in these two runs against 818 s there), so only the ratio compares the two. An earlier CI of commit d46a49f, on the same kind of machine after another restart, took 3898 s of wall time and 17,856 s of user CPU (answer_cells 1,297 s), with the same figures in every row: a machine's speed moves between restarts by more than the change that is measured, which is why the two CIs above ran one after the other on one machine. The CI of commit 38b719a, which changes documents only, ran right after them on the same machine (exit 0, SIGNOFF PASS for both configurations) in 3128 s of wall time and 13,838 s of user CPU, 67.8% of the CI of commit b88386e; answer_cells took 1,022 s in it against 1,105 s, so the machine ran about 8% faster then, and that run is not the one compared. Both runs are over the plan's 12,000 s for CI with the answer bench in it.
 
