@@ -666,7 +666,7 @@ In the CI of commit 97f0022, on a machine about 9% faster, CI took 16,283 s (CI 
 
 ## CI of this release
 
-`.ci/run` on a clean clone of commit 97f0022 (empty HOME, alone on an otherwise idle machine of 8 cores, all 8 in use) exited 0 in 3523 s of wall time and 16,283 s of user CPU. Both configurations ended SIGNOFF PASS: 63 of 63 items of `signoff/rfid_afe.toml` in 2562 s of wall time and its three faults in 935 s, and `signoff/ask_demod.toml` with its layout fault caught. The CI of commit c19d736 before it ran 62 of the 63 items and stopped in one comparator run of the model (Sign-off and benches); it took 3435 s and 16,285 s while development runs shared the machine for part of it, and is not compared.
+`.ci/run` on a clean clone of commit 97f0022 (empty HOME, alone on an otherwise idle machine of 8 cores, all 8 in use) exited 0 in 3523 s of wall time and 16,283 s of user CPU. Both configurations ended SIGNOFF PASS: 63 of 63 items of `signoff/rfid_afe.toml` in 2562 s of wall time and its three faults in 935 s, and `signoff/ask_demod.toml` with its layout fault caught. The CI of commit c58e2e5, which changes documents, the datasheet's curve script and its tests only, ran on the same machine right after it and also exited 0 with both configurations SIGNOFF PASS, in 4155 s of wall time and 18,638 s of user CPU; answer_cells took 1,235 s in it against 1,007 s, so the machine ran about 23% slower then, and that run is not the one compared. The CI of commit c19d736 before it ran 62 of the 63 items and stopped in one comparator run of the model (Sign-off and benches); it took 3435 s and 16,285 s while development runs shared the machine for part of it, and is not compared.
 
 answer_cells, whose deck has not changed, took 1,007 s against 1,105 s in the CI of commit d46a49f, so this machine ran about 9% faster than that one. Scaled by that ratio, this CI would take about 17,870 s there, 122% of the CI of commit d46a49f and 88% of the CI of commit b88386e, against the 70% that CI must reach before the answer bench; on two cores as fast as these it would need about 136 minutes, over CI's 120 (`signoff/pending`, ci_time). The table gives each bench's time in both runs, measured as below (the sum over the bench's run folders of the time from the first file written to the last); the ratio in the last column is scaled by the two machines' answer_cells.
 
