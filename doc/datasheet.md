@@ -249,7 +249,7 @@ Figures of the logic from the CI run of commit 0a4e914 (stock OpenROAD flow, rou
 | MODX and ETU of the transistor cells against the reference model, tt | no mismatch over 327 clock periods |
 | idle current, 13.56 MHz, TX_EN low, tt | 0.35 uA |
 
-The carrier clock extractor (cells/clock_extract.spice) sets a latch on the rail from LA and resets it from LB through hv pull-downs, and needs no bias; a 25 fF capacitor on each latch node slows its flips enough for the whole chip to simulate. In the chain, at every corner, at 2.7, 3 and 12 V through the 10% pattern and at 3 and 12 V through the 8% pattern, CLK on the logic's clock pins had no rising edge missing or extra from the reset's release to the end of the run, a duty of 54.3 to 56.3%, and was valid 4.35 to 11.92 us before the reset's release (CI run of commit e11135c, schematic with the demodulator extracted). At 4.4 V, and through an 8% and a 14% dip at 2.7 to 12 V, it had no edge missing or extra and a duty of 54.2 to 55.5% (make clock on commit e11135c, doc/runs/clock.txt, schematic with the demodulator extracted). It draws 2.22 uA at 3 V, tt, with CLK on 5 fF (make clock on commit e11135c), and 2.60 uA in the quiescent current with CLK on the logic's 19.9 fF (make quiescent-blocks on commit e11135c), both on the schematic with the demodulator extracted.
+The carrier clock extractor (cells/clock_extract.spice) sets a latch on the rail from LA and resets it from LB through hv pull-downs, and needs no bias; a 25 fF capacitor on each latch node slows its flips enough for the whole chip to simulate. In the chain, at every corner, at 2.7, 3 and 12 V through the 10% pattern and at 3 and 12 V through the 8% pattern, CLK on the logic's clock pins had no rising edge missing or extra from the reset's release to the end of the run, a duty of 54.3 to 56.3%, and was valid 4.35 to 11.92 us before the reset's release (CI run of commit e11135c, schematic with the demodulator extracted). At 4.4 V, and through an 8% and a 14% dip at 2.7 to 12 V, it had no edge missing or extra and a duty of 54.2 to 55.5% (make clock on commit e11135c, doc/runs/clock.txt, schematic with the demodulator extracted). It draws 2.22 uA at 3 V, tt, with CLK on 5 fF (make clock on commit e11135c), and 2.55 uA in the quiescent current with CLK on the logic's 19.9 fF (make quiescent-blocks on commit 97f0022; 2.60 uA on commit e11135c), both on the schematic with the demodulator extracted.
 
 ## Known limitations
 
